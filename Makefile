@@ -1,0 +1,52 @@
+# limen-sizer flow
+
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK_ROOT KLAYOUT_PATH
+
+CELLS := main_stage aux_stage
+BUILD := build
+TOOL := target/release/limen-sizer
+KLAYOUT := klayout -zz
+
+.PHONY: all tool write cells layout merge lef test signoff clean
+
+all: merge
+
+tool:
+	cargo build --release --locked
+
+# Netlists and device-cell requests
+write: tool
+	$(TOOL) write --build $(BUILD)
+
+# Kit PCells for every cell
+cells: write
+	for cell in $(CELLS); do \
+	  $(KLAYOUT) -rd request=$(BUILD)/$$cell/devices.request.json -r layout/device_cells.py || exit 1; \
+	done
+
+# Placement, routing and LEF
+layout: cells
+	for cell in $(CELLS); do \
+	  $(TOOL) layout --cell $$cell --build $(BUILD) || exit 1; \
+	done
+
+merge: layout
+	for cell in $(CELLS); do \
+	  $(KLAYOUT) -rd cell=$$cell -rd build=$(BUILD) -r layout/merge.py || exit 1; \
+	done
+
+# Regenerate the committed LEF views
+lef: layout
+	for cell in $(CELLS); do cp $(BUILD)/$$cell/$$cell.lef lef/$$cell.lef; done
+
+test:
+	cargo test --release --locked
+	bash tests/device_cells_test.sh
+
+signoff:
+	signoff run signoff/hfus_lna.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,31 @@
+// Errors
+use std::path::PathBuf;
+
+#[derive(Debug, thiserror::Error)]
+pub enum Error {
+    #[error("cannot read {path}: {source}")]
+    Read { path: PathBuf, source: std::io::Error },
+
+    #[error("cannot write {path}: {source}")]
+    Write { path: PathBuf, source: std::io::Error },
+
+    #[error("{path} is not a valid design file: {message}")]
+    Design { path: PathBuf, message: String },
+
+    #[error("{path} is not a valid devices file: {message}")]
+    Devices { path: PathBuf, message: String },
+
+    #[error("{path} is not a valid floorplan: {message}")]
+    Floorplan { path: PathBuf, message: String },
+
+    #[error("kit '{0}' is not supported; limen-sizer knows only ihp-sg13g2")]
+    UnknownKit(String),
+
+    #[error("{0}")]
+    Layout(String),
+
+    #[error("{0}")]
+    Invalid(String),
+}
+
+pub type Result<T> = std::result::Result<T, Error>;

@@ -1,0 +1,5 @@
+pub mod circuit;
+pub mod design;
+pub mod error;
+pub mod kit;
+pub mod layout;

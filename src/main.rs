@@ -1,0 +1,97 @@
+// limen-sizer command line
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use limen_sizer::circuit::{cell_request, Subcircuit};
+use limen_sizer::design::{Design, DEFAULT_DESIGN_NAME};
+use limen_sizer::error::{Error, Result};
+
+#[derive(Parser)]
+#[command(name = "limen-sizer", version, about = "Sizes IHP SG13G2 receive front ends and writes their views")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Write each cell's schematic netlist and device-cell request
+    Write {
+        /// Design file; the embedded hfus_lna design when left out
+        #[arg(long)]
+        design: Option<PathBuf>,
+        /// Build folder
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
+    /// Place and route one cell, writing routing.gds and the LEF
+    Layout {
+        #[arg(long)]
+        design: Option<PathBuf>,
+        /// Floorplan file
+        #[arg(long, default_value = "designs/hfus_lna.floorplan.toml")]
+        floorplan: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Cell to lay out
+        #[arg(long)]
+        cell: String,
+    },
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    match run(cli.command) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("limen-sizer: error: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn source_name(design: Option<&Path>) -> String {
+    design
+        .map(|path| path.display().to_string())
+        .unwrap_or_else(|| DEFAULT_DESIGN_NAME.to_string())
+}
+
+fn write_file(path: &Path, text: &str) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|source| Error::Write {
+            path: parent.to_path_buf(),
+            source,
+        })?;
+    }
+    std::fs::write(path, text).map_err(|source| Error::Write {
+        path: path.to_path_buf(),
+        source,
+    })
+}
+
+fn run(command: Command) -> Result<()> {
+    match command {
+        Command::Write { design, build } => {
+            let source = source_name(design.as_deref());
+            let design = Design::load(design.as_deref())?;
+            for cell in &design.cells {
+                let folder = build.join(&cell.name);
+                let netlist = Subcircuit::from_cell(cell).to_spice(&source);
+                write_file(&folder.join(format!("{}.spice", cell.name)), &netlist)?;
+                let request = cell_request(cell, &design.kit, &source);
+                let json = serde_json::to_string_pretty(&request)
+                    .map_err(|e| Error::Invalid(e.to_string()))?;
+                write_file(&folder.join("devices.request.json"), &(json + "\n"))?;
+                println!("write: {} -> {}", cell.name, folder.display());
+            }
+            Ok(())
+        }
+        Command::Layout { design, floorplan, build, cell } => {
+            let design = Design::load(design.as_deref())?;
+            let cell = design.cell(&cell)?;
+            limen_sizer::layout::run(cell, &floorplan, &build)
+        }
+    }
+}

@@ -1,0 +1,59 @@
+# limen-sizer
+
+limen-sizer sizes wideband receive front ends on the IHP SG13G2 process and carries them through layout and sign-off. Its first block, hfus_lna, is a 50 ohm matched noise-cancelling LNA for 30 to 100 MHz ultrasound and photoacoustic transducers on a 3.3 V supply, with every npn13G2 held below 1.5 V VCE. The tool reads a design file, writes each cell's schematic netlist from typed Rust structures, draws every device from the kit's SG13_dev PCells in KLayout, places and routes the cells, and writes GDS through gds21 and LEF through lef21.
+
+This release builds the first two cells of hfus_lna, the main and the auxiliary gain stage, through layout and sign-off. The device tables, the sizer, the predictor, the benches, the bias and the hfus_lna top level come in later releases. signoff/pending lists everything that is still open.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| Rust (cargo) | building limen-sizer |
+| KLayout with the kit's PCells | device cells and the merge |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, PCells, DRC and LVS decks |
+| `signoff` | the project's sign-off (runs the kit's KLayout DRC, Magic and Netgen for LVS and extraction, and ngspice) |
+
+`signoff` is a tool that this project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is not a sign-off.
+
+## Building and testing
+
+Build every netlist, GDS and LEF from source on the embedded default design:
+
+    make
+
+Run the tests:
+
+    make test
+
+Run the sign-off on what you have just built:
+
+    make signoff
+
+`.ci/run` does all three on a fresh clone, prints signoff/pending and the wall time of each part, and fails when the sign-off fails.
+
+## Where the outputs land
+
+| Output | Path | Written by |
+|---|---|---|
+| Schematic netlist of each cell | build/CELL/CELL.spice | `limen-sizer write` |
+| Device-cell request | build/CELL/devices.request.json | `limen-sizer write` |
+| Device cells and their terminal shapes | build/CELL/devices.gds, build/CELL/devices.json | layout/device_cells.py |
+| Placement and routing | build/CELL/routing.gds | `limen-sizer layout` |
+| LEF abstract | build/CELL/CELL.lef (committed copy in lef/) | `limen-sizer layout` |
+| Merged layout | build/CELL/CELL.gds | layout/merge.py |
+| Sign-off report | build/signoff/hfus_lna/report.json | `signoff run signoff/hfus_lna.toml` |
+
+CELL is main_stage or aux_stage. After a layout change, run `make lef` to regenerate the committed LEF views in lef/, because the sign-off compares them with the ones just built.
+
+## The design file
+
+designs/hfus_lna.toml holds the cells, their ports, the devices with their kit model, pins and parameters, and the worst-case DC current of every net, which sets its wire width. The binary embeds this file, and `--design FILE` reads another one. Each device is one instance: write a second instance rather than a multiplier, because ngspice can drop an m= on a subcircuit without a warning. designs/hfus_lna.floorplan.toml gives the placement of every instance.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `limen-sizer write [--design FILE] [--build DIR]` | writes every cell's netlist and device-cell request |
+| `limen-sizer layout --cell CELL [--design FILE] [--floorplan FILE] [--build DIR]` | places and routes one cell, writes routing.gds and the LEF |
+
+A design file that cannot be parsed, names an unknown kit or model, leaves a pin open or sets a multiplier, and a layout whose devices.json or floorplan is missing or broken, each end the command with a one-line error and a non-zero exit.
