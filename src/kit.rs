@@ -27,10 +27,10 @@ pub fn model_pins(model: &str) -> Option<&'static [&'static str]> {
     MODELS.iter().find(|(name, _)| *name == model).map(|(_, pins)| *pins)
 }
 
-// Layout layers and routing rules
+// Layout layers and routing rules, lengths in nm
 //
-// Lengths are in nm on the 5 nm grid. Rule codes are those of the SG13G2 layout rules,
-// current limits those of the process specification (11 years at 105 C).
+// Rule codes are the SG13G2 layout rules'; current limits are the process specification's
+// electromigration limits for 11 years at 105 C.
 
 pub type GdsLayer = (i16, i16);
 

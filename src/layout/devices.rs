@@ -73,7 +73,10 @@ pub fn load(path: &Path, cell: &Cell) -> Result<BTreeMap<String, DeviceCell>> {
     };
     let file: DevicesFile = serde_json::from_str(&text).map_err(|e| fail(e.to_string()))?;
     if file.cell != cell.name {
-        return Err(fail(format!("it describes cell '{}', not '{}'", file.cell, cell.name)));
+        return Err(fail(format!(
+            "it describes cell '{}', not '{}'",
+            file.cell, cell.name
+        )));
     }
     if file.unit != "nm" {
         return Err(fail(format!("unit is '{}'; only nm is read", file.unit)));
@@ -83,7 +86,10 @@ pub fn load(path: &Path, cell: &Cell) -> Result<BTreeMap<String, DeviceCell>> {
     for device in file.devices {
         let bbox = device.bbox();
         if bbox.width() <= 0 || bbox.height() <= 0 {
-            return Err(fail(format!("device cell '{}' has an empty bbox", device.name)));
+            return Err(fail(format!(
+                "device cell '{}' has an empty bbox",
+                device.name
+            )));
         }
         for (pin, shapes) in &device.terminals {
             for shape in shapes {
@@ -106,7 +112,10 @@ pub fn load(path: &Path, cell: &Cell) -> Result<BTreeMap<String, DeviceCell>> {
     for device in &cell.devices {
         let name = device_cell_name(device);
         let drawn = cells.get(&name).ok_or_else(|| {
-            fail(format!("device cell '{name}' of instance '{}' is missing", device.name))
+            fail(format!(
+                "device cell '{name}' of instance '{}' is missing",
+                device.name
+            ))
         })?;
         if drawn.model != device.model {
             return Err(fail(format!(

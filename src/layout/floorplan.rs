@@ -66,7 +66,10 @@ impl CellPlan {
             return Err(format!("[{name}] needs rows, none of them empty"));
         }
         if !(self.spacing >= 0.0 && self.spacing <= 100.0) {
-            return Err(format!("[{name}] spacing {} um is out of range", self.spacing));
+            return Err(format!(
+                "[{name}] spacing {} um is out of range",
+                self.spacing
+            ));
         }
 
         // Match instances with the design
@@ -74,7 +77,9 @@ impl CellPlan {
         let mut placed = BTreeSet::new();
         for instance in self.rows.iter().flatten() {
             if !devices.contains(instance.as_str()) {
-                return Err(format!("[{name}] places '{instance}', which cell '{name}' of the design has not"));
+                return Err(format!(
+                    "[{name}] places '{instance}', which cell '{name}' of the design has not"
+                ));
             }
             if !placed.insert(instance.as_str()) {
                 return Err(format!("[{name}] places '{instance}' twice"));
@@ -89,7 +94,9 @@ impl CellPlan {
         let nets = cell.nets();
         for (net, channels) in &self.channels {
             if !nets.contains(net) {
-                return Err(format!("[{name}] gives channels for '{net}', which is no net of the cell"));
+                return Err(format!(
+                    "[{name}] gives channels for '{net}', which is no net of the cell"
+                ));
             }
             let list = channels.list();
             if list.is_empty() {

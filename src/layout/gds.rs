@@ -21,7 +21,8 @@ fn fixed_dates() -> GdsDateTimes {
 
 fn point(x: i64, y: i64) -> Result<GdsPoint> {
     let convert = |value: i64| {
-        i32::try_from(value).map_err(|_| Error::Layout(format!("coordinate {value} nm overflows GDS")))
+        i32::try_from(value)
+            .map_err(|_| Error::Layout(format!("coordinate {value} nm overflows GDS")))
     };
     Ok(GdsPoint::new(convert(x)?, convert(y)?))
 }
@@ -47,7 +48,11 @@ pub fn library(layout: &Layout) -> Result<GdsLibrary> {
     library.dates = fixed_dates();
 
     // Add empty device cells for merge.py to fill
-    let names: BTreeSet<&str> = layout.placements.iter().map(|p| p.device_cell.as_str()).collect();
+    let names: BTreeSet<&str> = layout
+        .placements
+        .iter()
+        .map(|p| p.device_cell.as_str())
+        .collect();
     for name in names {
         let mut device = GdsStruct::new(name);
         device.dates = fixed_dates();

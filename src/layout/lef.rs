@@ -2,14 +2,13 @@
 use std::path::Path;
 
 use lef21::{
-    LefDbuPerMicron, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary,
-    LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
-    LefUnits,
+    LefDbuPerMicron, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro,
+    LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefUnits,
 };
 
 use super::{Layout, Rect};
 use crate::error::{Error, Result};
-use crate::kit::{self, GdsLayer, METAL1, METAL2, METAL3};
+use crate::kit::{METAL1, METAL2, METAL3};
 
 const GROUND_PORTS: &[&str] = &["VSS"];
 const POWER_PORTS: &[&str] = &["VDD"];
@@ -31,13 +30,6 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
         geometries: rects.iter().map(shape).collect(),
         ..Default::default()
     }
-}
-
-fn metal_name(drawing: GdsLayer) -> Option<&'static str> {
-    [kit::METAL1, kit::METAL2, kit::METAL3]
-        .iter()
-        .find(|metal| metal.drawing == drawing)
-        .map(|metal| metal.name)
 }
 
 // Route shapes of some nets, by metal
@@ -119,7 +111,8 @@ pub fn library(layout: &Layout) -> Result<LefLibrary> {
     library.divider_char = Some('/');
     library.units = Some(LefUnits {
         database_microns: Some(
-            LefDbuPerMicron::try_new(LefDecimal::new(1000, 0)).map_err(|e| Error::Layout(e.to_string()))?,
+            LefDbuPerMicron::try_new(LefDecimal::new(1000, 0))
+                .map_err(|e| Error::Layout(format!("{e:?}")))?,
         ),
         ..Default::default()
     });
@@ -130,7 +123,14 @@ pub fn library(layout: &Layout) -> Result<LefLibrary> {
 pub fn write(layout: &Layout, path: &Path) -> Result<()> {
     let text = library(layout)?
         .to_string()
-        .map_err(|e| Error::Layout(format!("cannot write the LEF of '{}': {e}", layout.cell)))?;
+        .map_err(|e| Error::Layout(format!("cannot write the LEF of '{}': {e:?}", layout.cell)))?;
+
+    // lef21 0.2 ends the MACRO line with a semicolon, which LEF readers (its own too) refuse
+    let text = text.replacen(
+        &format!("MACRO {} ; ", layout.cell),
+        &format!("MACRO {}", layout.cell),
+        1,
+    );
     std::fs::write(path, text).map_err(|source| Error::Write {
         path: path.to_path_buf(),
         source,

@@ -10,7 +10,7 @@ use crate::error::{Error, Result};
 use crate::kit::{self, GRID, METAL2, METAL3, VIA2};
 
 // Trunks keep the Mn.f spacing from every device bbox, since device metal may reach its edge
-const CLEARANCE: i64 = 600;
+const CLEARANCE: i64 = METAL2.space_huge;
 const PIN_LENGTH: i64 = 1000;
 const SIDE_CLEARANCE: i64 = 1000;
 
@@ -118,7 +118,10 @@ fn via_fill(overlap: Rect) -> Vec<Rect> {
 }
 
 fn wire_width(current_ma: f64) -> i64 {
-    METAL2.width_for(current_ma).max(METAL3.width_for(current_ma)).max(WIRE_MIN)
+    METAL2
+        .width_for(current_ma)
+        .max(METAL3.width_for(current_ma))
+        .max(WIRE_MIN)
 }
 
 pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>) -> Result<Layout> {
@@ -138,7 +141,9 @@ pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>)
     for device in &cell.devices {
         for pin in device.pin_order() {
             let net = device.pins[*pin].as_str();
-            *parallel.entry((net, device.model.as_str(), pin)).or_default() += 1;
+            *parallel
+                .entry((net, device.model.as_str(), pin))
+                .or_default() += 1;
         }
     }
 
@@ -175,15 +180,26 @@ pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>)
         .map(|(net, _)| net.clone())
         .collect();
     for net in &lone {
-        eprintln!("layout: note: net '{net}' of '{}' reaches one terminal and is left unrouted", cell.name);
+        eprintln!(
+            "layout: note: net '{net}' of '{}' reaches one terminal and is left unrouted",
+            cell.name
+        );
     }
     terminals.retain(|terminal| !lone.contains(&terminal.net));
 
     // Choose each terminal's channel
-    let nets: Vec<String> = cell.nets().into_iter().filter(|net| !lone.contains(net)).collect();
+    let nets: Vec<String> = cell
+        .nets()
+        .into_iter()
+        .filter(|net| !lone.contains(net))
+        .collect();
     let mut used: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
     for net in &nets {
-        let rows: BTreeSet<usize> = terminals.iter().filter(|t| &t.net == net).map(|t| t.row).collect();
+        let rows: BTreeSet<usize> = terminals
+            .iter()
+            .filter(|t| &t.net == net)
+            .map(|t| t.row)
+            .collect();
         let (low, high) = (*rows.first().unwrap(), *rows.last().unwrap());
         let channels = match plan.channels.get(net) {
             Some(choice) => choice.list(),
@@ -207,8 +223,10 @@ pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>)
             used.entry(net.clone()).or_default().insert(*channel);
         }
     }
-    let trunk_width: BTreeMap<&str, i64> =
-        nets.iter().map(|net| (net.as_str(), wire_width(cell.current(net)))).collect();
+    let trunk_width: BTreeMap<&str, i64> = nets
+        .iter()
+        .map(|net| (net.as_str(), wire_width(cell.current(net))))
+        .collect();
     let widest_trunk = trunk_width.values().copied().max().unwrap_or(WIRE_MIN);
 
     // Put risers for nets in several channels at the left side
@@ -229,14 +247,21 @@ pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>)
         .rows
         .iter()
         .map(|row| {
-            row.iter().map(|name| snap_up(drawn_of(name).bbox().width())).sum::<i64>()
+            row.iter()
+                .map(|name| snap_up(drawn_of(name).bbox().width()))
+                .sum::<i64>()
                 + spacing * (row.len() as i64 - 1)
         })
         .collect();
     let row_heights: Vec<i64> = plan
         .rows
         .iter()
-        .map(|row| row.iter().map(|name| drawn_of(name).bbox().height()).max().unwrap())
+        .map(|row| {
+            row.iter()
+                .map(|name| drawn_of(name).bbox().height())
+                .max()
+                .unwrap()
+        })
         .collect();
     let widest_row = *row_widths.iter().max().unwrap();
 
@@ -245,7 +270,10 @@ pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>)
     let mut row_y = Vec::with_capacity(row_count);
     let mut y = 0;
     for channel in 0..=row_count {
-        let members: Vec<&String> = nets.iter().filter(|net| used[*net].contains(&channel)).collect();
+        let members: Vec<&String> = nets
+            .iter()
+            .filter(|net| used[*net].contains(&channel))
+            .collect();
         let mut height = 0;
         if !members.is_empty() {
             let mut track_y = y + CLEARANCE;
@@ -263,9 +291,9 @@ pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>)
             height = height.max(spacing);
         }
         y = snap_up(y + height);
-        if channel < row_count {
+        if let Some(row_height) = row_heights.get(channel) {
             row_y.push(y);
-            y += row_heights[channel];
+            y += row_height;
         }
     }
 
@@ -302,7 +330,12 @@ pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>)
     let mut order: Vec<usize> = (0..terminals.len()).collect();
     order.sort_by_key(|index| {
         let terminal = &terminals[*index];
-        let right = terminal.access.iter().map(|rect| rect.x1).max().unwrap_or(0);
+        let right = terminal
+            .access
+            .iter()
+            .map(|rect| rect.x1)
+            .max()
+            .unwrap_or(0);
         (terminal.row, right, *index)
     });
     let mut spurs: Vec<Spur> = Vec::new();
@@ -320,7 +353,10 @@ pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>)
         let riser = risers.get(net);
         for channel in channels {
             let (track_y0, track_y1) = tracks[&(*channel, net.clone())];
-            let mine: Vec<&Spur> = spurs.iter().filter(|s| &s.net == net && s.channel == *channel).collect();
+            let mine: Vec<&Spur> = spurs
+                .iter()
+                .filter(|s| &s.net == net && s.channel == *channel)
+                .collect();
             let mut x0 = mine.iter().map(|s| s.rect.x0).min().unwrap_or(side);
             let mut x1 = mine.iter().map(|s| s.rect.x1).max().unwrap_or(side);
             if let Some((riser_x0, riser_x1)) = riser {
@@ -433,20 +469,25 @@ fn place_spur(
     }
     let mut reason = format!("no {} access shape", METAL2.name);
     for rect in &access {
-        let overlap = width.min(rect.width());
-        let columns = fit(overlap - 2 * enclosure, VIA2.space);
-        if columns == 0 {
-            reason = format!("its access shapes are narrower than one Via2");
-            continue;
+        // Widen the spur on a short access shape until its vias fit
+        let mut width = width;
+        let mut columns = fit(width.min(rect.width()) - 2 * enclosure, VIA2.space);
+        let most = fit(rect.width() - 2 * enclosure, VIA2.space);
+        while columns <= most
+            && (columns == 0
+                || needed.div_ceil(columns) > rows_fitting(rect.height() - 2 * enclosure, columns))
+        {
+            columns += 1;
         }
-        let rows = (needed + columns - 1) / columns;
-        if rows > rows_fitting(rect.height() - 2 * enclosure, columns) {
+        if columns == 0 || columns > most {
             reason = format!(
                 "its access shape {:?} cannot hold the {needed} Via2 that {:.2} mA needs",
                 rect, terminal.current
             );
             continue;
         }
+        width = width.max(columns as i64 * (VIA2.size + VIA2.space) - VIA2.space + 2 * enclosure);
+        let rows = needed.div_ceil(columns);
         let block = block_height(columns, rows) + 2 * enclosure;
         let (y0, y1) = if down {
             (track_y0, rect.y0 + block)
@@ -487,5 +528,8 @@ fn place_spur(
         }
         reason = format!("other spurs fill the width of its access shape {rect:?}");
     }
-    Err(format!("no room for the {} spur of {name} (net '{}'): {reason}", METAL3.name, terminal.net))
+    Err(format!(
+        "no room for the {} spur of {name} (net '{}'): {reason}",
+        METAL3.name, terminal.net
+    ))
 }

@@ -1,0 +1,11 @@
+# Floorplan for the layout tests
+
+[main_stage]
+rows = [["Q1", "Q1C", "M1C"]]
+spacing = 1.0
+channels = { VSS = 0, X = 0, VB1 = 0, C1 = 1, N1 = 1, Y = 1, VG1 = 1 }
+
+[aux_stage]
+rows = [["RE"], ["Q2A", "Q2CA", "Q2CB", "Q2B", "Q2C", "Q2CC", "Q2CD", "Q2D"]]
+spacing = 0.0
+channels = { E2 = 1, VSS = 1, X = 1, VB2 = 1, C2 = 2, Z = 2 }

@@ -1,0 +1,84 @@
+// GDS round trip of a placement
+use std::path::PathBuf;
+
+use gds21::{GdsElement, GdsLibrary};
+use limen_sizer::design::Design;
+use limen_sizer::layout::{devices, floorplan, gds, route};
+
+fn case(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases")
+        .join(name)
+}
+
+#[test]
+fn placement_round_trip() {
+    eprintln!("layout: round trip of main_stage placement");
+    let design = Design::load(None).unwrap();
+    let cell = design.cell("main_stage").unwrap();
+    let plan = floorplan::load(&case("layout_floorplan.toml"), cell).unwrap();
+    let cells = devices::load(&case("layout_main_stage.json"), cell).unwrap();
+    let layout = route::build(cell, &plan, &cells).unwrap();
+    assert_eq!(layout.placements.len(), 3);
+    assert_eq!((layout.bbox.x0, layout.bbox.y0), (0, 0));
+
+    // Write and read back
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("routing.gds");
+    gds::write(&layout, &path).unwrap();
+    let library = GdsLibrary::load(&path).unwrap();
+    let top = library
+        .structs
+        .iter()
+        .find(|s| s.name == "main_stage")
+        .unwrap();
+
+    // Check references
+    eprintln!("layout: checking {} references", layout.placements.len());
+    for placement in &layout.placements {
+        let found = top.elems.iter().any(|element| match element {
+            GdsElement::GdsStructRef(reference) => {
+                reference.name == placement.device_cell
+                    && reference.xy.x as i64 == placement.origin.0
+                    && reference.xy.y as i64 == placement.origin.1
+            }
+            _ => false,
+        });
+        assert!(
+            found,
+            "no reference for {} at {:?}",
+            placement.instance, placement.origin
+        );
+        let device = library
+            .structs
+            .iter()
+            .find(|s| s.name == placement.device_cell)
+            .unwrap();
+        assert!(device.elems.is_empty());
+    }
+
+    // Check labels
+    eprintln!("layout: checking {} labels", layout.pins.len());
+    assert_eq!(layout.pins.len(), cell.ports.len());
+    for pin in &layout.pins {
+        let (x, y) = pin.rect.center();
+        let found = top.elems.iter().any(|element| match element {
+            GdsElement::GdsTextElem(text) => {
+                text.string == pin.net
+                    && (text.layer, text.texttype) == pin.metal.text
+                    && (text.xy.x as i64, text.xy.y as i64) == (x, y)
+            }
+            _ => false,
+        });
+        assert!(found, "no label {} at ({x}, {y})", pin.net);
+    }
+
+    // Check the file is reproducible
+    eprintln!("layout: writing main_stage twice");
+    let again = folder.path().join("again.gds");
+    gds::write(&layout, &again).unwrap();
+    assert_eq!(
+        std::fs::read(&path).unwrap(),
+        std::fs::read(&again).unwrap()
+    );
+}
