@@ -8,18 +8,18 @@ MACRO aux_stage
     CLASS BLOCK  ;
     FOREIGN aux_stage 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 177.2 BY 32.75 ;
+    SIZE 95.08 BY 47.34 ;
     PIN X 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0 9.68 156.9 10.38 ; 
+                RECT 0 24.63 75.77 25.33 ; 
             LAYER Metal3 ;
-                RECT 2.9 9.68 3.6 20.195 ; 
-                RECT 68.6 9.68 69.3 20.195 ; 
-                RECT 90.5 9.68 91.2 20.195 ; 
-                RECT 156.2 9.68 156.9 20.195 ; 
+                RECT 9.37 18.735 10.07 25.33 ; 
+                RECT 75.07 18.735 75.77 25.33 ; 
+                RECT 33.2 24.63 33.9 41.625 ; 
+                RECT 55.1 24.63 55.8 41.625 ; 
         END 
     END X 
     PIN Z 
@@ -27,12 +27,12 @@ MACRO aux_stage
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0 26.51 135.05 29.51 ; 
+                RECT 0 25.57 75.82 28.57 ; 
             LAYER Metal3 ;
-                RECT 24.8 23.75 25.55 29.51 ; 
-                RECT 46.7 23.75 47.45 29.51 ; 
-                RECT 112.4 23.75 113.15 29.51 ; 
-                RECT 134.3 23.75 135.05 29.51 ; 
+                RECT 30.28 21.87 31.03 28.57 ; 
+                RECT 52.18 21.87 52.93 28.57 ; 
+                RECT 9.37 25.57 10.12 45.08 ; 
+                RECT 75.07 25.57 75.82 45.08 ; 
         END 
     END Z 
     PIN VB2 
@@ -40,12 +40,12 @@ MACRO aux_stage
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0 10.62 135 11.32 ; 
+                RECT 0 28.81 76.76 29.51 ; 
             LAYER Metal3 ;
-                RECT 24.8 10.62 25.5 20.195 ; 
-                RECT 46.7 10.62 47.4 20.195 ; 
-                RECT 112.4 10.62 113.1 20.195 ; 
-                RECT 134.3 10.62 135 20.195 ; 
+                RECT 31.27 18.735 31.97 29.51 ; 
+                RECT 53.17 18.735 53.87 29.51 ; 
+                RECT 10.36 28.81 11.06 41.625 ; 
+                RECT 76.06 28.81 76.76 41.625 ; 
         END 
     END VB2 
     PIN VSS 
@@ -53,57 +53,61 @@ MACRO aux_stage
         USE GROUND ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0 11.56 158.83 14.56 ; 
+                RECT 0 9.68 75.77 12.68 ; 
+                RECT 0 29.75 78.69 32.75 ; 
             LAYER Metal3 ;
-                RECT 82.86 7.13 85.86 14.56 ; 
-                RECT 86.1 0.94 86.8 14.56 ; 
-                RECT 4.83 11.56 5.53 18.955 ; 
-                RECT 25.74 11.56 26.44 18.955 ; 
-                RECT 47.64 11.56 48.34 18.955 ; 
-                RECT 70.53 11.56 71.23 18.955 ; 
-                RECT 92.43 11.56 93.13 18.955 ; 
-                RECT 113.34 11.56 114.04 18.955 ; 
-                RECT 135.24 11.56 135.94 18.955 ; 
-                RECT 158.13 11.56 158.83 18.955 ; 
+                RECT 0 9.68 3 32.75 ; 
+                RECT 44.54 7.13 47.54 12.68 ; 
+                RECT 47.78 0.94 48.48 12.68 ; 
+                RECT 9.37 9.68 10.07 17.075 ; 
+                RECT 29.78 9.68 30.48 17.075 ; 
+                RECT 51.68 9.68 52.38 17.075 ; 
+                RECT 75.07 9.68 75.77 17.075 ; 
+                RECT 12.29 29.75 12.99 40.385 ; 
+                RECT 34.14 29.75 34.84 40.385 ; 
+                RECT 56.04 29.75 56.74 40.385 ; 
+                RECT 77.99 29.75 78.69 40.385 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 78.46 0 100.74 9.08 ; 
-            RECT 2 18.4 23.9 25.91 ; 
-            RECT 23.9 18.4 45.8 25.91 ; 
-            RECT 45.8 18.4 67.7 25.91 ; 
-            RECT 67.7 18.4 89.6 25.91 ; 
-            RECT 89.6 18.4 111.5 25.91 ; 
-            RECT 111.5 18.4 133.4 25.91 ; 
-            RECT 133.4 18.4 155.3 25.91 ; 
-            RECT 155.3 18.4 177.2 25.91 ; 
+            RECT 40.14 0 62.42 9.08 ; 
+            RECT 7.48 16.52 29.38 24.03 ; 
+            RECT 29.38 16.52 51.28 24.03 ; 
+            RECT 51.28 16.52 73.18 24.03 ; 
+            RECT 73.18 16.52 95.08 24.03 ; 
+            RECT 7.48 39.83 29.38 47.34 ; 
+            RECT 29.38 39.83 51.28 47.34 ; 
+            RECT 51.28 39.83 73.18 47.34 ; 
+            RECT 73.18 39.83 95.08 47.34 ; 
         LAYER Metal2 ;
-            RECT 78.46 0 100.74 9.08 ; 
-            RECT 2 18.4 23.9 25.91 ; 
-            RECT 23.9 18.4 45.8 25.91 ; 
-            RECT 45.8 18.4 67.7 25.91 ; 
-            RECT 67.7 18.4 89.6 25.91 ; 
-            RECT 89.6 18.4 111.5 25.91 ; 
-            RECT 111.5 18.4 133.4 25.91 ; 
-            RECT 133.4 18.4 155.3 25.91 ; 
-            RECT 155.3 18.4 177.2 25.91 ; 
-            RECT 2.9 29.75 156.95 32.75 ; 
-            RECT 3.84 14.8 157.89 17.8 ; 
+            RECT 40.14 0 62.42 9.08 ; 
+            RECT 7.48 16.52 29.38 24.03 ; 
+            RECT 29.38 16.52 51.28 24.03 ; 
+            RECT 51.28 16.52 73.18 24.03 ; 
+            RECT 73.18 16.52 95.08 24.03 ; 
+            RECT 7.48 39.83 29.38 47.34 ; 
+            RECT 29.38 39.83 51.28 47.34 ; 
+            RECT 51.28 39.83 73.18 47.34 ; 
+            RECT 73.18 39.83 95.08 47.34 ; 
+            RECT 8.38 32.99 77.75 35.99 ; 
+            RECT 3.24 12.92 74.83 15.92 ; 
+            RECT 3.24 36.23 53.92 39.23 ; 
         LAYER Metal3 ;
-            RECT 79.62 3.37 82.62 17.8 ; 
-            RECT 2.9 23.75 3.65 32.75 ; 
-            RECT 3.84 14.8 4.59 21.845 ; 
-            RECT 25.79 22 26.54 32.75 ; 
-            RECT 47.69 22 48.44 32.75 ; 
-            RECT 68.6 23.75 69.35 32.75 ; 
-            RECT 69.54 14.8 70.29 21.845 ; 
-            RECT 90.5 23.75 91.25 32.75 ; 
-            RECT 91.44 14.8 92.19 21.845 ; 
-            RECT 113.39 22 114.14 32.75 ; 
-            RECT 135.29 22 136.04 32.75 ; 
-            RECT 156.2 23.75 156.95 32.75 ; 
-            RECT 157.14 14.8 157.89 21.845 ; 
+            RECT 3.24 12.92 6.24 39.23 ; 
+            RECT 41.3 3.37 44.3 15.92 ; 
+            RECT 8.38 21.87 9.13 35.99 ; 
+            RECT 8.38 12.92 9.13 19.965 ; 
+            RECT 32.21 20.12 32.96 35.99 ; 
+            RECT 54.11 20.12 54.86 35.99 ; 
+            RECT 74.08 21.87 74.83 35.99 ; 
+            RECT 74.08 12.92 74.83 19.965 ; 
+            RECT 11.3 32.99 12.05 43.275 ; 
+            RECT 30.28 32.99 31.03 45.08 ; 
+            RECT 31.27 36.23 32.02 43.275 ; 
+            RECT 52.18 32.99 52.93 45.08 ; 
+            RECT 53.17 36.23 53.92 43.275 ; 
+            RECT 77 32.99 77.75 43.275 ; 
     END 
 END aux_stage 
 END LIBRARY 
