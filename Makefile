@@ -42,7 +42,7 @@ lef: layout
 	for cell in $(CELLS); do cp $(BUILD)/$$cell/$$cell.lef lef/$$cell.lef; done
 
 test:
-	cargo test --release --locked
+	cargo test --release --locked -- --nocapture
 	bash tests/device_cells_test.sh
 
 signoff:

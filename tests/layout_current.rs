@@ -1,0 +1,49 @@
+// Wire widths against the net currents
+use std::path::PathBuf;
+
+use limen_sizer::design::Design;
+use limen_sizer::kit::{METAL2, METAL3, VIA2};
+use limen_sizer::layout::{devices, floorplan, route};
+
+fn case(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+}
+
+#[test]
+fn widths_follow_the_current_density() {
+    // 6 mA at 2 mA/um is 3 um; 6 mA at 0.4 mA a cut is 15 cuts
+    eprintln!("current: hand figures for 6 mA on Metal2, Metal3 and Via2");
+    assert_eq!(METAL2.width_for(6.0), 3000);
+    assert_eq!(METAL3.width_for(6.0), 3000);
+    assert_eq!(VIA2.count_for(6.0), 15);
+
+    eprintln!("current: just past 6 mA");
+    assert_eq!(METAL2.width_for(6.01), 3010);
+    assert_eq!(VIA2.count_for(6.01), 16);
+
+    eprintln!("current: a small current keeps the minimum width");
+    assert_eq!(METAL2.width_for(0.01), METAL2.width_min);
+}
+
+#[test]
+fn aux_trunks_carry_their_current() {
+    eprintln!("current: routing aux_stage");
+    let design = Design::load(None).unwrap();
+    let cell = design.cell("aux_stage").unwrap();
+    let plan = floorplan::load(&case("layout_floorplan.toml"), cell).unwrap();
+    let cells = devices::load(&case("layout_aux_stage.json"), cell).unwrap();
+    let layout = route::build(cell, &plan, &cells).unwrap();
+
+    // The widest Metal2 wire of each high-current net is its trunk
+    for net in ["E2", "C2", "Z"] {
+        let trunk = layout
+            .shapes
+            .iter()
+            .filter(|shape| shape.net == net && shape.layer == METAL2.drawing)
+            .map(|shape| shape.rect.width().min(shape.rect.height()))
+            .max()
+            .unwrap();
+        eprintln!("current: {net} trunk is {trunk} nm wide for {} mA", cell.current(net));
+        assert!(trunk >= 3000, "{net} trunk of {trunk} nm is too narrow for 6 mA");
+    }
+}

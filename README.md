@@ -47,7 +47,16 @@ CELL is main_stage or aux_stage. After a layout change, run `make lef` to regene
 
 ## The design file
 
-designs/hfus_lna.toml holds the cells, their ports, the devices with their kit model, pins and parameters, and the worst-case DC current of every net, which sets its wire width. The binary embeds this file, and `--design FILE` reads another one. Each device is one instance: write a second instance rather than a multiplier, because ngspice can drop an m= on a subcircuit without a warning. designs/hfus_lna.floorplan.toml gives the placement of every instance.
+designs/hfus_lna.toml holds the cells, their ports, the devices with their kit model, pins and parameters, and the worst-case DC current of every net, which sets its wire width. The binary embeds this file, and `--design FILE` reads another one. Each device is one instance: write a second instance rather than a multiplier, because ngspice can drop an m= on a subcircuit without a warning. designs/hfus_lna.floorplan.toml places every instance. For each cell it lists the rows of instances, bottom row first and each row from left to right, the spacing between device cells in um, and the routing channel of each net. Channel k runs below row k, and the last channel runs above the top row. A net's Metal2 trunk runs in its channel, and each terminal reaches it through a Metal3 spur. A net given a list of channels is joined by a Metal3 riser at the left edge, where every port also gets its pin and label.
+
+## The cells
+
+| Cell | Ports | Devices | Size |
+|---|---|---|---|
+| main_stage | X, Y, VB1, VG1, VSS | Q1 (npn13G2, Nx = 4), Q1C (npn13G2, Nx = 1), M1C (sg13_hv_nmos, W = 20 um, L = 0.45 um, 2 fingers) | 28.91 um x 22.04 um |
+| aux_stage | X, Z, VB2, VSS | Q2_1 to Q2_4 (npn13G2, Nx = 9), Q2C_1 to Q2C_4 (npn13G2, Nx = 9, cascode), RE (rppd, W = 20 um, L = 0.5 um, about 10 ohm) | 95.08 um x 47.34 um |
+
+Every device cell carries its own substrate tie, and every npn13G2 substrate terminal and hv MOS body is VSS. In aux_stage, Q2 and Q2C sit in two rows in the order A B B A over B A A B, so that the arrays share one centroid. The sizes come from the first-pass values of the plan, and the sizer replaces them in a later release. The cell sizes are the ones `limen-sizer layout` printed on 2026-12-21, and the same run of `signoff run signoff/hfus_lna.toml` gave areas of 632.77 um2 and 4453.7 um2, with drc, lvs, pex and lef passing for both cells.
 
 ## Commands
 
