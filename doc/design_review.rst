@@ -228,3 +228,17 @@ ideal bias sources, so their figures hold for that stand-in only.
      - ``studies/issue5`` (case3 decks) on the stand-in. The covering op and ac
        rows are not built yet and come with the bias and the sizer. Pending
        row limen:size:hfus_lna.
+   * - 19
+     - Layout. Wire resistance in Q2's emitter path is missing after
+       extraction
+     - RE is about 10 ohm, and the Metal2 and Metal3 from the four Q2 emitters
+       to RE add resistance in series with it. At 88 mOhm per square (the
+       kit's process specification, Metal2 and Metal3 typical), a 3 um trunk
+       of 50 um adds about 1.5 ohm for the farthest unit. signoff's pex notes
+       that Magic extracts no resistance in the wires to an npn13G2, so the
+       extracted netlist leaves this out.
+     - Erodes the hd2 margin and the Q1:Q2 mirror ratio
+     - Not built yet. The sizer must count the emitter wiring in RE, and the
+       floorplan keeps RE central under the Q2 rows.
+     - Not built yet. Comes with the sizer's wiring estimate beside the hd2
+       bench.
