@@ -1,13 +1,13 @@
 // Design file and SPICE writer
+mod common;
+
 use std::path::Path;
 use std::process::Command;
 
 use limen_sizer::circuit::{cell_request, Subcircuit};
 use limen_sizer::design::Design;
 
-fn case(name: &str) -> String {
-    format!("{}/tests/cases/{name}", env!("CARGO_MANIFEST_DIR"))
-}
+use common::case;
 
 fn binary() -> Command {
     Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
@@ -49,7 +49,9 @@ fn embedded_design_has_both_cells() {
 fn expect_failure(case_name: &str, words: &str) {
     let build = tempfile::tempdir().unwrap();
     let output = binary()
-        .args(["write", "--design", &case(case_name), "--build"])
+        .args(["write", "--design"])
+        .arg(case(case_name))
+        .arg("--build")
         .arg(build.path())
         .output()
         .unwrap();

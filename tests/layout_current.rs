@@ -1,13 +1,12 @@
 // Wire widths against the net currents
-use std::path::PathBuf;
+mod common;
+
 
 use limen_sizer::design::Design;
 use limen_sizer::kit::{METAL2, METAL3, VIA2};
 use limen_sizer::layout::{devices, floorplan, route};
 
-fn case(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
-}
+use common::case;
 
 #[test]
 fn widths_follow_the_current_density() {

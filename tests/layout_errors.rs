@@ -1,16 +1,14 @@
 // Layout input errors
-use std::path::{Path, PathBuf};
+mod common;
+
+use std::path::Path;
 use std::process::Command;
 
 use limen_sizer::design::Design;
 use limen_sizer::error::Error;
 use limen_sizer::layout;
 
-fn case(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases")
-        .join(name)
-}
+use common::case;
 
 fn build_with(devices: &str) -> tempfile::TempDir {
     let build = tempfile::tempdir().unwrap();

@@ -1,15 +1,12 @@
 // GDS round trip of a placement
-use std::path::PathBuf;
+mod common;
+
 
 use gds21::{GdsElement, GdsLibrary};
 use limen_sizer::design::Design;
 use limen_sizer::layout::{devices, floorplan, gds, route};
 
-fn case(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases")
-        .join(name)
-}
+use common::case;
 
 #[test]
 fn placement_round_trip() {

@@ -1,15 +1,12 @@
 // LEF read back through lef21
-use std::path::PathBuf;
+mod common;
+
 
 use lef21::{LefLibrary, LefMacroClass};
 use limen_sizer::design::Design;
 use limen_sizer::layout;
 
-fn case(name: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases")
-        .join(name)
-}
+use common::case;
 
 #[test]
 fn lef_reads_back() {
