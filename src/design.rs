@@ -77,7 +77,10 @@ impl Design {
             message,
         };
         if !(self.rsource > 0.0) {
-            return Err(fail(format!("rsource must be positive, not {}", self.rsource)));
+            return Err(fail(format!(
+                "rsource must be positive, not {}",
+                self.rsource
+            )));
         }
         if self.cells.is_empty() {
             return Err(fail("the design has no [[cell]]".into()));
@@ -120,7 +123,9 @@ impl Cell {
     fn validate(&self) -> std::result::Result<(), String> {
         let cell = &self.name;
         if cell.is_empty() || !cell.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            return Err(format!("cell name '{cell}' must be letters, digits and '_'"));
+            return Err(format!(
+                "cell name '{cell}' must be letters, digits and '_'"
+            ));
         }
         if self.devices.is_empty() {
             return Err(format!("cell '{cell}' has no devices"));
@@ -135,9 +140,14 @@ impl Cell {
         let mut used = BTreeSet::new();
         for device in &self.devices {
             if !names.insert(device.name.to_ascii_lowercase()) {
-                return Err(format!("cell '{cell}' has two devices named '{}'", device.name));
+                return Err(format!(
+                    "cell '{cell}' has two devices named '{}'",
+                    device.name
+                ));
             }
-            device.validate().map_err(|e| format!("cell '{cell}': {e}"))?;
+            device
+                .validate()
+                .map_err(|e| format!("cell '{cell}': {e}"))?;
             used.extend(device.pins.values().cloned());
         }
         for port in &self.ports {
@@ -162,7 +172,9 @@ impl Cell {
         }
         for net in self.current_ma.keys() {
             if !used.contains(net) {
-                return Err(format!("current_ma names '{net}', which cell '{cell}' does not use"));
+                return Err(format!(
+                    "current_ma names '{net}', which cell '{cell}' does not use"
+                ));
             }
         }
         Ok(())
@@ -184,10 +196,15 @@ impl Device {
     fn validate(&self) -> std::result::Result<(), String> {
         let name = &self.name;
         if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            return Err(format!("device name '{name}' must be letters, digits and '_'"));
+            return Err(format!(
+                "device name '{name}' must be letters, digits and '_'"
+            ));
         }
         let pins = kit::model_pins(&self.model).ok_or_else(|| {
-            format!("device '{name}' uses model '{}', which the kit has not", self.model)
+            format!(
+                "device '{name}' uses model '{}', which the kit has not",
+                self.model
+            )
         })?;
         for pin in pins {
             match self.pins.get(*pin) {
@@ -197,15 +214,22 @@ impl Device {
         }
         for pin in self.pins.keys() {
             if !pins.contains(&pin.as_str()) {
-                return Err(format!("device '{name}' has no pin '{pin}' in model '{}'", self.model));
+                return Err(format!(
+                    "device '{name}' has no pin '{pin}' in model '{}'",
+                    self.model
+                ));
             }
         }
         for (key, value) in &self.params {
             if key.eq_ignore_ascii_case("m") {
-                return Err(format!("device '{name}' sets m; repeat the instance instead"));
+                return Err(format!(
+                    "device '{name}' sets m; repeat the instance instead"
+                ));
             }
             if value.is_empty() || value.contains(char::is_whitespace) {
-                return Err(format!("device '{name}' has a bad value '{value}' for '{key}'"));
+                return Err(format!(
+                    "device '{name}' has a bad value '{value}' for '{key}'"
+                ));
             }
         }
         Ok(())

@@ -24,7 +24,10 @@ pub fn check_kit(name: &str) -> Result<()> {
 }
 
 pub fn model_pins(model: &str) -> Option<&'static [&'static str]> {
-    MODELS.iter().find(|(name, _)| *name == model).map(|(_, pins)| *pins)
+    MODELS
+        .iter()
+        .find(|(name, _)| *name == model)
+        .map(|(_, pins)| *pins)
 }
 
 // Layout layers and routing rules, lengths in nm

@@ -9,7 +9,11 @@ use limen_sizer::design::{Design, DEFAULT_DESIGN_NAME};
 use limen_sizer::error::{Error, Result};
 
 #[derive(Parser)]
-#[command(name = "limen-sizer", version, about = "Sizes IHP SG13G2 receive front ends and writes their views")]
+#[command(
+    name = "limen-sizer",
+    version,
+    about = "Sizes IHP SG13G2 receive front ends and writes their views"
+)]
 struct Cli {
     #[command(subcommand)]
     command: Command,
@@ -88,7 +92,12 @@ fn run(command: Command) -> Result<()> {
             }
             Ok(())
         }
-        Command::Layout { design, floorplan, build, cell } => {
+        Command::Layout {
+            design,
+            floorplan,
+            build,
+            cell,
+        } => {
             let design = Design::load(design.as_deref())?;
             let cell = design.cell(&cell)?;
             limen_sizer::layout::run(cell, &floorplan, &build)

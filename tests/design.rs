@@ -19,7 +19,8 @@ fn spice_writer_matches_known_circuit() {
     let path = Path::new("tests/cases/small_circuit.toml");
     let text = std::fs::read_to_string(case("small_circuit.toml")).unwrap();
     let design = Design::parse(&text, path).unwrap();
-    let netlist = Subcircuit::from_cell(&design.cells[0]).to_spice("tests/cases/small_circuit.toml");
+    let netlist =
+        Subcircuit::from_cell(&design.cells[0]).to_spice("tests/cases/small_circuit.toml");
     let expected = std::fs::read_to_string(case("small_circuit.spice")).unwrap();
     assert_eq!(netlist, expected);
 }
@@ -32,7 +33,11 @@ fn request_lists_each_device_cell_once() {
     let request = cell_request(aux, &design.kit, "test");
     assert_eq!(request.instances.len(), 9);
     assert_eq!(request.devices.len(), 2);
-    let q2 = request.instances.iter().filter(|i| i.name.starts_with("Q2")).count();
+    let q2 = request
+        .instances
+        .iter()
+        .filter(|i| i.name.starts_with("Q2"))
+        .count();
     assert_eq!(q2, 8);
 }
 
@@ -57,8 +62,15 @@ fn expect_failure(case_name: &str, words: &str) {
         .unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "{case_name} was accepted");
-    assert!(stderr.contains(words), "{case_name}: '{stderr}' lacks '{words}'");
-    assert_eq!(std::fs::read_dir(build.path()).unwrap().count(), 0, "{case_name} wrote files");
+    assert!(
+        stderr.contains(words),
+        "{case_name}: '{stderr}' lacks '{words}'"
+    );
+    assert_eq!(
+        std::fs::read_dir(build.path()).unwrap().count(),
+        0,
+        "{case_name} wrote files"
+    );
 }
 
 #[test]
@@ -95,13 +107,19 @@ fn missing_design_fails() {
 fn write_gives_netlist_and_request() {
     eprintln!("design: write on the embedded design");
     let build = tempfile::tempdir().unwrap();
-    let status = binary().args(["write", "--build"]).arg(build.path()).status().unwrap();
+    let status = binary()
+        .args(["write", "--build"])
+        .arg(build.path())
+        .status()
+        .unwrap();
     assert!(status.success());
     for cell in ["main_stage", "aux_stage"] {
-        let netlist = std::fs::read_to_string(build.path().join(cell).join(format!("{cell}.spice"))).unwrap();
+        let netlist =
+            std::fs::read_to_string(build.path().join(cell).join(format!("{cell}.spice"))).unwrap();
         assert!(netlist.contains(&format!(".subckt {cell} ")));
         assert!(!netlist.contains(" m="));
-        let request = std::fs::read_to_string(build.path().join(cell).join("devices.request.json")).unwrap();
+        let request =
+            std::fs::read_to_string(build.path().join(cell).join("devices.request.json")).unwrap();
         let value: serde_json::Value = serde_json::from_str(&request).unwrap();
         assert_eq!(value["kit"], "ihp-sg13g2");
     }

@@ -1,7 +1,6 @@
 // Wire widths against the net currents
 mod common;
 
-
 use limen_sizer::design::Design;
 use limen_sizer::kit::{METAL2, METAL3, VIA2};
 use limen_sizer::layout::{devices, floorplan, route};
@@ -42,7 +41,13 @@ fn aux_trunks_carry_their_current() {
             .map(|shape| shape.rect.width().min(shape.rect.height()))
             .max()
             .unwrap();
-        eprintln!("current: {net} trunk is {trunk} nm wide for {} mA", cell.current(net));
-        assert!(trunk >= 3000, "{net} trunk of {trunk} nm is too narrow for 6 mA");
+        eprintln!(
+            "current: {net} trunk is {trunk} nm wide for {} mA",
+            cell.current(net)
+        );
+        assert!(
+            trunk >= 3000,
+            "{net} trunk of {trunk} nm is too narrow for 6 mA"
+        );
     }
 }

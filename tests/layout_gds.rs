@@ -1,7 +1,6 @@
 // GDS round trip of a placement
 mod common;
 
-
 use gds21::{GdsElement, GdsLibrary};
 use limen_sizer::design::Design;
 use limen_sizer::layout::{devices, floorplan, gds, route};

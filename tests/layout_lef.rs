@@ -1,7 +1,6 @@
 // LEF read back through lef21
 mod common;
 
-
 use lef21::{LefLibrary, LefMacroClass};
 use limen_sizer::design::Design;
 use limen_sizer::layout;
