@@ -120,18 +120,13 @@ pub const METAL2: Metal = Metal {
     current_per_um: 2.0, // JMAXM2
 };
 
+// Metal3 shares the Mn rules and the current limit of Metal2
 pub const METAL3: Metal = Metal {
     name: "Metal3",
     drawing: (30, 0),
     pin: (30, 2),
     text: (30, 25),
-    width_min: 200,      // Mn.a
-    space: 210,          // Mn.b
-    wide: 390,           // Mn.e
-    space_wide: 240,     // Mn.e
-    huge: 10_000,        // Mn.f
-    space_huge: 600,     // Mn.f
-    current_per_um: 2.0, // JMAXM3
+    ..METAL2
 };
 
 // Enclosure is the endcap value on every side, so no via needs a side treated apart
