@@ -1,6 +1,7 @@
 # Device cells from kit PCells
 
 import json
+import math
 import os
 import sys
 
@@ -76,8 +77,7 @@ RING_CLEARANCE = {
     "Metal2": 250,
 }
 
-# DC current of each kind of device, mA, against the kit's Metal2 limit
-CURRENT_MA = {"npn": 1.5, "nmos": 1.0, "pmos": 1.0, "resistor": 6.0}
+# Metal2 current limit of the kit, mA per um
 METAL2_MA_PER_UM = 2.0
 
 
@@ -93,8 +93,8 @@ def snap_down(value, grid=GRID):
     return (value // grid) * grid
 
 
-def access_width(kind):
-    need = int(round(CURRENT_MA[kind] / METAL2_MA_PER_UM * 1000))
+def access_width(current_ma):
+    need = int(math.ceil(current_ma / METAL2_MA_PER_UM * 1000))
     return max(ACCESS, snap_up(need))
 
 
@@ -142,6 +142,10 @@ def read_request(path):
         extra = [p for p in params if p not in MODELS[model]["params"]]
         if extra:
             raise RequestError(f"device {name}: unexpected parameter {', '.join(extra)}")
+        current = device.get("current_ma")
+        if isinstance(current, bool) or not isinstance(current, (int, float)) \
+                or not math.isfinite(current) or current < 0:
+            raise RequestError(f"device {name} has no valid current_ma")
         if name in names:
             raise RequestError(f"device {name} is requested twice")
         names.add(name)
@@ -251,7 +255,7 @@ def metal2_access(drawing, box):
 
 # npn13G2: collector up, base down, and the kit's own tie ring contacted
 
-def draw_npn(drawing):
+def draw_npn(drawing, current):
     pins = drawing.pieces("Metal1.pin")
     if len(pins) != 2:
         raise RequestError("npn13G2 PCell does not show two Metal1 pins")
@@ -265,11 +269,13 @@ def draw_npn(drawing):
 
     # Widen the emitter across the ring, over the TRANS region
     e_bar = metal2_access(drawing, pya.Box(inner.left, emitter.bottom, inner.right, emitter.top))
+    if e_bar.height() < access_width(current):
+        raise RequestError(f"npn13G2 emitter bar of {e_bar.height()} nm cannot carry {current} mA")
 
     # Collector bar over the collector strip
     bottom = max(collector.bottom, emitter.top + M2_SPACE)
     c_bar = metal2_access(drawing, pya.Box(inner.left, bottom, inner.right,
-                                           bottom + max(NPN_COLLECTOR, access_width("npn"))))
+                                           bottom + max(NPN_COLLECTOR, access_width(current))))
     if c_bar.top > inner.top - RING_CLEARANCE["Metal1"]:
         raise RequestError("npn13G2 collector bar does not fit inside the ring")
 
@@ -312,7 +318,7 @@ def ring_sides(outer, inner, bar_top):
 
 # hv MOS: drain and source on Metal2 fingers, gates joined above
 
-def draw_mos(drawing, params, kind):
+def draw_mos(drawing, params, kind, current):
     fingers = int(params["ng"]) if params["ng"].isdigit() else 0
     if fingers not in (1, 2):
         raise RequestError(f"ng={fingers} is not supported, the wrapper draws ng 1 or 2")
@@ -322,7 +328,7 @@ def draw_mos(drawing, params, kind):
     gates = drawing.pieces("GatPoly")
     activ = max((p.bbox() for p in drawing.region("Activ").each()), key=lambda b: b.area())
     low, high = activ.bottom + 30, activ.top - 30
-    width = access_width(kind)
+    width = access_width(current)
     half = VIA1 // 2
 
     # Via1 column at x, with Metal1 from the PCell strip to it
@@ -386,12 +392,12 @@ def draw_mos(drawing, params, kind):
 
 # Resistors: each head on a Metal2 bar that points away from the body
 
-def draw_resistor(drawing):
+def draw_resistor(drawing, current):
     pins = drawing.pieces("Metal1.pin")
     if len(pins) != 2:
         raise RequestError("resistor PCell does not show two Metal1 pins")
     body = drawing.bbox("PolyRes")
-    length = access_width("resistor")
+    length = access_width(current)
     terminals = {}
     bars = []
     for name, pin in zip(("1", "2"), sorted(pins, key=lambda b: (b.bottom, b.left))):
@@ -473,12 +479,12 @@ def build_device(layout, library, device):
     drawing = Drawing(layout, cell)
 
     if kind == "npn":
-        terminals = draw_npn(drawing)
+        terminals = draw_npn(drawing, device["current_ma"])
     elif kind in ("nmos", "pmos"):
-        terminals = draw_mos(drawing, device["params"], kind)
+        terminals = draw_mos(drawing, device["params"], kind, device["current_ma"])
         terminals["b"] = draw_ring(drawing, kind)
     else:
-        terminals = draw_resistor(drawing)
+        terminals = draw_resistor(drawing, device["current_ma"])
         terminals["bn"] = draw_ring(drawing, kind)
 
     # Box with its halo, lower-left moved to the origin

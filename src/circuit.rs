@@ -99,6 +99,7 @@ pub struct DeviceRequest {
     pub name: String,
     pub model: String,
     pub params: BTreeMap<String, String>,
+    pub current_ma: f64,
 }
 
 #[derive(Debug, Serialize)]
@@ -122,13 +123,20 @@ pub fn cell_request(cell: &Cell, kit: &str, source: &str) -> CellRequest {
     let mut instances = Vec::new();
     for device in &cell.devices {
         let name = device_cell_name(device);
-        devices
+        let current = device
+            .pin_order()
+            .iter()
+            .map(|pin| cell.pin_current(device, pin))
+            .fold(0.0, f64::max);
+        let entry = devices
             .entry(name.clone())
             .or_insert_with(|| DeviceRequest {
                 name: name.clone(),
                 model: device.model.clone(),
                 params: device.params.clone(),
+                current_ma: 0.0,
             });
+        entry.current_ma = entry.current_ma.max(current);
         instances.push(InstanceRequest {
             name: device.name.clone(),
             device: name,

@@ -120,6 +120,23 @@ impl Cell {
         self.current_ma.get(net).copied().unwrap_or(0.0)
     }
 
+    // A net's current shared evenly among the like pins of like devices on it
+    pub fn pin_current(&self, device: &Device, pin: &str) -> f64 {
+        if kit::is_body_pin(&device.model, pin) {
+            return 0.0;
+        }
+        let Some(net) = device.pins.get(pin) else {
+            return 0.0;
+        };
+        let sharing = self
+            .devices
+            .iter()
+            .filter(|other| other.model == device.model && other.pins.get(pin) == Some(net))
+            .count()
+            .max(1);
+        self.current(net) / sharing as f64
+    }
+
     fn validate(&self) -> std::result::Result<(), String> {
         let cell = &self.name;
         if cell.is_empty() || !cell.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {

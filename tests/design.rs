@@ -124,3 +124,55 @@ fn write_gives_netlist_and_request() {
         assert_eq!(value["kit"], "ihp-sg13g2");
     }
 }
+
+#[test]
+fn request_carries_the_largest_pin_current() {
+    // C2 is 6 mA over four like collectors, so 1.5 mA each; RE takes all of E2
+    eprintln!("design: device currents of the embedded aux_stage");
+    let design = Design::load(None).unwrap();
+    let aux = design.cell("aux_stage").unwrap();
+    let request = cell_request(aux, &design.kit, "test");
+    let current = |name: &str| {
+        request
+            .devices
+            .iter()
+            .find(|d| d.name.starts_with(name))
+            .unwrap()
+            .current_ma
+    };
+    assert_eq!(current("npn13G2_Nx9"), 1.5);
+    assert_eq!(current("rppd"), 6.0);
+
+    // Two instances of one device cell on unequal nets, in both orders
+    for (first, second) in [(2.0, 0.5), (0.5, 2.0)] {
+        eprintln!("design: instances at {first} mA and {second} mA");
+        let text = format!(
+            r#"
+block = "pair"
+kit = "ihp-sg13g2"
+rsource = 50.0
+[[cell]]
+name = "pair"
+ports = ["A", "B", "VSS"]
+[[cell.device]]
+name = "Q1"
+model = "npn13G2"
+pins = {{ c = "A", b = "VSS", e = "VSS", bn = "VSS" }}
+params = {{ Nx = "1" }}
+[[cell.device]]
+name = "Q2"
+model = "npn13G2"
+pins = {{ c = "B", b = "VSS", e = "VSS", bn = "VSS" }}
+params = {{ Nx = "1" }}
+[cell.current_ma]
+A = {first}
+B = {second}
+VSS = 0.1
+"#
+        );
+        let design = Design::parse(&text, Path::new("inline.toml")).unwrap();
+        let request = cell_request(&design.cells[0], &design.kit, "test");
+        assert_eq!(request.devices.len(), 1);
+        assert_eq!(request.devices[0].current_ma, 2.0);
+    }
+}

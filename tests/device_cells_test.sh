@@ -136,6 +136,8 @@ if grep -q "top cells$" <<<"$report"; then pass "$report"; else fail "$report"; 
 expect_refusal garbled "$cases/device_garbled.request.json" "not valid JSON"
 expect_refusal unknown_model "$cases/device_unknown_model.request.json" "npn99"
 expect_refusal nokit "$cases/device_nokit.request.json" "nokit"
+expect_refusal no_current "$cases/device_no_current.request.json" "no valid current_ma"
+expect_refusal overcurrent "$cases/device_overcurrent.request.json" "cannot carry 3.2 mA"
 
 # Merge
 echo "merge.py joins devices and routing"

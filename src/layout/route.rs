@@ -7,7 +7,7 @@ use super::{Layout, Pin, Placement, Rect, Shape};
 use crate::circuit::device_cell_name;
 use crate::design::Cell;
 use crate::error::{Error, Result};
-use crate::kit::{self, GRID, METAL2, METAL3, VIA2};
+use crate::kit::{GRID, METAL2, METAL3, VIA2};
 
 // Trunks keep the Mn.f spacing from every device bbox, since device metal may reach its edge
 const CLEARANCE: i64 = METAL2.space_huge;
@@ -136,27 +136,12 @@ pub fn build(cell: &Cell, plan: &CellPlan, cells: &BTreeMap<String, DeviceCell>)
         }
     }
 
-    // Share a net's current among parallel pins of one kind
-    let mut parallel: BTreeMap<(&str, &str, &str), usize> = BTreeMap::new();
-    for device in &cell.devices {
-        for pin in device.pin_order() {
-            let net = device.pins[*pin].as_str();
-            *parallel
-                .entry((net, device.model.as_str(), pin))
-                .or_default() += 1;
-        }
-    }
-
     // Collect terminals
     let mut terminals = Vec::new();
     for device in &cell.devices {
         for pin in device.pin_order() {
             let net = &device.pins[*pin];
-            let current = if kit::is_body_pin(&device.model, pin) {
-                0.0
-            } else {
-                cell.current(net) / parallel[&(net.as_str(), device.model.as_str(), *pin)] as f64
-            };
+            let current = cell.pin_current(device, pin);
             terminals.push(Terminal {
                 instance: device.name.clone(),
                 pin: pin.to_string(),
