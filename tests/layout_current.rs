@@ -3,9 +3,8 @@ mod common;
 
 use limen_sizer::design::Design;
 use limen_sizer::kit::{METAL2, METAL3, VIA2};
-use limen_sizer::layout::{devices, floorplan, route};
 
-use common::case;
+use common::route_case;
 
 #[test]
 fn widths_follow_the_current_density() {
@@ -28,9 +27,7 @@ fn aux_trunks_carry_their_current() {
     eprintln!("current: routing aux_stage");
     let design = Design::load(None).unwrap();
     let cell = design.cell("aux_stage").unwrap();
-    let plan = floorplan::load(&case("layout_floorplan.toml"), cell).unwrap();
-    let cells = devices::load(&case("layout_aux_stage.json"), cell).unwrap();
-    let layout = route::build(cell, &plan, &cells).unwrap();
+    let layout = route_case("aux_stage");
 
     // The widest Metal2 wire of each high-current net is its trunk
     for net in ["E2", "C2", "Z"] {

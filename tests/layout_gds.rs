@@ -3,18 +3,16 @@ mod common;
 
 use gds21::{GdsElement, GdsLibrary};
 use limen_sizer::design::Design;
-use limen_sizer::layout::{devices, floorplan, gds, route};
+use limen_sizer::layout::gds;
 
-use common::case;
+use common::route_case;
 
 #[test]
 fn placement_round_trip() {
     eprintln!("layout: round trip of main_stage placement");
     let design = Design::load(None).unwrap();
     let cell = design.cell("main_stage").unwrap();
-    let plan = floorplan::load(&case("layout_floorplan.toml"), cell).unwrap();
-    let cells = devices::load(&case("layout_main_stage.json"), cell).unwrap();
-    let layout = route::build(cell, &plan, &cells).unwrap();
+    let layout = route_case("main_stage");
     assert_eq!(layout.placements.len(), 3);
     assert_eq!((layout.bbox.x0, layout.bbox.y0), (0, 0));
 

@@ -5,7 +5,7 @@ use lef21::{LefLibrary, LefMacroClass};
 use limen_sizer::design::Design;
 use limen_sizer::layout;
 
-use common::case;
+use common::{case, route_case};
 
 #[test]
 fn lef_reads_back() {
@@ -25,9 +25,19 @@ fn lef_reads_back() {
     let block = &library.macros[0];
     assert_eq!(block.name, "aux_stage");
     assert!(matches!(block.class, Some(LefMacroClass::Block { .. })));
+    // Compare the size with the routed box, so a swapped or scaled size fails
     let (width, height) = block.size.unwrap();
+    let routed = route_case("aux_stage").bbox;
     eprintln!("layout: aux_stage LEF size {width} x {height} um");
-    assert!(width > 0.into() && height > 0.into());
+    assert_eq!(
+        width.to_string(),
+        format!("{}", routed.width() as f64 / 1000.0)
+    );
+    assert_eq!(
+        height.to_string(),
+        format!("{}", routed.height() as f64 / 1000.0)
+    );
+    assert_ne!(routed.width(), routed.height());
 
     // Check pins
     let pins: Vec<&str> = block.pins.iter().map(|pin| pin.name.as_str()).collect();
