@@ -23,7 +23,7 @@ write: tool
 # Kit PCells for every cell
 cells: write
 	for cell in $(CELLS); do \
-	  $(KLAYOUT) -rd request=$(BUILD)/$$cell/devices.request.json -r layout/device_cells.py || exit 1; \
+	  $(KLAYOUT) -rd request=$(BUILD)/$$cell/devices.request.json -r klayout/device_cells.py || exit 1; \
 	done
 
 # Placement, routing and LEF
@@ -34,7 +34,7 @@ layout: cells
 
 merge: layout
 	for cell in $(CELLS); do \
-	  $(KLAYOUT) -rd cell=$$cell -rd build=$(BUILD) -r layout/merge.py || exit 1; \
+	  $(KLAYOUT) -rd cell=$$cell -rd build=$(BUILD) -r klayout/merge.py || exit 1; \
 	done
 
 # Regenerate the committed LEF views

@@ -17,7 +17,7 @@ cells, main_stage (Q1, Q1C, M1C) and aux_stage (the Q2 and Q2C arrays with
 RE), which are entered in signoff for drc, lvs, pex and lef. The sizer, the
 device tables, the benches, the bias, the hfus_lna top and the project's own
 checks are not built yet, so most rows name a covering test that comes with a
-later part. The schematic runs of rows 16 to 18 are in ``studies/issue5`` and use
+later part. The schematic runs of rows 16 to 18 are in ``studies/second_review`` and use
 ideal bias sources, so their figures hold for that stand-in only.
 
 .. list-table:: Findings and their covering tests
@@ -195,7 +195,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        1.07 V, with gain and S11 within 0.1 dB. A clamp across Q2C moves the
        stress onto Q2 (2.4 V). The headroom check must ramp until IN settles
        with the coupling capacitor and add the positive pulse.
-     - ``studies/issue5`` (case1 decks) on the stand-in. The covering check is
+     - ``studies/second_review`` (case1 decks) on the stand-in. The covering check is
        not built yet and comes with the headroom check. Pending row
        limen:check:headroom.
    * - 17
@@ -212,7 +212,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        that gate CI. Supply current and IN must reach their operating-point
        values after a fast and a slow VDD ramp at all nine points, and the
        phase margin must reach 45 degrees.
-     - ``studies/issue5`` (case2 deck) on the stand-in. The checks are not built
+     - ``studies/second_review`` (case2 deck) on the stand-in. The checks are not built
        yet and come with the bias. Pending rows limen:check:startup and
        limen:check:stability.
    * - 18
@@ -225,7 +225,7 @@ ideal bias sources, so their figures hold for that stand-in only.
      - Blocks the s11 row
      - Not built yet. P1 and NT are mirrored from one PTAT reference branch,
        and NT leaves the list of currents that may use a flatter reference.
-     - ``studies/issue5`` (case3 decks) on the stand-in. The covering op and ac
+     - ``studies/second_review`` (case3 decks) on the stand-in. The covering op and ac
        rows are not built yet and come with the bias and the sizer. Pending
        row limen:size:hfus_lna.
    * - 19

@@ -34,7 +34,7 @@ device_cells() {
     mkdir -p "$work/$name"
     cp "$request" "$work/$name/devices.request.json"
     (cd "$work" && klayout -zz -rd request="$name/devices.request.json" \
-        -r "$root/layout/device_cells.py") >"$work/$name.out" 2>"$work/$name.err"
+        -r "$root/klayout/device_cells.py") >"$work/$name.out" 2>"$work/$name.err"
 }
 
 # Expect a clear failure that leaves no devices.json
@@ -167,7 +167,7 @@ routing() {
         -rd out="$work/build/all/routing.gds" -r "$work/routing.py"
 }
 merge() {
-    (cd "$work" && klayout -zz -rd cell=all -rd build=build -r "$root/layout/merge.py") \
+    (cd "$work" && klayout -zz -rd cell=all -rd build=build -r "$root/klayout/merge.py") \
         >"$work/merge.out" 2>"$work/merge.err"
 }
 routing ""

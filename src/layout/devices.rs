@@ -61,7 +61,7 @@ pub fn load(path: &Path, cell: &Cell) -> Result<BTreeMap<String, DeviceCell>> {
         Ok(text) => text,
         Err(error) if error.kind() == std::io::ErrorKind::NotFound => {
             return Err(fail(
-                "the file is missing; run layout/device_cells.py for this cell first".into(),
+                "the file is missing; run klayout/device_cells.py for this cell first".into(),
             ))
         }
         Err(source) => {

@@ -85,7 +85,7 @@ def main():
     name = globals().get("cell")
     build = globals().get("build") or "build"
     if not name:
-        sys.stderr.write("merge: error: no cell given (klayout -zz -rd cell=CELL -rd build=build -r layout/merge.py)\n")
+        sys.stderr.write("merge: error: no cell given (klayout -zz -rd cell=CELL -rd build=build -r klayout/merge.py)\n")
         return 1
     folder = os.path.join(build, name)
     output = os.path.join(folder, f"{name}.gds")

@@ -540,7 +540,7 @@ def make_static(layout, cell):
 def main():
     path = globals().get("request")
     if not path:
-        sys.stderr.write("device_cells: error: no request given (klayout -zz -rd request=FILE -r layout/device_cells.py)\n")
+        sys.stderr.write("device_cells: error: no request given (klayout -zz -rd request=FILE -r klayout/device_cells.py)\n")
         return 1
     folder = os.path.dirname(path) or "."
     json_path = os.path.join(folder, "devices.json")
@@ -582,7 +582,7 @@ def main():
 
     result = {
         "cell": spec["cell"],
-        "generator": f"layout/device_cells.py from {path}",
+        "generator": f"klayout/device_cells.py from {path}",
         "unit": "nm",
         "devices": entries,
     }

@@ -37,10 +37,10 @@ Run the sign-off on what you have just built:
 |---|---|---|
 | Schematic netlist of each cell | build/CELL/CELL.spice | `limen-sizer write` |
 | Device-cell request | build/CELL/devices.request.json | `limen-sizer write` |
-| Device cells and their terminal shapes | build/CELL/devices.gds, build/CELL/devices.json | layout/device_cells.py |
+| Device cells and their terminal shapes | build/CELL/devices.gds, build/CELL/devices.json | klayout/device_cells.py |
 | Placement and routing | build/CELL/routing.gds | `limen-sizer layout` |
 | LEF abstract | build/CELL/CELL.lef (committed copy in lef/) | `limen-sizer layout` |
-| Merged layout | build/CELL/CELL.gds | layout/merge.py |
+| Merged layout | build/CELL/CELL.gds | klayout/merge.py |
 | Sign-off report | build/signoff/hfus_lna/report.json | `signoff run signoff/hfus_lna.toml` |
 
 CELL is main_stage or aux_stage. After a layout change, run `make lef` to regenerate the committed LEF views in lef/, because the sign-off compares them with the ones just built.
