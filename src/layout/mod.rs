@@ -5,13 +5,16 @@ use crate::design::Cell;
 use crate::error::{Error, Result};
 use crate::kit::{self, GdsLayer};
 
+mod channels;
 pub mod devices;
 pub mod floorplan;
 pub mod gds;
 pub mod geometry;
 pub mod lef;
 pub mod paths;
+mod place;
 pub mod route;
+mod vias;
 
 pub use geometry::Rect;
 pub use paths::{devices_path, lef_path, routing_path};
@@ -45,6 +48,7 @@ pub struct Layout {
     pub placements: Vec<Placement>,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    pub spurs: Vec<route::SpurRecord>,
     pub bbox: Rect,
 }
 
@@ -59,6 +63,9 @@ impl Layout {
         }
         for pin in &mut self.pins {
             pin.rect = pin.rect.translate(dx, dy);
+        }
+        for spur in &mut self.spurs {
+            spur.translate(dx, dy);
         }
         self.bbox = self.bbox.translate(dx, dy);
     }
