@@ -92,6 +92,12 @@ fn multiplier_fails() {
 }
 
 #[test]
+fn upper_case_multiplier_fails() {
+    eprintln!("design: an M= multiplier in upper case must fail");
+    expect_failure("design_m_upper.toml", "repeat the instance");
+}
+
+#[test]
 fn open_pin_fails() {
     eprintln!("design: an unconnected pin must fail");
     expect_failure("design_open_pin.toml", "leaves pin 'b' unconnected");
@@ -174,5 +180,48 @@ VSS = 0.1
         let request = cell_request(&design.cells[0], &design.kit, "test");
         assert_eq!(request.devices.len(), 1);
         assert_eq!(request.devices[0].current_ma, 2.0);
+    }
+}
+
+#[test]
+fn pin_current_follows_like_pins() {
+    let design = Design::load(None).unwrap();
+    let cases = [
+        // C1 is 1.0 mA with one npn13G2 collector on it; Q1C reaches C1 by its emitter
+        ("main_stage", "Q1", "c", 1.0),
+        // C1 is 1.0 mA with one npn13G2 emitter on it
+        ("main_stage", "Q1C", "e", 1.0),
+        // VSS is 1.0 mA with one npn13G2 emitter on it
+        ("main_stage", "Q1", "e", 1.0),
+        // Y is 1.0 mA with one sg13_hv_nmos drain on it
+        ("main_stage", "M1C", "d", 1.0),
+        // the hv MOS body carries no DC current
+        ("main_stage", "M1C", "b", 0.0),
+        // C2 is 6.0 mA over four npn13G2 collectors
+        ("aux_stage", "Q2_1", "c", 1.5),
+        // C2 is 6.0 mA over four npn13G2 emitters, those of Q2C_1 to Q2C_4
+        ("aux_stage", "Q2C_1", "e", 1.5),
+        // E2 is 6.0 mA over four npn13G2 emitters
+        ("aux_stage", "Q2_4", "e", 1.5),
+        // E2 is 6.0 mA with one rppd pin 1 on it
+        ("aux_stage", "RE", "1", 6.0),
+        // VSS is 6.0 mA with one rppd pin 2 on it
+        ("aux_stage", "RE", "2", 6.0),
+        // X is 0.2 mA over four npn13G2 bases
+        ("aux_stage", "Q2_1", "b", 0.05),
+        // the npn13G2 substrate carries no DC current, although VSS has 6.0 mA
+        ("aux_stage", "Q2_1", "bn", 0.0),
+    ];
+    for (cell_name, instance, pin, expected) in cases {
+        let cell = design.cell(cell_name).unwrap();
+        let device = cell.devices.iter().find(|d| d.name == instance).unwrap();
+        let current = cell.pin_current(device, pin);
+        eprintln!(
+            "design: {cell_name} {instance}.{pin} carries {current} mA, {expected} mA on paper"
+        );
+        assert!(
+            (current - expected).abs() < 1e-12,
+            "{cell_name} {instance}.{pin}: {current} mA, not {expected} mA"
+        );
     }
 }

@@ -1,8 +1,10 @@
 // Shared test inputs
 use std::path::PathBuf;
 
-use limen_sizer::design::Design;
-use limen_sizer::layout::{devices, floorplan, route, Layout};
+use limen_sizer::design::{Cell, Design};
+use limen_sizer::kit::GdsLayer;
+use limen_sizer::layout::floorplan::CellPlan;
+use limen_sizer::layout::{devices, floorplan, route, Layout, Rect, Shape};
 
 pub fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -18,4 +20,94 @@ pub fn route_case(cell_name: &str) -> Layout {
     let plan = floorplan::load(&case("layout_floorplan.toml"), cell).unwrap();
     let cells = devices::load(&case(&format!("layout_{cell_name}.json")), cell).unwrap();
     route::build(cell, &plan, &cells).unwrap()
+}
+
+// A device terminal and its access shapes where its cell is placed
+#[allow(dead_code)]
+pub struct PlacedTerminal {
+    pub instance: String,
+    pub pin: String,
+    pub net: String,
+    pub model: String,
+    pub access: Vec<Rect>,
+}
+
+#[allow(dead_code)]
+pub struct Routed {
+    pub cell: Cell,
+    pub plan: CellPlan,
+    pub layout: Layout,
+    pub terminals: Vec<PlacedTerminal>,
+}
+
+#[allow(dead_code)]
+impl Routed {
+    pub fn name(&self) -> &str {
+        &self.cell.name
+    }
+
+    pub fn terminal(&self, instance: &str, pin: &str) -> &PlacedTerminal {
+        self.terminals
+            .iter()
+            .find(|t| t.instance == instance && t.pin == pin)
+            .unwrap_or_else(|| panic!("{}: no terminal {instance}.{pin}", self.name()))
+    }
+
+    // Nets that reach one terminal and no port stay unrouted
+    pub fn is_routed(&self, net: &str) -> bool {
+        let reach = self.terminals.iter().filter(|t| t.net == net).count();
+        reach > 1 || self.cell.ports.iter().any(|port| port == net)
+    }
+
+    pub fn shapes_on(&self, layer: GdsLayer) -> Vec<&Shape> {
+        self.layout
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == layer)
+            .collect()
+    }
+}
+
+// Route one embedded cell on designs/hfus_lna.floorplan.toml and its copied devices.json
+#[allow(dead_code)]
+pub fn route_real(cell_name: &str) -> Routed {
+    eprintln!("routing: {cell_name} on the design's floorplan");
+    let design = Design::load(None).unwrap();
+    let cell = design.cell(cell_name).unwrap().clone();
+    let floorplan =
+        PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs/hfus_lna.floorplan.toml");
+    let plan = floorplan::load(&floorplan, &cell).unwrap();
+    let cells = devices::load(&case(&format!("layout_{cell_name}.json")), &cell).unwrap();
+    let layout = route::build(&cell, &plan, &cells).unwrap();
+
+    // Move each access shape to its placement
+    let mut terminals = Vec::new();
+    for placement in &layout.placements {
+        let device = cell
+            .devices
+            .iter()
+            .find(|d| d.name == placement.instance)
+            .unwrap();
+        let drawn = &cells[&placement.device_cell];
+        let (dx, dy) = placement.origin;
+        for pin in device.pin_order() {
+            terminals.push(PlacedTerminal {
+                instance: device.name.clone(),
+                pin: pin.to_string(),
+                net: device.pins[*pin].clone(),
+                model: device.model.clone(),
+                access: drawn
+                    .access(pin)
+                    .iter()
+                    .map(|rect| rect.translate(dx, dy))
+                    .collect(),
+            });
+        }
+    }
+    Routed {
+        cell,
+        plan,
+        layout,
+        terminals,
+    }
 }
