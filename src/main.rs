@@ -43,6 +43,23 @@ enum Command {
         #[arg(long)]
         cell: String,
     },
+    /// Work out a routed net's wire resistance from its drawn shapes
+    Wiring {
+        #[arg(long)]
+        design: Option<PathBuf>,
+        #[arg(long, default_value = "designs/hfus_lna.floorplan.toml")]
+        floorplan: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        #[arg(long)]
+        cell: String,
+        /// Net to model
+        #[arg(long)]
+        net: String,
+        /// Reference terminal, INSTANCE.PIN
+        #[arg(long)]
+        to: String,
+    },
 }
 
 fn main() -> ExitCode {
@@ -101,6 +118,18 @@ fn run(command: Command) -> Result<()> {
             let design = Design::load(design.as_deref())?;
             let cell = design.cell(&cell)?;
             limen_sizer::layout::run(cell, &floorplan, &build)
+        }
+        Command::Wiring {
+            design,
+            floorplan,
+            build,
+            cell,
+            net,
+            to,
+        } => {
+            let design = Design::load(design.as_deref())?;
+            let cell = design.cell(&cell)?;
+            limen_sizer::layout::wiring::run(cell, &floorplan, &build, &net, &to)
         }
     }
 }

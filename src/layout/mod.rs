@@ -12,6 +12,7 @@ pub mod geometry;
 pub mod lef;
 pub mod paths;
 pub mod route;
+pub mod wiring;
 
 pub use geometry::Rect;
 pub use paths::{devices_path, lef_path, routing_path};

@@ -1,0 +1,360 @@
+// Wire resistance from drawn shapes
+mod common;
+
+use std::path::PathBuf;
+use std::process::Command;
+
+use limen_sizer::design::Design;
+use limen_sizer::layout::wiring::{
+    farthest, nearest, Level, Net, Terminal, Wire, SHEET_MAX, SHEET_MIN, SHEET_TARGET,
+};
+use limen_sizer::layout::{devices, floorplan, route, Rect};
+
+use common::case;
+
+// Fifteen Via2 cuts, five across and three high, centred on (x, y)
+fn block(x: i64, y: i64) -> Vec<Rect> {
+    let mut cuts = Vec::new();
+    for row in 0..3 {
+        for column in 0..5 {
+            let x0 = x - 915 + column * 410;
+            let y0 = y - 505 + row * 410;
+            cuts.push(Rect::new(x0, y0, x0 + 190, y0 + 190));
+        }
+    }
+    cuts
+}
+
+// Square Metal3 stub centred on a block, fed at its middle
+fn stub(name: &str, x: i64) -> (Wire, Terminal) {
+    let rect = Rect::new(x - 1500, 0, x + 1500, 3000);
+    let wire = Wire {
+        level: Level::Metal3,
+        rect,
+    };
+    let terminal = Terminal {
+        name: name.to_string(),
+        kind: "stub".to_string(),
+        level: Level::Metal3,
+        taps: vec![rect],
+    };
+    (wire, terminal)
+}
+
+// 3 um x 53 um Metal2 trunk with a 15-cut block and stub at each given x
+fn trunk(stubs: &[(&str, i64)]) -> Net {
+    let mut net = Net {
+        name: "T".to_string(),
+        wires: vec![Wire {
+            level: Level::Metal2,
+            rect: Rect::new(0, 0, 53000, 3000),
+        }],
+        cuts: Vec::new(),
+        terminals: Vec::new(),
+    };
+    for (name, x) in stubs {
+        let (wire, terminal) = stub(name, *x);
+        net.wires.push(wire);
+        net.terminals.push(terminal);
+        net.cuts.extend(block(*x, 1500));
+    }
+    net
+}
+
+fn close(value: f64, expected: f64, tolerance: f64) -> bool {
+    (value - expected).abs() <= tolerance * expected.abs()
+}
+
+#[test]
+fn trunk_matches_the_hand_calculation() {
+    // Block centres 50 um apart on a 3 um trunk, each block 15 cuts
+    eprintln!("wiring: 50 um trunk between two 15-cut blocks");
+    let net = trunk(&[("A", 1500), ("B", 51500)]);
+    let cases = [
+        (SHEET_TARGET, 0.088 * 50.0 / 3.0 + 2.0 * 9.0 / 15.0),
+        (SHEET_MIN, 0.073 * 50.0 / 3.0 + 2.0 * 5.0 / 15.0),
+        (SHEET_MAX, 0.103 * 50.0 / 3.0 + 2.0 * 20.0 / 15.0),
+    ];
+    for (sheet, expected) in cases {
+        let value = net.resistance("A", "B", &sheet).unwrap();
+        eprintln!(
+            "wiring: {} values give {value:.4} ohm, hand calculation {expected:.4} ohm",
+            sheet.name
+        );
+        assert!(close(value, expected, 0.01));
+    }
+
+    // Swapped length and width, a doubled term or an undivided block land outside 1 %
+    let target = 2.0 * 9.0 / 15.0 + 0.088 * 50.0 / 3.0;
+    for slip in [
+        2.0 * 9.0 / 15.0 + 0.088 * 3.0 / 50.0,
+        2.0 * 9.0 / 15.0 + 2.0 * 0.088 * 50.0 / 3.0,
+        2.0 * 2.0 * 9.0 / 15.0 + 0.088 * 50.0 / 3.0,
+        2.0 * 9.0 + 0.088 * 50.0 / 3.0,
+    ] {
+        assert!(!close(slip, target, 0.01));
+    }
+
+    // Reverse the ends
+    let back = net.resistance("B", "A", &SHEET_TARGET).unwrap();
+    eprintln!("wiring: B to A gives {back:.4} ohm");
+    assert!(close(back, target, 1e-9));
+}
+
+#[test]
+fn farther_terminal_has_the_larger_resistance() {
+    // Reference at 1.5 um, near terminal 20 um and far terminal 40 um along the trunk
+    let near_alone = 0.088 * 20.0 / 3.0 + 2.0 * 0.6;
+    let far_alone = 0.088 * 40.0 / 3.0 + 2.0 * 0.6;
+
+    // Equal share: 1 A through the reference block and the first 20 um, 0.5 A beyond
+    let first = 0.6 + 0.088 * 20.0 / 3.0;
+    let near_shared = first + 0.5 * 0.6;
+    let far_shared = first + 0.5 * 0.088 * 20.0 / 3.0 + 0.5 * 0.6;
+
+    for order in [
+        [("REF", 1500), ("NEAR", 21500), ("FAR", 41500)],
+        [("FAR", 41500), ("NEAR", 21500), ("REF", 1500)],
+    ] {
+        eprintln!(
+            "wiring: terminals listed as {:?}",
+            order.iter().map(|(name, _)| *name).collect::<Vec<_>>()
+        );
+        let mut net = trunk(&order);
+        for terminal in &mut net.terminals {
+            terminal.kind = if terminal.name == "REF" {
+                "ref"
+            } else {
+                "unit"
+            }
+            .to_string();
+        }
+        let figures = net.against("REF", &SHEET_TARGET).unwrap();
+        for figure in &figures {
+            eprintln!(
+                "wiring: {} alone {:.4} ohm, equal share {:.4} ohm",
+                figure.terminal, figure.alone, figure.shared
+            );
+        }
+        let listed: Vec<&str> = order
+            .iter()
+            .map(|(name, _)| *name)
+            .filter(|name| *name != "REF")
+            .collect();
+        let given: Vec<&str> = figures.iter().map(|f| f.terminal.as_str()).collect();
+        assert_eq!(given, listed);
+        let far = farthest(&figures).unwrap();
+        let near = nearest(&figures).unwrap();
+        assert_eq!(far.terminal, "FAR");
+        assert_eq!(near.terminal, "NEAR");
+        assert!(close(far.alone, far_alone, 0.01));
+        assert!(close(near.alone, near_alone, 0.01));
+        assert!(close(far.shared, far_shared, 0.01));
+        assert!(close(near.shared, near_shared, 0.01));
+    }
+}
+
+#[test]
+fn open_net_fails() {
+    eprintln!("wiring: far block left out");
+    let mut net = trunk(&[("A", 1500), ("B", 51500)]);
+    net.cuts.truncate(15);
+    let error = net.resistance("B", "A", &SHEET_TARGET).unwrap_err();
+    eprintln!("wiring: {error}");
+    assert!(error.to_string().contains("does not connect B to A"));
+
+    eprintln!("wiring: reference block left out");
+    let mut net = trunk(&[("A", 1500), ("B", 51500)]);
+    net.cuts.drain(..15);
+    let error = net.against("A", &SHEET_TARGET).unwrap_err();
+    eprintln!("wiring: {error}");
+    assert!(error.to_string().contains("does not connect B to A"));
+}
+
+#[test]
+fn unknown_terminal_fails() {
+    let net = trunk(&[("A", 1500), ("B", 51500)]);
+    for (from, to) in [("C", "A"), ("A", "C")] {
+        eprintln!("wiring: {from} to {to}");
+        let error = net.resistance(from, to, &SHEET_TARGET).unwrap_err();
+        eprintln!("wiring: {error}");
+        assert!(error.to_string().contains("no terminal 'C'"));
+    }
+}
+
+#[test]
+fn garbled_net_fails() {
+    eprintln!("wiring: a cut off the Metal3 stubs");
+    let mut net = trunk(&[("A", 1500), ("B", 51500)]);
+    net.cuts.push(Rect::new(25000, 1000, 25190, 1190));
+    let error = net.resistance("A", "B", &SHEET_TARGET).unwrap_err();
+    eprintln!("wiring: {error}");
+    assert!(error.to_string().contains("lands on no Metal3"));
+
+    eprintln!("wiring: a terminal off its wires");
+    let mut net = trunk(&[("A", 1500), ("B", 51500)]);
+    net.terminals[1].taps = vec![Rect::new(25000, 5000, 26000, 6000)];
+    let error = net.resistance("A", "B", &SHEET_TARGET).unwrap_err();
+    eprintln!("wiring: {error}");
+    assert!(error.to_string().contains("lies on no Metal3"));
+
+    eprintln!("wiring: zero sheet resistance");
+    let net = trunk(&[("A", 1500), ("B", 51500)]);
+    let mut sheet = SHEET_TARGET;
+    sheet.via2 = 0.0;
+    let error = net.resistance("A", "B", &sheet).unwrap_err();
+    eprintln!("wiring: {error}");
+    assert!(error.to_string().contains("must be positive"));
+}
+
+fn aux_e2() -> Net {
+    let design = Design::load(None).unwrap();
+    let cell = design.cell("aux_stage").unwrap();
+    let floorplan_path =
+        PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs/hfus_lna.floorplan.toml");
+    let plan = floorplan::load(&floorplan_path, cell).unwrap();
+    let cells = devices::load(&case("layout_aux_stage.json"), cell).unwrap();
+    let layout = route::build(cell, &plan, &cells).unwrap();
+    Net::from_layout(&layout, cell, &cells, "E2").unwrap()
+}
+
+#[test]
+fn farthest_aux_unit_matches_the_hand_calculation() {
+    eprintln!("wiring: aux_stage E2 on the hfus_lna floorplan");
+    let net = aux_e2();
+    for (i, wire) in net.wires.iter().enumerate() {
+        eprintln!(
+            "wiring: wire {i} {} {:?}, {} x {} nm",
+            wire.level.name(),
+            wire.rect,
+            wire.rect.width(),
+            wire.rect.height()
+        );
+    }
+    for block in net.blocks().unwrap() {
+        eprintln!(
+            "wiring: block of {} cuts, Metal2 wire {} to Metal3 wire {}, centre ({:.0}, {:.0})",
+            block.cuts, block.metal2, block.metal3, block.centre.0, block.centre.1
+        );
+    }
+
+    // Path of Q2_4.e to RE.1 from the shapes printed above, at 88 mOhm per square and 9 ohm per via:
+    //   Q2_4 emitter bar, 1.555 um wide, middle at x 62.23 um to the spur at 53.545 um: 8.685 um   0.4915
+    //   4 cuts to the Metal3 spur                                                                     2.2500
+    //   spur, 0.75 um wide, y 42.925 um to 37.73 um: 5.195 um                                         0.6095
+    //   14 cuts to the channel 2 trunk                                                                0.6429
+    //   channel 2 trunk, 3 um wide, x 53.545 um to the riser at 4.74 um: 48.805 um                    1.4316
+    //   42 cuts to the Metal3 riser                                                                   0.2143
+    //   riser, 3 um wide, y 37.73 um to 14.42 um: 23.31 um                                            0.6838
+    //   42 cuts to the channel 1 trunk                                                                0.2143
+    //   channel 1 trunk, 3 um wide, x 4.74 um to the RE spur at 42.8 um: 38.06 um                     1.1164
+    //   42 cuts to the RE spur                                                                        0.2143
+    //   RE spur, 3 um wide, y 14.42 um to 3.925 um: 10.495 um                                         0.3079
+    //   21 cuts to RE.1's bar                                                                         0.4286
+    //   RE.1 bar, 3 um wide, x 42.8 um to its middle at 51.28 um: 8.48 um                             0.2487
+    //   total                                                                                         8.8538
+    let hand = 0.4915
+        + 2.25
+        + 0.6095
+        + 0.6429
+        + 1.4316
+        + 0.2143
+        + 0.6838
+        + 0.2143
+        + 1.1164
+        + 0.2143
+        + 0.3079
+        + 0.4286
+        + 0.2487;
+    let figures = net.against("RE.1", &SHEET_TARGET).unwrap();
+    for figure in &figures {
+        eprintln!(
+            "wiring: {} alone {:.3} ohm, equal share {:.3} ohm",
+            figure.terminal, figure.alone, figure.shared
+        );
+    }
+    let far = farthest(&figures).unwrap();
+    eprintln!(
+        "wiring: farthest {} at {:.3} ohm, hand calculation {hand:.3} ohm",
+        far.terminal, far.alone
+    );
+    assert_eq!(far.terminal, "Q2_4.e");
+    assert!(close(far.alone, hand, 0.05));
+}
+
+fn run_wiring(build: &std::path::Path, args: &[&str]) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
+        .arg("wiring")
+        .args(args)
+        .arg("--floorplan")
+        .arg(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs/hfus_lna.floorplan.toml"))
+        .arg("--build")
+        .arg(build)
+        .output()
+        .unwrap();
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
+}
+
+fn aux_build() -> tempfile::TempDir {
+    let build = tempfile::tempdir().unwrap();
+    let folder = build.path().join("aux_stage");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::copy(case("layout_aux_stage.json"), folder.join("devices.json")).unwrap();
+    build
+}
+
+#[test]
+fn command_prints_the_tables() {
+    eprintln!("wiring: command on aux_stage VSS against RE.2");
+    let build = aux_build();
+    let (ok, stdout, stderr) = run_wiring(
+        build.path(),
+        &["--cell", "aux_stage", "--net", "VSS", "--to", "RE.2"],
+    );
+    eprint!("{stdout}{stderr}");
+    assert!(ok);
+    assert!(stdout.contains("against RE.2"));
+    assert!(stdout.contains("against pin VSS"));
+    assert!(stdout.contains("mean equal share of the 8 npn13G2.bn terminals"));
+}
+
+#[test]
+fn command_errors_end_with_one_line() {
+    let build = aux_build();
+    let empty = tempfile::tempdir().unwrap();
+    let cases: [(&std::path::Path, [&str; 6], &str); 4] = [
+        (
+            build.path(),
+            ["--cell", "nocell", "--net", "E2", "--to", "RE.1"],
+            "no cell named 'nocell'",
+        ),
+        (
+            build.path(),
+            ["--cell", "aux_stage", "--net", "E9", "--to", "RE.1"],
+            "no net 'E9'",
+        ),
+        (
+            build.path(),
+            ["--cell", "aux_stage", "--net", "E2", "--to", "RE.2"],
+            "no terminal 'RE.2'",
+        ),
+        (
+            empty.path(),
+            ["--cell", "aux_stage", "--net", "E2", "--to", "RE.1"],
+            "missing",
+        ),
+    ];
+    for (folder, args, expected) in cases {
+        eprintln!("wiring: command with {args:?}");
+        let (ok, stdout, stderr) = run_wiring(folder, &args);
+        eprintln!("wiring: {}", stderr.trim());
+        assert!(!ok);
+        assert!(stdout.is_empty());
+        assert_eq!(stderr.trim().lines().count(), 1);
+        assert!(stderr.contains(expected));
+    }
+}
