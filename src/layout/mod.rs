@@ -15,6 +15,7 @@ pub mod paths;
 mod place;
 pub mod route;
 mod vias;
+pub mod wiring;
 
 pub use geometry::Rect;
 pub use paths::{devices_path, lef_path, routing_path};
