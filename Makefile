@@ -9,7 +9,7 @@ BUILD := build
 TOOL := target/release/limen-sizer
 KLAYOUT := klayout -zz
 
-.PHONY: all tool write cells layout merge lef test signoff clean
+.PHONY: all tool write cells layout merge lef check-resistors test signoff clean
 
 all: merge
 
@@ -40,6 +40,11 @@ merge: layout
 # Regenerate the committed LEF views
 lef: layout
 	for cell in $(CELLS); do cp $(BUILD)/$$cell/$$cell.lef lef/$$cell.lef; done
+
+# Resistor sizes, which the sign-off's LVS does not compare
+check-resistors: merge
+	signoff extract signoff/hfus_lna.toml $(CELLS)
+	$(TOOL) check resistors --build $(BUILD)
 
 test:
 	cargo test --release --locked -- --nocapture

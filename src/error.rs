@@ -30,6 +30,19 @@ pub enum Error {
     #[error("{0}")]
     Layout(String),
 
+    #[error("{path}:{line}: {message}")]
+    Netlist {
+        path: PathBuf,
+        line: usize,
+        message: String,
+    },
+
+    #[error("{path}: {message}")]
+    NetlistFile { path: PathBuf, message: String },
+
+    #[error("{0}")]
+    Check(String),
+
     #[error("{0}")]
     Invalid(String),
 }

@@ -43,6 +43,30 @@ enum Command {
         #[arg(long)]
         cell: String,
     },
+    /// Check built views against the schematic
+    Check {
+        #[command(subcommand)]
+        check: Check,
+    },
+}
+
+#[derive(Subcommand)]
+enum Check {
+    /// Compare the W and L of every drawn kit resistor with the schematic
+    Resistors {
+        /// Cells to check; every cell of the design when left out
+        #[arg(long = "cell", num_args = 1..)]
+        cells: Vec<String>,
+        /// Design file; the embedded hfus_lna design when left out
+        #[arg(long)]
+        design: Option<PathBuf>,
+        /// Build folder holding CELL/CELL.spice
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Folder of the netlists from signoff extract; BUILD/extracted when left out
+        #[arg(long)]
+        extracted: Option<PathBuf>,
+    },
 }
 
 fn main() -> ExitCode {
@@ -101,6 +125,34 @@ fn run(command: Command) -> Result<()> {
             let design = Design::load(design.as_deref())?;
             let cell = design.cell(&cell)?;
             limen_sizer::layout::run(cell, &floorplan, &build)
+        }
+        Command::Check {
+            check:
+                Check::Resistors {
+                    cells,
+                    design,
+                    build,
+                    extracted,
+                },
+        } => {
+            let source = source_name(design.as_deref());
+            let design = Design::load(design.as_deref())?;
+
+            // Check every cell of the design unless some are named
+            let cells = if cells.is_empty() {
+                design.cells.iter().map(|cell| cell.name.clone()).collect()
+            } else {
+                for name in &cells {
+                    if !design.cells.iter().any(|cell| cell.name == *name) {
+                        return Err(Error::Invalid(format!(
+                            "{source} has no cell named '{name}'"
+                        )));
+                    }
+                }
+                cells
+            };
+            let extracted = extracted.unwrap_or_else(|| build.join("extracted"));
+            limen_sizer::check::resistors::run(&cells, &build, &extracted)
         }
     }
 }

@@ -1,0 +1,7 @@
+* stage in extracted form: one rppd more than the schematic
+.subckt stage IN OUT VSS
+X0 E1 VSS VSS rppd l=0.5u w=20u b=0
+X1 IN OUT VSS rsil l=10u w=1u b=0
+X2 OUT IN E1 VSS npn13g2 nx=2
+X3 OUT VSS VSS rppd l=2u w=1u b=0
+.ends stage
