@@ -9,7 +9,7 @@ BUILD := build
 TOOL := target/release/limen-sizer
 KLAYOUT := klayout -zz
 
-.PHONY: all tool write cells layout merge lef test signoff clean
+.PHONY: all tool write cells layout merge lef layout-cases test signoff clean
 
 all: merge
 
@@ -40,6 +40,13 @@ merge: layout
 # Regenerate the committed LEF views
 lef: layout
 	for cell in $(CELLS); do cp $(BUILD)/$$cell/$$cell.lef lef/$$cell.lef; done
+
+# Regenerate the device cells that the layout tests read
+layout-cases: write
+	for cell in $(CELLS); do \
+	  $(KLAYOUT) -rd request=$(BUILD)/$$cell/devices.request.json -rd command="make layout-cases" -r klayout/device_cells.py || exit 1; \
+	  cp $(BUILD)/$$cell/devices.json tests/cases/layout_$$cell.json || exit 1; \
+	done
 
 test:
 	cargo test --release --locked -- --nocapture

@@ -5,6 +5,7 @@ use std::fmt::Write as _;
 use serde::Serialize;
 
 use crate::design::{Cell, Device};
+use crate::kit;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Instance {
@@ -98,8 +99,15 @@ pub fn device_cell_name(device: &Device) -> String {
 pub struct DeviceRequest {
     pub name: String,
     pub model: String,
+    pub pcell: Option<String>,
+    pub kind: Option<kit::CellKind>,
+    // Pins in netlist order, which is the order of the kind's terminals
+    pub pins: Vec<String>,
     pub params: BTreeMap<String, String>,
+    pub param_names: Vec<String>,
+    // Largest pin current, which sizes every access bar of the cell
     pub current_ma: f64,
+    pub pin_current_ma: BTreeMap<String, f64>,
 }
 
 #[derive(Debug, Serialize)]
@@ -110,12 +118,56 @@ pub struct InstanceRequest {
 }
 
 #[derive(Debug, Serialize)]
+pub struct CurrentLimits {
+    pub ma_per_um: BTreeMap<String, f64>,
+    pub ma_per_cut: BTreeMap<String, f64>,
+}
+
+#[derive(Debug, Serialize)]
 pub struct CellRequest {
     pub cell: String,
     pub kit: String,
     pub generator: String,
+    pub current_limits: CurrentLimits,
     pub devices: Vec<DeviceRequest>,
     pub instances: Vec<InstanceRequest>,
+}
+
+// Electromigration limits of the layers that device cells draw
+pub fn current_limits() -> CurrentLimits {
+    let wires = [kit::METAL1, kit::METAL2];
+    let cuts = [kit::CONT, kit::VIA1, kit::VIA2];
+    CurrentLimits {
+        ma_per_um: wires
+            .iter()
+            .map(|metal| (metal.name.to_string(), metal.current_per_um))
+            .collect(),
+        ma_per_cut: cuts
+            .iter()
+            .map(|cut| (cut.name.to_string(), cut.current))
+            .collect(),
+    }
+}
+
+// A model without a device cell gives no PCell and no kind, which device_cells.py refuses
+fn new_device_request(name: &str, device: &Device) -> DeviceRequest {
+    let model = kit::model(&device.model);
+    let (pcell, kind) = match model.map(|model| model.cell) {
+        Some(kit::DeviceCell::Drawn { pcell, kind }) => (Some(pcell.to_string()), Some(kind)),
+        _ => (None, None),
+    };
+    let names = |list: &[&str]| list.iter().map(|item| item.to_string()).collect();
+    DeviceRequest {
+        name: name.to_string(),
+        model: device.model.clone(),
+        pcell,
+        kind,
+        pins: names(device.pin_order()),
+        params: device.params.clone(),
+        param_names: model.map(|model| names(model.params)).unwrap_or_default(),
+        current_ma: 0.0,
+        pin_current_ma: BTreeMap::new(),
+    }
 }
 
 pub fn cell_request(cell: &Cell, kit: &str, source: &str) -> CellRequest {
@@ -123,20 +175,15 @@ pub fn cell_request(cell: &Cell, kit: &str, source: &str) -> CellRequest {
     let mut instances = Vec::new();
     for device in &cell.devices {
         let name = device_cell_name(device);
-        let current = device
-            .pin_order()
-            .iter()
-            .map(|pin| cell.pin_current(device, pin))
-            .fold(0.0, f64::max);
         let entry = devices
             .entry(name.clone())
-            .or_insert_with(|| DeviceRequest {
-                name: name.clone(),
-                model: device.model.clone(),
-                params: device.params.clone(),
-                current_ma: 0.0,
-            });
-        entry.current_ma = entry.current_ma.max(current);
+            .or_insert_with(|| new_device_request(&name, device));
+        for pin in device.pin_order() {
+            let current = cell.pin_current(device, pin);
+            let largest = entry.pin_current_ma.entry(pin.to_string()).or_insert(0.0);
+            *largest = largest.max(current);
+            entry.current_ma = entry.current_ma.max(current);
+        }
         instances.push(InstanceRequest {
             name: device.name.clone(),
             device: name,
@@ -147,6 +194,7 @@ pub fn cell_request(cell: &Cell, kit: &str, source: &str) -> CellRequest {
         cell: cell.name.clone(),
         kit: kit.to_string(),
         generator: format!("limen-sizer write from {source}"),
+        current_limits: current_limits(),
         devices: devices.into_values().collect(),
         instances,
     }

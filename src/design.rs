@@ -217,12 +217,19 @@ impl Device {
                 "device name '{name}' must be letters, digits and '_'"
             ));
         }
-        let pins = kit::model_pins(&self.model).ok_or_else(|| {
+        let model = kit::model(&self.model).ok_or_else(|| {
             format!(
                 "device '{name}' uses model '{}', which the kit has not",
                 self.model
             )
         })?;
+        if let kit::DeviceCell::NotDrawn(reason) = model.cell {
+            return Err(format!(
+                "device '{name}' uses model '{}', which no device cell draws, because {reason}",
+                self.model
+            ));
+        }
+        let pins = model.pins;
         for pin in pins {
             match self.pins.get(*pin) {
                 Some(net) if !net.is_empty() => {}
@@ -248,6 +255,19 @@ impl Device {
                     "device '{name}' has a bad value '{value}' for '{key}'"
                 ));
             }
+        }
+
+        // Check parameters after m, so that a multiplier gets its own message
+        if let Some(key) = self
+            .params
+            .keys()
+            .find(|key| !model.params.contains(&key.as_str()))
+        {
+            return Err(format!(
+                "device '{name}' sets '{key}', which model '{}' does not take (it takes {})",
+                self.model,
+                model.params.join(", ")
+            ));
         }
         Ok(())
     }

@@ -1,19 +1,133 @@
 // IHP SG13G2 facts
+use serde::Serialize;
+
 use crate::error::{Error, Result};
 
 pub const KIT: &str = "ihp-sg13g2";
 
-// Device models and their ordered subcircuit pins
-pub const MODELS: &[(&str, &[&str])] = &[
-    ("npn13G2", &["c", "b", "e", "bn"]),
-    ("sg13_hv_nmos", &["d", "g", "s", "b"]),
-    ("sg13_hv_pmos", &["d", "g", "s", "b"]),
-    ("sg13_lv_nmos", &["d", "g", "s", "b"]),
-    ("sg13_lv_pmos", &["d", "g", "s", "b"]),
-    ("rppd", &["1", "2", "bn"]),
-    ("rsil", &["1", "2", "bn"]),
-    ("cap_cmim", &["PLUS", "MINUS"]),
+// Device models
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[serde(rename_all = "lowercase")]
+pub enum CellKind {
+    Npn,
+    Nmos,
+    Pmos,
+    Resistor,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum DeviceCell {
+    Drawn { pcell: &'static str, kind: CellKind },
+    // Reason why no device cell draws the model, to follow "because"
+    NotDrawn(&'static str),
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Model {
+    pub name: &'static str,
+    // Subcircuit pins in netlist order
+    pub pins: &'static [&'static str],
+    // Substrate or body pin, which carries no DC current
+    pub body: Option<&'static str>,
+    // Instance parameters that a design may set
+    pub params: &'static [&'static str],
+    pub cell: DeviceCell,
+}
+
+const THICK_OXIDE_ONLY: &str = "the wrapper draws only thick-oxide MOS";
+
+pub const DEVICE_MODELS: &[Model] = &[
+    Model {
+        name: "npn13G2",
+        pins: &["c", "b", "e", "bn"],
+        body: Some("bn"),
+        params: &["Nx", "le", "we"],
+        cell: DeviceCell::Drawn {
+            pcell: "npn13G2",
+            kind: CellKind::Npn,
+        },
+    },
+    Model {
+        name: "sg13_hv_nmos",
+        pins: &["d", "g", "s", "b"],
+        body: Some("b"),
+        params: &["w", "l", "ng"],
+        cell: DeviceCell::Drawn {
+            pcell: "nmosHV",
+            kind: CellKind::Nmos,
+        },
+    },
+    Model {
+        name: "sg13_hv_pmos",
+        pins: &["d", "g", "s", "b"],
+        body: Some("b"),
+        params: &["w", "l", "ng"],
+        cell: DeviceCell::Drawn {
+            pcell: "pmosHV",
+            kind: CellKind::Pmos,
+        },
+    },
+    Model {
+        name: "sg13_lv_nmos",
+        pins: &["d", "g", "s", "b"],
+        body: Some("b"),
+        params: &["w", "l", "ng"],
+        cell: DeviceCell::NotDrawn(THICK_OXIDE_ONLY),
+    },
+    Model {
+        name: "sg13_lv_pmos",
+        pins: &["d", "g", "s", "b"],
+        body: Some("b"),
+        params: &["w", "l", "ng"],
+        cell: DeviceCell::NotDrawn(THICK_OXIDE_ONLY),
+    },
+    Model {
+        name: "rppd",
+        pins: &["1", "2", "bn"],
+        body: Some("bn"),
+        params: &["w", "l", "b"],
+        cell: DeviceCell::Drawn {
+            pcell: "rppd",
+            kind: CellKind::Resistor,
+        },
+    },
+    Model {
+        name: "rsil",
+        pins: &["1", "2", "bn"],
+        body: Some("bn"),
+        params: &["w", "l", "b"],
+        cell: DeviceCell::Drawn {
+            pcell: "rsil",
+            kind: CellKind::Resistor,
+        },
+    },
+    Model {
+        name: "cap_cmim",
+        pins: &["PLUS", "MINUS"],
+        body: None,
+        params: &["w", "l"],
+        cell: DeviceCell::NotDrawn(
+            "its plates are on Metal5 and TopMetal1, above the Metal2 access that device cells give",
+        ),
+    },
 ];
+
+pub fn model(name: &str) -> Option<&'static Model> {
+    DEVICE_MODELS.iter().find(|model| model.name == name)
+}
+
+// Model names with their ordered pins, taken from DEVICE_MODELS
+pub const MODELS: &[(&str, &[&str])] = &model_pin_table::<{ DEVICE_MODELS.len() }>();
+
+const fn model_pin_table<const N: usize>() -> [(&'static str, &'static [&'static str]); N] {
+    let mut table: [(&str, &[&str]); N] = [("", &[]); N];
+    let mut i = 0;
+    while i < N {
+        table[i] = (DEVICE_MODELS[i].name, DEVICE_MODELS[i].pins);
+        i += 1;
+    }
+    table
+}
 
 pub fn check_kit(name: &str) -> Result<()> {
     if name == KIT {
@@ -23,11 +137,8 @@ pub fn check_kit(name: &str) -> Result<()> {
     }
 }
 
-pub fn model_pins(model: &str) -> Option<&'static [&'static str]> {
-    MODELS
-        .iter()
-        .find(|(name, _)| *name == model)
-        .map(|(_, pins)| *pins)
+pub fn model_pins(model_name: &str) -> Option<&'static [&'static str]> {
+    model(model_name).map(|model| model.pins)
 }
 
 // Layout layers and routing rules, lengths in nm
@@ -129,6 +240,27 @@ pub const METAL3: Metal = Metal {
     ..METAL2
 };
 
+// Enclosure is the Activ value, which also covers M1.c1
+pub const CONT: Cut = Cut {
+    name: "Cont",
+    drawing: (6, 0),
+    size: 160,        // Cnt.a
+    space: 180,       // Cnt.b
+    space_array: 200, // Cnt.b1, over 4 rows and 4 columns
+    enclosure: 70,    // Cnt.c
+    current: 0.3,
+};
+
+pub const VIA1: Cut = Cut {
+    name: "Via1",
+    drawing: (19, 0),
+    size: 190,        // V1.a
+    space: 220,       // V1.b
+    space_array: 290, // V1.b1, over 3 rows and 3 columns
+    enclosure: 50,    // V1.c1 and Mn.c1
+    current: 0.4,
+};
+
 // Enclosure is the endcap value on every side, so no via needs a side treated apart
 pub const VIA2: Cut = Cut {
     name: "Via2",
@@ -141,15 +273,33 @@ pub const VIA2: Cut = Cut {
 };
 
 // Substrate and body pins carry no DC current
-pub const BODY_PINS: &[(&str, &str)] = &[
-    ("npn13G2", "bn"),
-    ("sg13_hv_nmos", "b"),
-    ("sg13_hv_pmos", "b"),
-    ("sg13_lv_nmos", "b"),
-    ("sg13_lv_pmos", "b"),
-    ("rppd", "bn"),
-    ("rsil", "bn"),
-];
+pub const BODY_PINS: &[(&str, &str)] = &body_pin_table::<{ body_pin_count() }>();
+
+const fn body_pin_count() -> usize {
+    let mut count = 0;
+    let mut i = 0;
+    while i < DEVICE_MODELS.len() {
+        if DEVICE_MODELS[i].body.is_some() {
+            count += 1;
+        }
+        i += 1;
+    }
+    count
+}
+
+const fn body_pin_table<const N: usize>() -> [(&'static str, &'static str); N] {
+    let mut table: [(&str, &str); N] = [("", ""); N];
+    let mut filled = 0;
+    let mut i = 0;
+    while i < DEVICE_MODELS.len() {
+        if let Some(pin) = DEVICE_MODELS[i].body {
+            table[filled] = (DEVICE_MODELS[i].name, pin);
+            filled += 1;
+        }
+        i += 1;
+    }
+    table
+}
 
 pub fn is_body_pin(model: &str, pin: &str) -> bool {
     BODY_PINS.iter().any(|(m, p)| *m == model && *p == pin)

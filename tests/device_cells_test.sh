@@ -28,6 +28,26 @@ fail() {
     failed=$((failed + 1))
 }
 
+# Read a rule in nm, or a layer as LAYER/DATATYPE, from the kit's own files
+rules_path=ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json
+layers_path=ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+kit_rule() {
+    python3 -c 'import json, sys
+print(round(float(json.load(open(sys.argv[1]))["techParams"][sys.argv[2]]) * 1000))' \
+        "$PDK_ROOT/$rules_path" "$1"
+}
+kit_layer() {
+    python3 -c 'import sys, xml.etree.ElementTree as tree
+entries = tree.parse(sys.argv[1]).getroot().iter("properties")
+print({entry.findtext("name"): entry.findtext("source") for entry in entries}[sys.argv[2]])' \
+        "$PDK_ROOT/$layers_path" "$1"
+}
+if ! metal2_space=$(kit_rule Mn_e) || ! grid=$(kit_rule grid) || ! activ=$(kit_layer Activ.drawing); then
+    echo "device_cells_test: cannot read Mn_e, grid or Activ.drawing from the kit files"
+    echo "0 passed, 1 failed"
+    exit 1
+fi
+
 # Run device_cells.py on a copy of a request in its own folder
 device_cells() {
     local name=$1 request=$2
@@ -49,7 +69,7 @@ expect_refusal() {
         fail "$name exited 0"
     elif [ -z "$message" ]; then
         fail "$name gave no 'device_cells: error:' line"
-    elif ! grep -q -- "$word" <<<"$message"; then
+    elif ! grep -q -F -- "$word" <<<"$message"; then
         fail "$name message does not name '$word': $message"
     elif [ -e "$work/$name/devices.json" ]; then
         fail "$name left a devices.json"
@@ -66,19 +86,13 @@ else
     fail "exit non-zero: $(tail -n 3 "$work/all.err")"
 fi
 
-echo "devices.json holds every pin of every device"
-report=$(python3 - "$work/all/devices.request.json" "$work/all/devices.json" <<'EOF'
+echo "devices.json holds every pin of every device, in the request's order"
+report=$(python3 - "$work/all/devices.request.json" "$work/all/devices.json" "$grid" <<'EOF'
 import json
 import sys
 
-pins = {
-    "npn13G2": ["c", "b", "e", "bn"],
-    "sg13_hv_nmos": ["d", "g", "s", "b"],
-    "sg13_hv_pmos": ["d", "g", "s", "b"],
-    "rppd": ["1", "2", "bn"],
-    "rsil": ["1", "2", "bn"],
-}
 request = json.load(open(sys.argv[1]))
+grid = int(sys.argv[3])
 try:
     result = json.load(open(sys.argv[2]))
 except (OSError, ValueError) as error:
@@ -96,8 +110,8 @@ for device in request["devices"]:
     x0, y0, x1, y1 = entry["bbox"]
     if (x0, y0) != (0, 0) or x1 <= 0 or y1 <= 0:
         problems.append(f"{device['name']} bbox {entry['bbox']}")
-    if sorted(entry["terminals"]) != sorted(pins[device["model"]]):
-        problems.append(f"{device['name']} pins {sorted(entry['terminals'])}")
+    if list(entry["terminals"]) != device["pins"]:
+        problems.append(f"{device['name']} pins {list(entry['terminals'])}")
     for pin, shapes in entry["terminals"].items():
         if not shapes:
             problems.append(f"{device['name']}.{pin} has no shape")
@@ -107,10 +121,65 @@ for device in request["devices"]:
                 problems.append(f"{device['name']}.{pin} {shape}")
             if a < x0 or b < y0 or c > x1 or d > y1:
                 problems.append(f"{device['name']}.{pin} outside bbox")
-            if any(v % 5 for v in shape["rect"]):
-                problems.append(f"{device['name']}.{pin} off the 5 nm grid")
+            if any(v % grid for v in shape["rect"]):
+                problems.append(f"{device['name']}.{pin} off the {grid} nm grid")
 print("; ".join(problems) or f"{len(cells)} devices checked")
 sys.exit(1 if problems else 0)
+EOF
+)
+if [ $? -eq 0 ]; then pass "$report"; else fail "$report"; fi
+
+echo "npn13G2 bars run bn, b, e, c from bottom to top, at least Mn_e ($metal2_space nm) apart"
+report=$(python3 - "$work/all/devices.json" "$metal2_space" <<'EOF'
+import json
+import sys
+
+try:
+    devices = json.load(open(sys.argv[1]))["devices"]
+except (OSError, ValueError, KeyError) as error:
+    print(f"no readable devices.json: {error}")
+    sys.exit(1)
+space = int(sys.argv[2])
+problems = []
+npns = [d for d in devices if d["model"] == "npn13G2"]
+for device in npns:
+    bars = sorted(((shape["rect"], pin) for pin, shapes in device["terminals"].items()
+                   for shape in shapes), key=lambda bar: bar[0][1])
+    order = [pin for _, pin in bars]
+    if order != ["bn", "b", "e", "c"]:
+        problems.append(f"{device['name']} runs {', '.join(order)}")
+    for (low, low_pin), (high, high_pin) in zip(bars, bars[1:]):
+        if high[1] - low[3] < space:
+            problems.append(f"{device['name']} {low_pin} and {high_pin} are {high[1] - low[3]} nm apart")
+if not npns:
+    problems.append("no npn13G2 in devices.json")
+print("; ".join(problems) or f"{len(npns)} npn13G2 cells in order")
+sys.exit(1 if problems else 0)
+EOF
+)
+if [ $? -eq 0 ]; then pass "$report"; else fail "$report"; fi
+
+echo "npn13G2 cells widen with Nx"
+report=$(python3 - "$work/all/devices.request.json" "$work/all/devices.json" <<'EOF'
+import json
+import sys
+
+nx = {d["name"]: int(d["params"]["Nx"]) for d in json.load(open(sys.argv[1]))["devices"]
+      if d["model"] == "npn13G2"}
+try:
+    devices = json.load(open(sys.argv[2]))["devices"]
+except (OSError, ValueError, KeyError) as error:
+    print(f"no readable devices.json: {error}")
+    sys.exit(1)
+widths = sorted((nx[d["name"]], d["bbox"][2] - d["bbox"][0]) for d in devices if d["name"] in nx)
+text = ", ".join(f"Nx {n}: {w} nm" for n, w in widths)
+if len(widths) != len(nx) or len(widths) < 3:
+    print(f"not every npn13G2 of the request is drawn: {text}")
+    sys.exit(1)
+if any(high[1] <= low[1] for low, high in zip(widths, widths[1:])):
+    print(f"width does not grow with Nx: {text}")
+    sys.exit(1)
+print(text)
 EOF
 )
 if [ $? -eq 0 ]; then pass "$report"; else fail "$report"; fi
@@ -134,10 +203,52 @@ if grep -q "top cells$" <<<"$report"; then pass "$report"; else fail "$report"; 
 
 # Bad requests
 expect_refusal garbled "$cases/device_garbled.request.json" "not valid JSON"
-expect_refusal unknown_model "$cases/device_unknown_model.request.json" "npn99"
+expect_refusal unknown_pcell "$cases/device_unknown_pcell.request.json" "kit library has no PCell npn99"
+expect_refusal unknown_kind "$cases/device_unknown_kind.request.json" 'unknown kind "bjt"'
+expect_refusal no_pcell "$cases/device_no_pcell.request.json" "model 'cap_cmim' comes with no PCell"
+expect_refusal missing_pin "$cases/device_missing_pin.request.json" "the request lists pins c, b, e"
 expect_refusal nokit "$cases/device_nokit.request.json" "nokit"
 expect_refusal no_current "$cases/device_no_current.request.json" "no valid current_ma"
+expect_refusal no_limits "$cases/device_no_limits.request.json" "no valid 'current_limits'"
 expect_refusal overcurrent "$cases/device_overcurrent.request.json" "cannot carry 3.2 mA"
+expect_refusal via1_overcurrent "$cases/device_via1_overcurrent.request.json" "has 1 Via1 for 0.40 mA, under its 0.41 mA"
+expect_refusal npn_nx11 "$cases/device_npn_nx11.request.json" "Nx=11 is outside the kit's npn13G2_minNX to npn13G2_maxNX, 1 to 10"
+expect_refusal npn_nx0 "$cases/device_npn_nx0.request.json" "Nx=0 is outside the kit's npn13G2_minNX"
+
+# Broken kit files, in a copy of the kit's rule and layer files with one entry dropped or set
+fake="$work/pdk"
+mkdir -p "$fake/$(dirname "$rules_path")" "$fake/$(dirname "$layers_path")"
+kit_copy() {
+    python3 - "$PDK_ROOT" "$fake" "$rules_path" "$layers_path" "$1" <<'EOF'
+import json
+import os
+import re
+import sys
+
+source, target, rules, layers, change = sys.argv[1:]
+drop, _, value = change.partition("=")
+data = json.load(open(os.path.join(source, rules)))
+data["techParams"].pop(drop, None)
+if value:
+    data["techParams"][drop] = value
+json.dump(data, open(os.path.join(target, rules), "w"))
+text = open(os.path.join(source, layers)).read()
+entry = r"<properties>(?:(?!</properties>).)*?<name>" + re.escape(drop) + r"</name>.*?</properties>"
+open(os.path.join(target, layers), "w").write(re.sub(entry, "", text, flags=re.S))
+EOF
+}
+one_device="$cases/device_overcurrent.request.json"
+kit_copy V1_b1
+PDK_ROOT="$fake" expect_refusal kit_no_rule "$one_device" "sg13g2_tech.json have no V1_b1"
+kit_copy V1_b1=wide
+PDK_ROOT="$fake" expect_refusal kit_garbled_rule "$one_device" "kit rule V1_b1 in"
+kit_copy Cnt_c=0.105
+PDK_ROOT="$fake" expect_refusal kit_larger_rule "$one_device" "CONT_MARGIN gives 100 nm, under the 105 nm that kit rule Cnt_c asks"
+kit_copy Via1.drawing
+PDK_ROOT="$fake" expect_refusal kit_no_layer "$one_device" "sg13g2.lyp have no Via1.drawing"
+rm "$fake/$layers_path"
+PDK_ROOT="$fake" expect_refusal kit_no_layer_file "$one_device" "cannot read the kit layers"
+PDK_ROOT="" expect_refusal kit_no_pdk_root "$one_device" "PDK_ROOT is not set"
 
 # Merge
 echo "merge.py joins devices and routing"
@@ -182,6 +293,35 @@ EOF
     if [ "$tops" = "all" ]; then pass "one top cell 'all'"; else fail "top cells: $tops"; fi
 else
     fail "merge failed: $(cat "$work/merge.err")"
+fi
+
+echo "every device cell placed in the merged layout keeps its content and Activ ($activ)"
+cat >"$work/placed.py" <<'EOF'
+import json
+import pya
+layout = pya.Layout()
+layout.read(gds)
+number, datatype = (int(part) for part in activ.split("/"))
+active = layout.find_layer(number, datatype)
+expected = sorted(d["name"] for d in json.load(open(js))["devices"])
+top = layout.cell(cell)
+placed = sorted({layout.cell(i.cell_index).name for i in top.each_inst()}) if top else []
+problems = [] if placed == expected else [f"placed {', '.join(placed)}"]
+for name in placed:
+    device = layout.cell(name)
+    shapes = sum(pya.Region(device.begin_shapes_rec(i)).count() for i in layout.layer_indexes())
+    if shapes == 0:
+        problems.append(f"{name} is empty")
+    elif active is None or pya.Region(device.begin_shapes_rec(active)).is_empty():
+        problems.append(f"{name} holds no Activ")
+print("; ".join(problems) or f"{len(placed)} device cells, each with Activ")
+EOF
+if [ -s "$work/build/all/all.gds" ]; then
+    report=$(klayout -zz -rd gds="$work/build/all/all.gds" -rd js="$work/all/devices.json" \
+        -rd cell=all -rd activ="$activ" -r "$work/placed.py" 2>&1)
+    if grep -q "each with Activ$" <<<"$report"; then pass "$report"; else fail "$report"; fi
+else
+    fail "no merged all.gds to check"
 fi
 
 echo "merge.py refuses a missing routing.gds"
