@@ -295,31 +295,45 @@ else
     fail "merge failed: $(cat "$work/merge.err")"
 fi
 
-echo "every device cell placed in the merged layout keeps its content and Activ ($activ)"
+echo "every device cell placed in the merged layout holds Activ ($activ) and all of its devices.gds shapes"
 cat >"$work/placed.py" <<'EOF'
-import json
 import pya
-layout = pya.Layout()
-layout.read(gds)
+merged, drawn = pya.Layout(), pya.Layout()
+merged.read(gds)
+drawn.read(devices)
 number, datatype = (int(part) for part in activ.split("/"))
-active = layout.find_layer(number, datatype)
-expected = sorted(d["name"] for d in json.load(open(js))["devices"])
-top = layout.cell(cell)
-placed = sorted({layout.cell(i.cell_index).name for i in top.each_inst()}) if top else []
-problems = [] if placed == expected else [f"placed {', '.join(placed)}"]
+top = merged.cell(cell)
+placed = sorted({merged.cell(i.cell_index).name for i in top.each_inst()}) if top else []
+expected = sorted(c.name for c in drawn.top_cells())
+problems = [] if placed == expected else [f"placed {', '.join(placed)}, expected {', '.join(expected)}"]
+
+
+def shapes(layout, name, info):
+    index = layout.find_layer(info)
+    if index is None:
+        return pya.Region()
+    return pya.Region(layout.cell(name).begin_shapes_rec(index))
+
+
 for name in placed:
-    device = layout.cell(name)
-    shapes = sum(pya.Region(device.begin_shapes_rec(i)).count() for i in layout.layer_indexes())
-    if shapes == 0:
+    device = merged.cell(name)
+    if device is None or device.is_empty() or device.bbox().empty():
         problems.append(f"{name} is empty")
-    elif active is None or pya.Region(device.begin_shapes_rec(active)).is_empty():
+        continue
+    if shapes(merged, name, pya.LayerInfo(number, datatype)).is_empty():
         problems.append(f"{name} holds no Activ")
-print("; ".join(problems) or f"{len(placed)} device cells, each with Activ")
+    if drawn.cell(name) is None:
+        continue
+    for info in drawn.layer_infos():
+        lost = shapes(drawn, name, info) - shapes(merged, name, info)
+        if lost.count() > 0:
+            problems.append(f"{name} lost {lost.area()} nm2 of {info.layer}/{info.datatype}")
+print("; ".join(problems) or f"{len(placed)} device cells, each whole and with Activ")
 EOF
 if [ -s "$work/build/all/all.gds" ]; then
-    report=$(klayout -zz -rd gds="$work/build/all/all.gds" -rd js="$work/all/devices.json" \
+    report=$(klayout -zz -rd gds="$work/build/all/all.gds" -rd devices="$work/build/all/devices.gds" \
         -rd cell=all -rd activ="$activ" -r "$work/placed.py" 2>&1)
-    if grep -q "each with Activ$" <<<"$report"; then pass "$report"; else fail "$report"; fi
+    if grep -q "each whole and with Activ$" <<<"$report"; then pass "$report"; else fail "$report"; fi
 else
     fail "no merged all.gds to check"
 fi

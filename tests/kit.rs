@@ -99,33 +99,45 @@ fn kit_layers() -> BTreeMap<String, GdsLayer> {
     parse_layers(&read(&path)).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
 }
 
-fn metal_rules(metal: &Metal, prefix: &str) -> Vec<(String, i64)> {
+// Each entry is the field of src/kit.rs, the kit's rule code and the value in src/kit.rs
+fn metal_rules(metal: &Metal, prefix: &str) -> Vec<(String, String, i64)> {
     [
-        ("a", metal.width_min),
-        ("b", metal.space),
-        ("e", metal.space_wide),
-        ("e_w", metal.wide),
-        ("f", metal.space_huge),
-        ("f_w", metal.huge),
+        ("width_min", "a", metal.width_min),
+        ("space", "b", metal.space),
+        ("space_wide", "e", metal.space_wide),
+        ("wide", "e_w", metal.wide),
+        ("space_huge", "f", metal.space_huge),
+        ("huge", "f_w", metal.huge),
     ]
     .into_iter()
-    .map(|(rule, value)| (format!("{prefix}_{rule}"), value))
+    .map(|(field, rule, value)| {
+        (
+            format!("{}.{field}", metal.name),
+            format!("{prefix}_{rule}"),
+            value,
+        )
+    })
     .collect()
 }
 
-fn cut_rules(cut: &Cut, codes: [&str; 4]) -> Vec<(String, i64)> {
-    let values = [cut.size, cut.space, cut.space_array, cut.enclosure];
+fn cut_rules(cut: &Cut, codes: [&str; 4]) -> Vec<(String, String, i64)> {
+    let fields = [
+        ("size", cut.size),
+        ("space", cut.space),
+        ("space_array", cut.space_array),
+        ("enclosure", cut.enclosure),
+    ];
     codes
         .iter()
-        .zip(values)
-        .map(|(code, value)| (code.to_string(), value))
+        .zip(fields)
+        .map(|(code, (field, value))| (format!("{}.{field}", cut.name), code.to_string(), value))
         .collect()
 }
 
 #[test]
 fn rules_match_the_kit() {
     let rules = kit_rules();
-    let mut expected = vec![("grid".to_string(), GRID)];
+    let mut expected = vec![("GRID".to_string(), "grid".to_string(), GRID)];
     expected.extend(metal_rules(&METAL1, "M1"));
     expected.extend(metal_rules(&METAL2, "Mn"));
     expected.extend(metal_rules(&METAL3, "Mn"));
@@ -134,11 +146,13 @@ fn rules_match_the_kit() {
     expected.extend(cut_rules(&CONT, ["Cnt_a", "Cnt_b", "Cnt_b1", "Cnt_c"]));
 
     let mut wrong = Vec::new();
-    for (code, value) in &expected {
+    for (field, code, value) in &expected {
         let kit_value = rule_nm(&rules, code).unwrap_or_else(|e| panic!("{RULES_FILE}: {e}"));
-        eprintln!("kit: {code} is {kit_value} nm in the kit, {value} nm in src/kit.rs");
+        eprintln!("kit: {field} is {value} nm, the kit's {code} {kit_value} nm");
         if kit_value != *value {
-            wrong.push(format!("{code} {kit_value} nm against {value} nm"));
+            wrong.push(format!(
+                "{field} is {value} nm, the kit's {code} {kit_value} nm"
+            ));
         }
     }
     assert!(
