@@ -9,7 +9,7 @@ BUILD := build
 TOOL := target/release/limen-sizer
 KLAYOUT := klayout -zz
 
-.PHONY: all tool write cells layout merge lef check-resistors test signoff clean
+.PHONY: all tool write cells layout merge lef layout-cases check-resistors test signoff clean
 
 all: merge
 
@@ -45,6 +45,13 @@ lef: layout
 check-resistors: tool
 	signoff extract signoff/hfus_lna.toml $(CELLS)
 	$(TOOL) check resistors --build build --extracted build/extracted
+
+# Regenerate the device cells that the layout tests read
+layout-cases: write
+	for cell in $(CELLS); do \
+	  $(KLAYOUT) -rd request=$(BUILD)/$$cell/devices.request.json -rd command="make layout-cases" -r klayout/device_cells.py || exit 1; \
+	  cp $(BUILD)/$$cell/devices.json tests/cases/layout_$$cell.json || exit 1; \
+	done
 
 test:
 	cargo test --release --locked -- --nocapture
