@@ -152,8 +152,12 @@ pub fn current_limits() -> CurrentLimits {
 // A model without a device cell gives no PCell and no kind, which device_cells.py refuses
 fn new_device_request(name: &str, device: &Device) -> DeviceRequest {
     let model = kit::model(&device.model);
-    let (pcell, kind) = match model.map(|model| model.cell) {
-        Some(kit::DeviceCell::Drawn { pcell, kind }) => (Some(pcell.to_string()), Some(kind)),
+    let (pcell, kind) = match model {
+        Some(kit::Model {
+            cell: kit::DeviceCell::Drawn { pcell },
+            kind,
+            ..
+        }) => (Some(pcell.to_string()), Some(*kind)),
         _ => (None, None),
     };
     let names = |list: &[&str]| list.iter().map(|item| item.to_string()).collect();

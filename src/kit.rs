@@ -13,11 +13,12 @@ pub enum CellKind {
     Nmos,
     Pmos,
     Resistor,
+    Capacitor,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum DeviceCell {
-    Drawn { pcell: &'static str, kind: CellKind },
+    Drawn { pcell: &'static str },
     // Reason why no device cell draws the model, to follow "because"
     NotDrawn(&'static str),
 }
@@ -25,6 +26,7 @@ pub enum DeviceCell {
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Model {
     pub name: &'static str,
+    pub kind: CellKind,
     // Subcircuit pins in netlist order
     pub pins: &'static [&'static str],
     // Substrate or body pin, which carries no DC current
@@ -39,36 +41,31 @@ const THICK_OXIDE_ONLY: &str = "the wrapper draws only thick-oxide MOS";
 pub const DEVICE_MODELS: &[Model] = &[
     Model {
         name: "npn13G2",
+        kind: CellKind::Npn,
         pins: &["c", "b", "e", "bn"],
         body: Some("bn"),
         params: &["Nx", "le", "we"],
-        cell: DeviceCell::Drawn {
-            pcell: "npn13G2",
-            kind: CellKind::Npn,
-        },
+        cell: DeviceCell::Drawn { pcell: "npn13G2" },
     },
     Model {
         name: "sg13_hv_nmos",
+        kind: CellKind::Nmos,
         pins: &["d", "g", "s", "b"],
         body: Some("b"),
         params: &["w", "l", "ng"],
-        cell: DeviceCell::Drawn {
-            pcell: "nmosHV",
-            kind: CellKind::Nmos,
-        },
+        cell: DeviceCell::Drawn { pcell: "nmosHV" },
     },
     Model {
         name: "sg13_hv_pmos",
+        kind: CellKind::Pmos,
         pins: &["d", "g", "s", "b"],
         body: Some("b"),
         params: &["w", "l", "ng"],
-        cell: DeviceCell::Drawn {
-            pcell: "pmosHV",
-            kind: CellKind::Pmos,
-        },
+        cell: DeviceCell::Drawn { pcell: "pmosHV" },
     },
     Model {
         name: "sg13_lv_nmos",
+        kind: CellKind::Nmos,
         pins: &["d", "g", "s", "b"],
         body: Some("b"),
         params: &["w", "l", "ng"],
@@ -76,6 +73,7 @@ pub const DEVICE_MODELS: &[Model] = &[
     },
     Model {
         name: "sg13_lv_pmos",
+        kind: CellKind::Pmos,
         pins: &["d", "g", "s", "b"],
         body: Some("b"),
         params: &["w", "l", "ng"],
@@ -83,26 +81,23 @@ pub const DEVICE_MODELS: &[Model] = &[
     },
     Model {
         name: "rppd",
+        kind: CellKind::Resistor,
         pins: &["1", "2", "bn"],
         body: Some("bn"),
         params: &["w", "l", "b"],
-        cell: DeviceCell::Drawn {
-            pcell: "rppd",
-            kind: CellKind::Resistor,
-        },
+        cell: DeviceCell::Drawn { pcell: "rppd" },
     },
     Model {
         name: "rsil",
+        kind: CellKind::Resistor,
         pins: &["1", "2", "bn"],
         body: Some("bn"),
         params: &["w", "l", "b"],
-        cell: DeviceCell::Drawn {
-            pcell: "rsil",
-            kind: CellKind::Resistor,
-        },
+        cell: DeviceCell::Drawn { pcell: "rsil" },
     },
     Model {
         name: "cap_cmim",
+        kind: CellKind::Capacitor,
         pins: &["PLUS", "MINUS"],
         body: None,
         params: &["w", "l"],
@@ -116,25 +111,16 @@ pub fn model(name: &str) -> Option<&'static Model> {
     DEVICE_MODELS.iter().find(|model| model.name == name)
 }
 
-// Model names with their ordered pins, taken from DEVICE_MODELS
-pub const MODELS: &[(&str, &[&str])] = &model_pin_table::<{ DEVICE_MODELS.len() }>();
-
-const fn model_pin_table<const N: usize>() -> [(&'static str, &'static [&'static str]); N] {
-    let mut table: [(&str, &[&str]); N] = [("", &[]); N];
-    let mut i = 0;
-    while i < N {
-        table[i] = (DEVICE_MODELS[i].name, DEVICE_MODELS[i].pins);
-        i += 1;
-    }
-    table
-}
-
 pub fn check_kit(name: &str) -> Result<()> {
     if name == KIT {
         Ok(())
     } else {
         Err(Error::UnknownKit(name.to_string()))
     }
+}
+
+pub fn is_resistor(model_name: &str) -> bool {
+    model(model_name).is_some_and(|model| model.kind == CellKind::Resistor)
 }
 
 pub fn model_pins(model_name: &str) -> Option<&'static [&'static str]> {
@@ -272,35 +258,38 @@ pub const VIA2: Cut = Cut {
     current: 0.4,     // JMAXVIA2
 };
 
+// Sheet and via resistance, SG13G2 process specification Rev. 1.2, sections 2.13 and 2.14
+// (RSMET2 and RSMET3 in ohm per square, RVIA2 in ohm per via)
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Sheet {
+    pub name: &'static str,
+    pub metal2: f64,
+    pub metal3: f64,
+    pub via2: f64,
+}
+
+pub const SHEET_MIN: Sheet = Sheet {
+    name: "min",
+    metal2: 0.073,
+    metal3: 0.073,
+    via2: 5.0,
+};
+
+pub const SHEET_TARGET: Sheet = Sheet {
+    name: "target",
+    metal2: 0.088,
+    metal3: 0.088,
+    via2: 9.0,
+};
+
+pub const SHEET_MAX: Sheet = Sheet {
+    name: "max",
+    metal2: 0.103,
+    metal3: 0.103,
+    via2: 20.0,
+};
+
 // Substrate and body pins carry no DC current
-pub const BODY_PINS: &[(&str, &str)] = &body_pin_table::<{ body_pin_count() }>();
-
-const fn body_pin_count() -> usize {
-    let mut count = 0;
-    let mut i = 0;
-    while i < DEVICE_MODELS.len() {
-        if DEVICE_MODELS[i].body.is_some() {
-            count += 1;
-        }
-        i += 1;
-    }
-    count
-}
-
-const fn body_pin_table<const N: usize>() -> [(&'static str, &'static str); N] {
-    let mut table: [(&str, &str); N] = [("", ""); N];
-    let mut filled = 0;
-    let mut i = 0;
-    while i < DEVICE_MODELS.len() {
-        if let Some(pin) = DEVICE_MODELS[i].body {
-            table[filled] = (DEVICE_MODELS[i].name, pin);
-            filled += 1;
-        }
-        i += 1;
-    }
-    table
-}
-
 pub fn is_body_pin(model: &str, pin: &str) -> bool {
-    BODY_PINS.iter().any(|(m, p)| *m == model && *p == pin)
+    self::model(model).is_some_and(|model| model.body == Some(pin))
 }

@@ -8,8 +8,8 @@ use std::process::Command;
 use limen_sizer::circuit::cell_request;
 use limen_sizer::design::Design;
 use limen_sizer::kit::{
-    self, CellKind, Cut, DeviceCell, GdsLayer, Metal, BODY_PINS, CONT, DEVICE_MODELS, GRID, METAL1,
-    METAL2, METAL3, MODELS, VIA1, VIA2,
+    self, CellKind, Cut, DeviceCell, GdsLayer, Metal, CONT, DEVICE_MODELS, GRID, METAL1, METAL2,
+    METAL3, VIA1, VIA2,
 };
 
 use common::case;
@@ -228,18 +228,17 @@ fn kit_readers_refuse_missing_and_garbled_entries() {
 
 #[test]
 fn model_tables_agree() {
-    eprintln!("kit: pin and body tables taken from DEVICE_MODELS");
-    assert_eq!(MODELS.len(), DEVICE_MODELS.len());
-    for (model, (name, pins)) in DEVICE_MODELS.iter().zip(MODELS) {
-        assert_eq!((model.name, model.pins), (*name, *pins));
-        assert_eq!(kit::model_pins(name), Some(*pins));
+    eprintln!("kit: pins and body pins of DEVICE_MODELS");
+    for model in DEVICE_MODELS {
+        let name = model.name;
+        assert_eq!(kit::model_pins(name), Some(model.pins));
         if let Some(body) = model.body {
             assert!(model.pins.contains(&body), "{name} body {body}");
             assert!(kit::is_body_pin(name, body));
         }
     }
-    let bodies = DEVICE_MODELS.iter().filter(|m| m.body.is_some()).count();
-    assert_eq!(BODY_PINS.len(), bodies);
+    assert!(kit::is_resistor("rppd") && kit::is_resistor("rsil"));
+    assert!(!kit::is_resistor("npn13G2") && !kit::is_resistor("nokit_resistor"));
     assert!(!kit::is_body_pin("cap_cmim", "MINUS"));
     assert!(!kit::is_body_pin("npn13G2", "e"));
     assert_eq!(kit::model_pins("npn99"), None);
@@ -248,9 +247,12 @@ fn model_tables_agree() {
 #[test]
 fn device_cells_follow_the_kit_pcells() {
     eprintln!("kit: PCell and kind of every model");
-    let drawn = |name: &str| match kit::model(name).unwrap().cell {
-        DeviceCell::Drawn { pcell, kind } => Some((pcell, kind)),
-        DeviceCell::NotDrawn(_) => None,
+    let drawn = |name: &str| {
+        let model = kit::model(name).unwrap();
+        match model.cell {
+            DeviceCell::Drawn { pcell } => Some((pcell, model.kind)),
+            DeviceCell::NotDrawn(_) => None,
+        }
     };
     assert_eq!(drawn("npn13G2"), Some(("npn13G2", CellKind::Npn)));
     assert_eq!(drawn("sg13_hv_nmos"), Some(("nmosHV", CellKind::Nmos)));

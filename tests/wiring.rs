@@ -5,9 +5,8 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use limen_sizer::design::Design;
-use limen_sizer::layout::wiring::{
-    farthest, nearest, Level, Net, Terminal, Wire, SHEET_MAX, SHEET_MIN, SHEET_TARGET,
-};
+use limen_sizer::kit::{SHEET_MAX, SHEET_MIN, SHEET_TARGET};
+use limen_sizer::layout::wiring::{farthest, nearest, Level, Net, Terminal, Wire};
 use limen_sizer::layout::{devices, floorplan, route, Rect};
 
 use common::case;

@@ -3,10 +3,16 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use crate::error::{Error, Result};
+use crate::kit;
 use crate::spice::{self, fold, parse_number, within, Decimal, Element, Kind, Netlist, Subcircuit};
 
 // Kit resistor models, each with pins 1, 2 and bn
-pub const MODELS: &[&str] = &["rppd", "rsil", "rhigh"];
+fn models() -> impl Iterator<Item = &'static str> {
+    kit::DEVICE_MODELS
+        .iter()
+        .filter(|model| model.kind == kit::CellKind::Resistor)
+        .map(|model| model.name)
+}
 
 // Largest relative difference of W and of L, 1 %
 pub const LIMIT: Decimal = Decimal::new(1, -2);
@@ -200,7 +206,7 @@ fn resistor(netlist: &Netlist, element: &Element) -> Result<Option<Resistor>> {
         return Ok(None);
     }
     let model = element.model.clone().unwrap_or_default();
-    if !MODELS.contains(&fold(&model).as_str()) {
+    if !models().any(|name| name.eq_ignore_ascii_case(&model)) {
         return Ok(None);
     }
     let fail = |message: String| netlist_error(netlist, element, message);
@@ -388,7 +394,7 @@ pub fn compare(cell: &str, schematic: &Netlist, extracted: &Netlist) -> Result<C
                 format!(
                     "{} is an R element; a schematic resistor must be an instance of {}",
                     element.name,
-                    MODELS.join(", ")
+                    models().collect::<Vec<_>>().join(", ")
                 ),
             ));
         }

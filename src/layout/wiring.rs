@@ -7,38 +7,7 @@ use super::{devices_path, floorplan, route, Layout, Rect};
 use crate::circuit::device_cell_name;
 use crate::design::Cell;
 use crate::error::{Error, Result};
-use crate::kit::{GdsLayer, METAL2, METAL3, VIA2};
-
-// Sheet and via resistance, SG13G2 process specification Rev. 1.2, sections 2.13 and 2.14
-// (RSMET2 and RSMET3 in ohm per square, RVIA2 in ohm per via)
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Sheet {
-    pub name: &'static str,
-    pub metal2: f64,
-    pub metal3: f64,
-    pub via2: f64,
-}
-
-pub const SHEET_MIN: Sheet = Sheet {
-    name: "min",
-    metal2: 0.073,
-    metal3: 0.073,
-    via2: 5.0,
-};
-
-pub const SHEET_TARGET: Sheet = Sheet {
-    name: "target",
-    metal2: 0.088,
-    metal3: 0.088,
-    via2: 9.0,
-};
-
-pub const SHEET_MAX: Sheet = Sheet {
-    name: "max",
-    metal2: 0.103,
-    metal3: 0.103,
-    via2: 20.0,
-};
+use crate::kit::{GdsLayer, Sheet, METAL2, METAL3, SHEET_MAX, SHEET_MIN, SHEET_TARGET, VIA2};
 
 // Positions closer than this along a wire share one node, in nm
 const SAME_POINT: f64 = 0.5;
