@@ -4,20 +4,22 @@ Design review of hfus_lna
 hfus_lna is a 50 ohm matched noise-cancelling LNA for 30 to 100 MHz
 ultrasound transducers on ihp-sg13g2 at 3.3 V. A shunt-feedback main stage
 (Q1, Q1C, M1C with the P1 load and the D1, D2 level shift) sets the match and
-the gain, and an auxiliary common-emitter path (Q2 with RE, Q2C) cancels the
+the gain, and an auxiliary common-emitter path (Q2 with RE, Q2C and M2C) cancels the
 main stage's noise at OUT through the follower M4 and R4.
 
 The design review of the first plan worked from the plan and the
 requirements by reading and calculation, before anything was built, and a
-second review of the plan added three cases later. This table keeps every
-finding with the test or run that must cover it.
+second review of the plan added three cases later. The review of the
+second revision added rows 20 to 25, and a review of the first cells added
+rows 26 and 27. This table keeps every finding with the test or run that
+must cover it.
 
 The project today holds the crate with its SPICE writer and the first two
 cells, main_stage (Q1, Q1C, M1C) and aux_stage (the Q2 and Q2C arrays with
-RE), which are entered in signoff for drc, lvs, pex and lef. The sizer, the
-device tables, the benches, the bias, the hfus_lna top and the project's own
-checks are not built yet, so most rows name a covering test that comes with a
-later part. The schematic runs of rows 16 to 18 are in ``studies/second_review`` and use
+RE), which are entered in signoff for drc, lvs, pex and lef, together with
+the resistor check and the wiring model. The sizer, the device tables, the
+benches, the bias, the hfus_lna top and the other own checks are not built
+yet, so most rows name a covering test that comes with a later part. The schematic runs of rows 16 to 18 are in ``studies/second_review`` and use
 ideal bias sources, so their figures hold for that stand-in only.
 
 .. list-table:: Findings and their covering tests
@@ -67,8 +69,8 @@ ideal bias sources, so their figures hold for that stand-in only.
        1 mA of typical current is left, not 3.8 mA.
      - Blocks supply_current once linearity spends current
      - The sizer holds the current row at the fast corner and 85 C with the
-       bias counted. Currents that set no gm may use a flatter reference,
-       with NT excepted (row 18).
+       bias counted. Only N4 and the bias stacks may come from a flatter
+       reference. P1, NT and PZ are mirrored from one PTAT branch (row 18).
      - Not built yet. Comes with the sizer's current list by branch and the
        op bench at the fast corner and 85 C.
    * - 5
@@ -76,12 +78,14 @@ ideal bias sources, so their figures hold for that stand-in only.
      - With Q2 off at power-up or after a negative transmit pulse, a PZ larger
        than N4 pulls Z to VDD, and Q2C sees 2.3 to 2.6 V as X returns.
      - Breaks the VCE limit without any row failing
-     - N4 sinks more than PZ sources at every corner, so M4 and R4 hold Z.
-       The headroom check covers power-up and overload. Row 16 extends the
-       case.
+     - The first fix had N4 sink more than PZ sources at every corner. The
+       revised plan holds Q2C with M2C instead (row 16), so Z may move
+       towards VDD while Q2 is off and PZ may supply all of IC2. The headroom
+       check covers power-up and overload.
      - Not built yet. Comes with the headroom check, with a 1 us VDD ramp
-       and a -1 V, 50 ns EMF pulse at the fast corner and -20 C and at the
-       slow corner and 85 C.
+       run until IN settles and a +1 V and a -1 V, 50 ns EMF pulse at the
+       typical corner and 27 C, the fast corner and -20 C and the slow corner
+       and 85 C. Pending row limen:check:headroom.
    * - 6
      - The halved-mirror fault cannot fail the noise-figure row
      - A fault in the design file is undone by the sizer. Planted after
@@ -98,11 +102,12 @@ ideal bias sources, so their figures hold for that stand-in only.
      - M1C pins Q1C's collector near 1.76 V, so a raised Q1C base saturates
        Q1C with Q1 near 1.6 V, and M1C leaves its threshold first.
      - Blocks the faults check
-     - The raised bias goes on Q2C's base or on a bias-core hv cascode. If
-       row 16's cascode above Q2C is adopted, it pins Q2C the same way, and
-       the fault must move to that cascode's gate or to the bias core.
+     - The raised bias goes on a bias-core hv cascode above a core npn13G2,
+       because M2C, now adopted above Q2C, pins Q2C as M1C pins Q1C
+       (row 21).
      - Not built yet. Comes with the cascode_overstress entries on the
-       headroom check and spec:hbt_vce.
+       headroom check and spec:hbt_vce. Pending row
+       limen:fault:cascode_overstress.
    * - 8
      - The cancellation reference deck removes the follower's bias
      - Deleting Q2, Q2C and RE leaves PZ feeding Z alone, Z rises until M4
@@ -190,11 +195,12 @@ ideal bias sources, so their figures hold for that stand-in only.
        1 us shows 0.99 and 1.16 V. A +1 V, 50 ns EMF pulse gives 1.32 and
        1.59 V.
      - Breaks the VCE limit without any row failing
-     - Still open. On the stand-in, an hv nmos cascode between Z and Q2C, as
-       M1C is for Q1C, holds Q2C at or below 1.01 V and Q2 at or below
-       1.07 V, with gain and S11 within 0.1 dB. A clamp across Q2C moves the
-       stress onto Q2 (2.4 V). The headroom check must ramp until IN settles
-       with the coupling capacitor and add the positive pulse.
+     - The revised plan adopts M2C, an hv nmos cascode between Q2C and Z,
+       as M1C is for Q1C. On the stand-in it holds Q2C at or below 1.01 V and
+       Q2 at or below 1.07 V, with gain and S11 within 0.1 dB. A clamp across
+       Q2C moves the stress onto Q2 (2.4 V). M2C's gate must follow Z
+       (row 20). The headroom check must ramp until IN settles with the
+       coupling capacitor and add the positive pulse.
      - ``studies/second_review`` (case1 decks) on the stand-in. The covering check is
        not built yet and comes with the headroom check. Pending row
        limen:check:headroom.
@@ -223,22 +229,140 @@ ideal bias sources, so their figures hold for that stand-in only.
        (0.46 mA and -21.6 dB with NT PTAT). At the slow corner with the
        reference resistor 10 % high, S11 is -5.4 dB against -15.1 dB.
      - Blocks the s11 row
-     - Not built yet. P1 and NT are mirrored from one PTAT reference branch,
-       and NT leaves the list of currents that may use a flatter reference.
+     - Not built yet. P1, NT and PZ are mirrored from one PTAT reference
+       branch, and NT leaves the list of currents that may use a flatter
+       reference.
      - ``studies/second_review`` (case3 decks) on the stand-in. The covering op and ac
        rows are not built yet and come with the bias and the sizer. Pending
        row limen:size:hfus_lna.
    * - 19
      - Layout. Wire resistance in Q2's emitter path is missing after
        extraction
-     - RE is about 10 ohm, and the Metal2 and Metal3 from the four Q2 emitters
-       to RE add resistance in series with it. At 88 mOhm per square (the
-       kit's process specification, Metal2 and Metal3 typical), a 3 um trunk
-       of 50 um adds about 1.5 ohm for the farthest unit. signoff's pex notes
-       that Magic extracts no resistance in the wires to an npn13G2, so the
-       extracted netlist leaves this out.
+     - RE is 9.996 ohm at res_typ (ngspice operating point of the kit's
+       rppd, W = 20 um, L = 0.5 um), of which its two heads are 3.50 ohm
+       (rzspec / w = 1.75 ohm each, 35 %). The drawn Metal2, Metal3 and Via2
+       from the four Q2 emitters to RE add 3.37 ohm as the array sees it
+       (2.39 to 5.49 ohm over the process range), and 6.18 to 8.85 ohm for
+       one unit alone. RE's VSS side adds 2.24 ohm up to the VSS pin. Most of
+       it lies in the Via2 blocks at 9 ohm a cut. These figures are
+       ``limen-sizer wiring`` on the routed shapes at the process
+       specification's target values (``studies/emitter_wiring``). The
+       earlier figure of about 1.5 ohm counted a 50 um trunk alone and left
+       out the vias. signoff's extracted aux_stage holds 7.39 ohm between
+       the Q2 emitters and RE and 2.52 ohm between RE and VSS, and its pex
+       notes that Magic extracts no wire resistance to an npn13G2.
      - Erodes the hd2 margin and the Q1:Q2 mirror ratio
-     - Not built yet. The sizer must count the emitter wiring in RE, and the
-       floorplan keeps RE central under the Q2 rows.
-     - Not built yet. Comes with the sizer's wiring estimate beside the hd2
-       bench.
+     - The sizer counts every emitter path as part of the degeneration. The
+       revised plan gives each Q2 unit its own RE at its emitter (row 23).
+     - In part. ``limen-sizer wiring`` works out each path from the drawn
+       shapes, and ``tests/wiring.rs`` holds it to a hand calculation of
+       Q2_4's path within 5 % and of a plain trunk within 1 %. The sizer's
+       use of it is not built yet. Pending row limen:size:hfus_lna.
+   * - 20
+     - Second revision. M2C's gate drifts against Z
+     - A three-diode 2.2 V gate rises 0.155 V from typical to slow and -20 C
+       while Z falls 0.04 V, so M2C keeps 0.011 V over VDSAT at the bottom of
+       the swing, where 0.1 V is asked. A 600 um M2C does worse (-0.019 V).
+     - Blocks headroom rule 8 and the sizer's convergence
+     - M2C's gate follows Z, as a replica of Y less one M4 VGS or as fewer
+       diodes plus a PTAT drop. The sizer sets the gate voltage at every
+       point rather than the width, and holds Q2C's VCE at 0.45 V or more at
+       all nine points, with Z lowest at the slow corner and 85 C.
+     - Not built yet. Comes with the sizer's predicted stack margin at the
+       nine points and the headroom check at the bottom of the HD2 swing.
+       Pending rows limen:size:hfus_lna and limen:check:headroom.
+   * - 21
+     - Second revision. The cascode fault cannot be planted through M2C
+     - With M2C's gate at VDD, Q2C reaches only 0.99 V at typical, because
+       M2C's source cannot rise above Z.
+     - Blocks the cascode_overstress fault
+     - The raised gate is planted on a bias-core hv cascode above a core
+       npn13G2.
+     - Not built yet. Comes with the cascode_overstress entries failing
+       ``limen-sizer check headroom`` and spec:hbt_vce. Pending row
+       limen:fault:cascode_overstress.
+   * - 22
+     - Second revision. The headroom check fails a safe design while Q2 is
+       off
+     - At the fast corner and 85 C, a PTAT PZ of 3.28 mA above a 2.5 mA N4
+       drives Z within 0.2 V of VDD for 7.5 us of power-up. PZ is then in
+       triode, and every mirror is out of saturation while VDD ramps.
+     - A CI gate fails with no fault planted
+     - VCE is judged in every run, and MOS saturation only in the operating
+       points and over the HD2 transient. The recovery time of OUT after each
+       pulse is a datasheet figure.
+     - Not built yet. Comes with the headroom check's tests, a PZ in triode
+       during the ramp (must pass) and a Q2C at 1.51 V (must fail). Pending
+       row limen:check:headroom.
+   * - 23
+     - Second revision. The drawn emitter wiring weakens the auxiliary path
+     - One shared RE of about 10 ohm at L = 0.5 um has 3.50 ohm in its
+       heads (35 %, whose -950 ppm/K moves RE against the reference over
+       temperature). In today's aux_stage the drawn wiring adds 3.37 ohm on
+       the emitter side and 2.24 ohm on the VSS side, 56 % of RE together at
+       target values (row 19). The plan's hand model of the first shapes
+       gave about 45 % and a cut of about 23 % in gm2,eff.
+     - Erodes noise_figure and gain through the cancellation
+     - Each Q2 unit gets its own RE of about 40 ohm with L of at least 2 um at
+       its emitter. The sizer counts each emitter path, which the tool works
+       out from the drawn shapes, because Magic extracts no wire resistance
+       to an npn13G2.
+     - In part. ``limen-sizer wiring`` works out each emitter path from the
+       drawn shapes and is held to a hand calculation of one Q2 unit in
+       ``tests/wiring.rs``. The budget of 2 % between the units, the RE at
+       each unit and the predict check on the extracted block come with the
+       sizer and the whole-block layout. Pending rows limen:size:hfus_lna and
+       limen:check:predict_gain.
+   * - 24
+     - Second revision. Q1's emitter path moves the match
+     - About 5 ohm from Q1's emitter to VSS in the first main_stage (four
+       Via2, a 0.7 um spur and the trunk) raises Zin by about 5 ohm and
+       takes S11 at typical from -26.4 to -20.8 dB by hand calculation.
+     - Erodes the s11 margin
+     - A wide strap and a via farm from Q1's emitter, with a budget of
+       0.5 ohm that the sizer counts.
+     - In part. ``limen-sizer wiring --cell main_stage --net VSS --to Q1.e``
+       gives 5.71 ohm (3.50 to 11.41 ohm over the process range) for
+       today's main_stage, mostly two 4-cut Via2 blocks, so the finding
+       holds. The strap and the 0.5 ohm budget come with the sizer and the
+       whole-block layout. Pending rows limen:size:hfus_lna and
+       hfus_lna:spec:s11.
+   * - 25
+     - Second revision. Q1 is not in the mirror's layout
+     - The first layout puts Q1 in another cell, about 50 um from the Q2
+       units, whose common centroid matches Q2 to Q2C, which needs no match.
+     - Erodes IC2 tracking under gradients and self-heating
+     - Q1 sits at the centre of the Q2 units in one row with dummies at both
+       ends (Q2 Q2 Q1 Q2 Q2), Q2C and M2C in the row above, and the
+       substrate ties on their own trunk.
+     - Not built yet. Comes with the whole-block layout and the IC2 spread of
+       the mismatch run. Today's main_stage and aux_stage still have the
+       first arrangement. Pending rows limen:size:hfus_lna (the block's
+       layout follows the sizer) and limen:check:mismatch.
+   * - 26
+     - Review of the first cells. LVS does not compare resistor bodies
+     - signoff's LVS leaves resistor bodies out, so a drawn RE, RF2, RSH, R4
+       or filter resistor of the wrong W or L passes every check, although
+       these set gain, match and cancellation.
+     - Erodes gain, s11 and noise_figure unseen
+     - ``limen-sizer check resistors`` matches every rppd and rsil of the
+       netlist that ``signoff extract`` writes with the schematic by its nets,
+       and fails past 1 % in W or L or on a resistor missing on either side.
+     - ``make check-resistors`` in CI after the build, and
+       ``tests/check_resistors.rs``.
+   * - 27
+     - Review of the first cells. Wire and via capacity is not checked
+     - signoff has no current-density check. Three slips planted in a copy
+       of the code passed the tests and the sign-off: a multiplier written
+       ``M = "4"``, each pin's current shared among every device on its net
+       (the C1 spurs got 2 Via2, 0.8 mA, for 1.0 mA), and spur via rows
+       rounded down (a 1 mA spur got 2 Via2).
+     - Breaks the kit's electromigration limits unseen
+     - The multiplier is refused in any letter case. Tests on the real
+       floorplan hold every terminal's Via2 count and spur width and every
+       trunk's width to the kit's limits, keep the Metal2 and Metal3 spacing,
+       join each riser to its trunks, and trace each port label to the
+       terminals of its own net.
+     - ``tests/design.rs``, ``tests/routing_current.rs``,
+       ``tests/routing_geometry.rs`` and ``tests/routing_labels.rs``, each
+       failing on the slip it was written for.

@@ -2,14 +2,14 @@
 
 limen-sizer sizes wideband receive front ends on the IHP SG13G2 process and carries them through layout and sign-off. Its first block, hfus_lna, is a 50 ohm matched noise-cancelling LNA for 30 to 100 MHz ultrasound and photoacoustic transducers on a 3.3 V supply, with every npn13G2 held below 1.5 V VCE. The tool reads a design file, writes each cell's schematic netlist from typed Rust structures, draws every device from the kit's SG13_dev PCells in KLayout, places and routes the cells, and writes GDS through gds21 and LEF through lef21.
 
-This release builds the first two cells of hfus_lna, the main and the auxiliary gain stage, through layout and sign-off. The device tables, the sizer, the predictor, the benches, the bias and the hfus_lna top level come in later releases. signoff/pending lists everything that is still open.
+This release builds the first two cells of hfus_lna, the main and the auxiliary gain stage, through layout and sign-off, checks their drawn resistors against the schematic, and works out the resistance of their wiring from the drawn shapes. The device tables, the sizer, the predictor, the benches, the bias and the hfus_lna top level come in later releases. signoff/pending lists everything that is still open.
 
 ## What you need
 
 | Tool | Used for |
 |---|---|
 | Rust (cargo) | building limen-sizer |
-| KLayout with the kit's PCells | device cells and the merge |
+| KLayout with the kit's PCells | device cells and the merge (klayout/device_cells.py reads the kit's sg13g2_tech.json and sg13g2.lyp under `$PDK_ROOT`, so PDK_ROOT must be set) |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, PCells, DRC and LVS decks |
 | `signoff` | the project's sign-off (runs the kit's KLayout DRC, Magic and Netgen for LVS and extraction, and ngspice) |
 
@@ -25,11 +25,17 @@ Run the tests:
 
     make test
 
+Check the drawn resistors of what you have just built against the schematic:
+
+    make check-resistors
+
 Run the sign-off on what you have just built:
 
     make signoff
 
-`.ci/run` does all three on a fresh clone, prints signoff/pending and the wall time of each part, and fails when the sign-off fails.
+`.ci/run` does all four on a fresh clone, prints signoff/pending and the wall time of each part, and fails when the resistor check or the sign-off fails.
+
+The layout tests read copies of the device cells in tests/cases/layout_main_stage.json and tests/cases/layout_aux_stage.json. After a change to the device cells, run `make layout-cases` to regenerate them. Its first line names the command that wrote it.
 
 ## Where the outputs land
 
@@ -41,13 +47,14 @@ Run the sign-off on what you have just built:
 | Placement and routing | build/CELL/routing.gds | `limen-sizer layout` |
 | LEF abstract | build/CELL/CELL.lef (committed copy in lef/) | `limen-sizer layout` |
 | Merged layout | build/CELL/CELL.gds | klayout/merge.py |
+| Extracted netlist of each cell | build/extracted/CELL.spice | `signoff extract signoff/hfus_lna.toml CELL` (run by `make check-resistors`) |
 | Sign-off report | build/signoff/hfus_lna/report.json | `signoff run signoff/hfus_lna.toml` |
 
 CELL is main_stage or aux_stage. After a layout change, run `make lef` to regenerate the committed LEF views in lef/, because the sign-off compares them with the ones just built.
 
 ## The design file
 
-designs/hfus_lna.toml holds the cells, their ports, the devices with their kit model, pins and parameters, and the worst-case DC current of every net, which sets its wire width. The binary embeds this file, and `--design FILE` reads another one. Each device is one instance: write a second instance rather than a multiplier, because ngspice can drop an m= on a subcircuit without a warning. designs/hfus_lna.floorplan.toml places every instance. For each cell it lists the rows of instances, bottom row first and each row from left to right, the spacing between device cells in um, and the routing channel of each net. Channel k runs below row k, and the last channel runs above the top row. A net's Metal2 trunk runs in its channel, and each terminal reaches it through a Metal3 spur. A net given a list of channels is joined by a Metal3 riser at the left edge, where every port also gets its pin and label.
+designs/hfus_lna.toml holds the cells, their ports, the devices with their kit model, pins and parameters, and the worst-case DC current of every net, which sets its wire width. The binary embeds this file, and `--design FILE` reads another one. Each device is one instance: write a second instance rather than a multiplier, because ngspice can drop an m= on a subcircuit without a warning. The kit facts that the tool and the device cells share (each model's pins, parameters, PCell and kind, the layers, the routing rules and the current limits) are kept in src/kit.rs, and `limen-sizer write` passes them to klayout/device_cells.py in the device-cell request. The device cells draw npn13G2, sg13_hv_nmos, sg13_hv_pmos, rppd and rsil. A design that names another model of the kit, such as sg13_lv_nmos or cap_cmim, is refused at `write`. designs/hfus_lna.floorplan.toml places every instance. For each cell it lists the rows of instances, bottom row first and each row from left to right, the spacing between device cells in um, and the routing channel of each net. Channel k runs below row k, and the last channel runs above the top row. A net's Metal2 trunk runs in its channel, and each terminal reaches it through a Metal3 spur. A net given a list of channels is joined by a Metal3 riser at the left edge, where every port also gets its pin and label.
 
 ## The cells
 
@@ -64,5 +71,9 @@ Every device cell carries its own substrate tie, and every npn13G2 substrate ter
 |---|---|
 | `limen-sizer write [--design FILE] [--build DIR]` | writes every cell's netlist and device-cell request |
 | `limen-sizer layout --cell CELL [--design FILE] [--floorplan FILE] [--build DIR]` | places and routes one cell, writes routing.gds and the LEF |
+| `limen-sizer check resistors [--cell CELL ...] [--design FILE] [--build DIR] [--extracted DIR]` | matches every rppd and rsil of the extracted netlist with the schematic by its nets, and fails when W or L differs by more than 1 % or a resistor is missing on either side |
+| `limen-sizer wiring --cell CELL --net NET --to INSTANCE.PIN [--design FILE] [--floorplan FILE] [--build DIR]` | works out the Metal2, Metal3 and Via2 resistance from every terminal of a net to the reference terminal, at the process specification's minimum, target and maximum values |
 
-A design file that cannot be parsed, names an unknown kit or model, leaves a pin open or sets a multiplier, and a layout whose devices.json or floorplan is missing or broken, each end the command with a one-line error and a non-zero exit.
+The resistor check exists because signoff's LVS does not compare resistor bodies. It prints one line for each resistor and a last line of PASS or FAIL, and it fails on a missing file, a line it cannot parse or a net it cannot name. The wiring model treats every Metal2 and Metal3 shape of the net as a conductor along its long side and every Via2 block as one resistor, because Magic extracts no wire resistance to an npn13G2. studies/emitter_wiring gives its figures for Q2's and Q1's emitter paths.
+
+A design file that cannot be parsed, names an unknown kit or model, names a model that no device cell draws or a parameter that its model does not take, leaves a pin open or sets a multiplier in any letter case, and a layout whose devices.json or floorplan is missing or broken, each end the command with a one-line error and a non-zero exit.

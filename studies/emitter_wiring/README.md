@@ -44,9 +44,9 @@ Each Q2 unit's equal share of the E2 wiring is given below. The units of the upp
 | Q2_3 | 8.211 | 3.957 | 2.849 to 6.293 |
 | Q2_4 | 8.854 | 4.117 | 2.982 to 6.481 |
 
-Most of the resistance lies in the Via2 blocks. On the path of Q2_4, the hand calculation in tests/wiring.rs gives 3.96 ohm of the 8.85 ohm to the blocks, and 2.25 ohm to the 4-cut block on the emitter bar alone. Q1's path in main_stage is the emitter bar (0.23 ohm), a 4-cut block (2.25 ohm), a 0.7 um Metal3 spur (0.51 ohm), a second 4-cut block (2.25 ohm) and 3.69 um of the 0.7 um VSS trunk (0.46 ohm), by hand calculation from the routed shapes. Its 5.706 ohm is more than ten times the 0.5 ohm budgeted for Q1's emitter path, and the minimum values still give 3.5 ohm.
+Most of the resistance lies in the Via2 blocks. On the path of Q2_4, the hand calculation in tests/wiring.rs gives 3.96 ohm of the 8.85 ohm to the blocks, and 2.25 ohm to the 4-cut block on the emitter bar alone. Q1's path in main_stage is the emitter bar (0.23 ohm), a 4-cut block (2.25 ohm), a 0.7 um Metal3 spur (0.51 ohm), a second 4-cut block (2.25 ohm) and 3.69 um of the 0.7 um VSS trunk (0.46 ohm). This sum from the routed shapes agrees with the tool's 5.706 ohm, which is more than ten times the 0.5 ohm budgeted for Q1's emitter path, and the minimum values still give 3.5 ohm.
 
-Added by hand, the mean equal share of E2 (3.370 ohm), RE at res_typ (9.996 ohm) and the VSS side (2.235 ohm) give 15.601 ohm from the Q2 array to the VSS pin, of which 5.605 ohm is wiring.
+The mean equal share of E2 (3.370 ohm), RE at res_typ (9.996 ohm) and the VSS side (2.235 ohm) add up to 15.601 ohm from the Q2 array to the VSS pin, of which 5.605 ohm is wiring.
 
 ## RE
 
