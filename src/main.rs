@@ -2,7 +2,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use limen_sizer::circuit::{cell_request, Subcircuit};
 use limen_sizer::design::{Design, DEFAULT_DESIGN_NAME};
@@ -32,27 +32,13 @@ enum Command {
     },
     /// Place and route one cell, writing routing.gds and the LEF
     Layout {
-        #[arg(long)]
-        design: Option<PathBuf>,
-        /// Floorplan file
-        #[arg(long, default_value = "designs/hfus_lna.floorplan.toml")]
-        floorplan: PathBuf,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-        /// Cell to lay out
-        #[arg(long)]
-        cell: String,
+        #[command(flatten)]
+        placed: Placed,
     },
     /// Work out a routed net's wire resistance from its drawn shapes
     Wiring {
-        #[arg(long)]
-        design: Option<PathBuf>,
-        #[arg(long, default_value = "designs/hfus_lna.floorplan.toml")]
-        floorplan: PathBuf,
-        #[arg(long, default_value = "build")]
-        build: PathBuf,
-        #[arg(long)]
-        cell: String,
+        #[command(flatten)]
+        placed: Placed,
         /// Net to model
         #[arg(long)]
         net: String,
@@ -65,6 +51,23 @@ enum Command {
         #[command(subcommand)]
         check: Check,
     },
+}
+
+// One cell routed from its device cells and the floorplan
+#[derive(Args)]
+struct Placed {
+    /// Design file; the embedded hfus_lna design when left out
+    #[arg(long)]
+    design: Option<PathBuf>,
+    /// Floorplan file
+    #[arg(long, default_value = "designs/hfus_lna.floorplan.toml")]
+    floorplan: PathBuf,
+    /// Build folder holding CELL/devices.json
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    /// Cell to route
+    #[arg(long)]
+    cell: String,
 }
 
 #[derive(Subcommand)]
@@ -133,27 +136,15 @@ fn run(command: Command) -> Result<()> {
             }
             Ok(())
         }
-        Command::Layout {
-            design,
-            floorplan,
-            build,
-            cell,
-        } => {
-            let design = Design::load(design.as_deref())?;
-            let cell = design.cell(&cell)?;
-            limen_sizer::layout::run(cell, &floorplan, &build)
+        Command::Layout { placed } => {
+            let design = Design::load(placed.design.as_deref())?;
+            let cell = design.cell(&placed.cell)?;
+            limen_sizer::layout::run(cell, &placed.floorplan, &placed.build)
         }
-        Command::Wiring {
-            design,
-            floorplan,
-            build,
-            cell,
-            net,
-            to,
-        } => {
-            let design = Design::load(design.as_deref())?;
-            let cell = design.cell(&cell)?;
-            limen_sizer::layout::wiring::run(cell, &floorplan, &build, &net, &to)
+        Command::Wiring { placed, net, to } => {
+            let design = Design::load(placed.design.as_deref())?;
+            let cell = design.cell(&placed.cell)?;
+            limen_sizer::layout::wiring::run(cell, &placed.floorplan, &placed.build, &net, &to)
         }
         Command::Check {
             check:

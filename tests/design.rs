@@ -180,6 +180,12 @@ VSS = 0.1
         let request = cell_request(&design.cells[0], &design.kit, "test");
         assert_eq!(request.devices.len(), 1);
         assert_eq!(request.devices[0].current_ma, 2.0);
+
+        // Each pin keeps its own largest current; VSS is 0.1 mA over two emitters
+        let pins = &request.devices[0].pin_current_ma;
+        assert_eq!(pins["c"], 2.0);
+        assert_eq!(pins["e"], 0.05);
+        assert_eq!(pins["bn"], 0.0);
     }
 }
 

@@ -5,8 +5,6 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use limen_sizer::circuit::cell_request;
-use limen_sizer::design::Design;
 use limen_sizer::kit::{
     self, CellKind, Cut, DeviceCell, GdsLayer, Metal, CONT, DEVICE_MODELS, GRID, METAL1, METAL2,
     METAL3, VIA1, VIA2,
@@ -367,42 +365,4 @@ fn request_carries_kit_facts() {
     assert_eq!(mos["pins"], serde_json::json!(["d", "g", "s", "b"]));
     assert_eq!(mos["pin_current_ma"]["d"], 1.0);
     assert_eq!(mos["pin_current_ma"]["g"], 0.1);
-}
-
-#[test]
-fn request_keeps_the_largest_current_of_each_pin() {
-    for (first, second) in [(0.5, 2.0), (2.0, 0.5)] {
-        eprintln!("kit: collector currents {first} and {second} mA on one device cell");
-        let text = format!(
-            r#"
-block = "pair"
-kit = "ihp-sg13g2"
-rsource = 50.0
-[[cell]]
-name = "pair"
-ports = ["A", "B", "VSS"]
-[[cell.device]]
-name = "Q1"
-model = "npn13G2"
-pins = {{ c = "A", b = "VSS", e = "VSS", bn = "VSS" }}
-params = {{ Nx = "1" }}
-[[cell.device]]
-name = "Q2"
-model = "npn13G2"
-pins = {{ c = "B", b = "VSS", e = "VSS", bn = "VSS" }}
-params = {{ Nx = "1" }}
-[cell.current_ma]
-A = {first}
-B = {second}
-VSS = 0.1
-"#
-        );
-        let design = Design::parse(&text, Path::new("inline.toml")).unwrap();
-        let request = cell_request(&design.cells[0], &design.kit, "test");
-        assert_eq!(request.devices.len(), 1);
-        let pins = &request.devices[0].pin_current_ma;
-        assert_eq!(pins["c"], 2.0);
-        assert_eq!(pins["e"], 0.05);
-        assert_eq!(pins["bn"], 0.0);
-    }
 }
