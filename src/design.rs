@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::error::{Error, Result};
+use crate::error::{toml_message, Error, Result};
 use crate::kit;
 
 pub const DEFAULT_DESIGN: &str = include_str!("../designs/hfus_lna.toml");
@@ -44,7 +44,7 @@ impl Design {
     pub fn parse(text: &str, path: &Path) -> Result<Design> {
         let design: Design = toml::from_str(text).map_err(|e| Error::Design {
             path: path.to_path_buf(),
-            message: e.to_string(),
+            message: toml_message(&e, text),
         })?;
         kit::check_kit(&design.kit)?;
         design.validate(path)?;

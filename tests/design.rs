@@ -7,7 +7,7 @@ use std::process::Command;
 use limen_sizer::circuit::{cell_request, Subcircuit};
 use limen_sizer::design::Design;
 
-use common::case;
+use common::{case, expect_write_refusal};
 
 fn binary() -> Command {
     Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
@@ -51,62 +51,40 @@ fn embedded_design_has_both_cells() {
     assert!(design.cell("nocell").is_err());
 }
 
-fn expect_failure(case_name: &str, words: &str) {
-    let build = tempfile::tempdir().unwrap();
-    let output = binary()
-        .args(["write", "--design"])
-        .arg(case(case_name))
-        .arg("--build")
-        .arg(build.path())
-        .output()
-        .unwrap();
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success(), "{case_name} was accepted");
-    assert!(
-        stderr.contains(words),
-        "{case_name}: '{stderr}' lacks '{words}'"
-    );
-    assert_eq!(
-        std::fs::read_dir(build.path()).unwrap().count(),
-        0,
-        "{case_name} wrote files"
-    );
-}
-
 #[test]
 fn garbled_design_fails() {
     eprintln!("design: garbled design file must fail");
-    expect_failure("design_garbled.toml", "is not a valid design file");
+    expect_write_refusal("design_garbled.toml", &["is not a valid design file"]);
 }
 
 #[test]
 fn nokit_design_fails() {
     eprintln!("design: design naming the kit nokit must fail");
-    expect_failure("design_nokit.toml", "kit 'nokit' is not supported");
+    expect_write_refusal("design_nokit.toml", &["kit 'nokit' is not supported"]);
 }
 
 #[test]
 fn multiplier_fails() {
     eprintln!("design: an m= multiplier must fail");
-    expect_failure("design_m_param.toml", "repeat the instance");
+    expect_write_refusal("design_m_param.toml", &["repeat the instance"]);
 }
 
 #[test]
 fn upper_case_multiplier_fails() {
     eprintln!("design: an M= multiplier in upper case must fail");
-    expect_failure("design_m_upper.toml", "repeat the instance");
+    expect_write_refusal("design_m_upper.toml", &["repeat the instance"]);
 }
 
 #[test]
 fn open_pin_fails() {
     eprintln!("design: an unconnected pin must fail");
-    expect_failure("design_open_pin.toml", "leaves pin 'b' unconnected");
+    expect_write_refusal("design_open_pin.toml", &["leaves pin 'b' unconnected"]);
 }
 
 #[test]
 fn missing_design_fails() {
     eprintln!("design: a missing design file must fail");
-    expect_failure("no_such_design.toml", "cannot read");
+    expect_write_refusal("no_such_design.toml", &["cannot read"]);
 }
 
 #[test]

@@ -10,7 +10,7 @@ use limen_sizer::kit::{
     METAL3, VIA1, VIA2,
 };
 
-use common::case;
+use common::expect_write_refusal;
 
 const RULES_FILE: &str = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
 const LAYERS_FILE: &str = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp";
@@ -262,41 +262,10 @@ fn device_cells_follow_the_kit_pcells() {
     }
 }
 
-fn write_design(case_name: &str) -> (std::process::Output, tempfile::TempDir) {
-    let build = tempfile::tempdir().unwrap();
-    let output = Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
-        .args(["write", "--design"])
-        .arg(case(case_name))
-        .arg("--build")
-        .arg(build.path())
-        .output()
-        .unwrap();
-    (output, build)
-}
-
-fn expect_refusal(case_name: &str, words: &[&str]) {
-    let (output, build) = write_design(case_name);
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    eprintln!("kit: {case_name}: {}", stderr.trim());
-    assert!(!output.status.success(), "{case_name} was accepted");
-    assert_eq!(stderr.trim().lines().count(), 1, "{case_name}: '{stderr}'");
-    for word in words {
-        assert!(
-            stderr.contains(word),
-            "{case_name}: '{stderr}' lacks '{word}'"
-        );
-    }
-    assert_eq!(
-        std::fs::read_dir(build.path()).unwrap().count(),
-        0,
-        "{case_name} wrote files"
-    );
-}
-
 #[test]
 fn lv_nmos_design_fails() {
     eprintln!("kit: a thin-oxide nmos must fail at write");
-    expect_refusal(
+    expect_write_refusal(
         "design_lv_nmos.toml",
         &[
             "'M1'",
@@ -310,7 +279,7 @@ fn lv_nmos_design_fails() {
 #[test]
 fn cmim_design_fails() {
     eprintln!("kit: a MIM capacitor must fail at write");
-    expect_refusal(
+    expect_write_refusal(
         "design_cmim.toml",
         &["'C1'", "cap_cmim", "no device cell draws", "Metal5"],
     );
@@ -319,7 +288,7 @@ fn cmim_design_fails() {
 #[test]
 fn parameter_outside_the_model_fails() {
     eprintln!("kit: a parameter that rppd does not take must fail at write");
-    expect_refusal(
+    expect_write_refusal(
         "design_extra_param.toml",
         &["'R1'", "'nf'", "does not take", "w, l, b"],
     );

@@ -5,7 +5,7 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::design::Cell;
-use crate::error::{Error, Result};
+use crate::error::{toml_message, Error, Result};
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -47,7 +47,7 @@ pub fn load(path: &Path, cell: &Cell) -> Result<CellPlan> {
         source,
     })?;
     let mut plans: BTreeMap<String, CellPlan> =
-        toml::from_str(&text).map_err(|e| fail(e.to_string()))?;
+        toml::from_str(&text).map_err(|e| fail(toml_message(&e, &text)))?;
     let plan = plans
         .remove(&cell.name)
         .ok_or_else(|| fail(format!("it has no [{}] table", cell.name)))?;

@@ -111,3 +111,31 @@ pub fn route_real(cell_name: &str) -> Routed {
         terminals,
     }
 }
+
+// Run write on a design case and expect a one-line refusal that names every word and writes nothing
+#[allow(dead_code)]
+pub fn expect_write_refusal(case_name: &str, words: &[&str]) {
+    let build = tempfile::tempdir().unwrap();
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
+        .args(["write", "--design"])
+        .arg(case(case_name))
+        .arg("--build")
+        .arg(build.path())
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    eprintln!("refusal: {case_name}: {}", stderr.trim());
+    assert!(!output.status.success(), "{case_name} was accepted");
+    assert_eq!(stderr.trim().lines().count(), 1, "{case_name}: '{stderr}'");
+    for word in words {
+        assert!(
+            stderr.contains(word),
+            "{case_name}: '{stderr}' lacks '{word}'"
+        );
+    }
+    assert_eq!(
+        std::fs::read_dir(build.path()).unwrap().count(),
+        0,
+        "{case_name} wrote files"
+    );
+}
