@@ -84,16 +84,20 @@ def snap_down(value, grid):
 
 # Kit rules and layers
 
+def read_json(path, what):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except OSError as error:
+        raise RequestError(f"cannot read {what}{path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise RequestError(f"{what}{path} is not valid JSON (line {error.lineno}: {error.msg})")
+
+
 class Rules:
     def __init__(self, path):
         self.path = path
-        try:
-            with open(path) as handle:
-                data = json.load(handle)
-        except OSError as error:
-            raise RequestError(f"cannot read the kit rules {path}: {error.strerror}")
-        except json.JSONDecodeError as error:
-            raise RequestError(f"kit rules {path} are not valid JSON (line {error.lineno}: {error.msg})")
+        data = read_json(path, "the kit rules ")
         self.params = data.get("techParams") if isinstance(data, dict) else None
         if not isinstance(self.params, dict):
             raise RequestError(f"kit rules {path} hold no techParams")
@@ -283,13 +287,7 @@ def check_device(index, device):
 
 
 def read_request(path):
-    try:
-        with open(path) as handle:
-            request = json.load(handle)
-    except OSError as error:
-        raise RequestError(f"cannot read {path}: {error.strerror}")
-    except json.JSONDecodeError as error:
-        raise RequestError(f"{path} is not valid JSON (line {error.lineno}: {error.msg})")
+    request = read_json(path, "")
     if not isinstance(request, dict):
         raise RequestError(f"{path} holds no JSON object")
     for key, kind in (("cell", str), ("kit", str), ("devices", list)):
