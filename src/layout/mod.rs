@@ -1,4 +1,5 @@
 // Placement, routing, GDS and LEF
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::design::Cell;
@@ -72,6 +73,18 @@ impl Layout {
     }
 }
 
+// Route one cell from the floorplan and the device cells in its build folder
+pub fn route_from_build(
+    cell: &Cell,
+    floorplan: &Path,
+    build: &Path,
+) -> Result<(Layout, BTreeMap<String, devices::DeviceCell>)> {
+    let plan = floorplan::load(floorplan, cell)?;
+    let cells = devices::load(&devices_path(build, &cell.name), cell)?;
+    let layout = route::build(cell, &plan, &cells)?;
+    Ok((layout, cells))
+}
+
 // Place, route and write one cell's routing.gds and LEF
 pub fn run(cell: &Cell, floorplan: &Path, build: &Path) -> Result<()> {
     let routing = routing_path(build, &cell.name);
@@ -82,9 +95,7 @@ pub fn run(cell: &Cell, floorplan: &Path, build: &Path) -> Result<()> {
         remove_if_present(path)?;
     }
 
-    let plan = floorplan::load(floorplan, cell)?;
-    let cells = devices::load(&devices_path(build, &cell.name), cell)?;
-    let layout = route::build(cell, &plan, &cells)?;
+    let (layout, _) = route_from_build(cell, floorplan, build)?;
 
     // Write beside the targets, then rename both
     let routing_part = routing.with_extension("gds.part");

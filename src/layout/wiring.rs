@@ -2,8 +2,8 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
-use super::devices::{self, DeviceCell};
-use super::{devices_path, floorplan, route, Layout, Rect};
+use super::devices::DeviceCell;
+use super::{Layout, Rect};
 use crate::circuit::device_cell_name;
 use crate::design::Cell;
 use crate::error::{Error, Result};
@@ -694,9 +694,7 @@ pub fn nearest(figures: &[Figure]) -> Option<&Figure> {
 
 // Route one cell as the layout command does and print a net's figures
 pub fn run(cell: &Cell, floorplan: &Path, build: &Path, net: &str, to: &str) -> Result<()> {
-    let plan = floorplan::load(floorplan, cell)?;
-    let cells = devices::load(&devices_path(build, &cell.name), cell)?;
-    let layout = route::build(cell, &plan, &cells)?;
+    let (layout, cells) = super::route_from_build(cell, floorplan, build)?;
     let net = Net::from_layout(&layout, cell, &cells, net)?;
     net.terminal(to)?;
     println!(
