@@ -43,6 +43,15 @@ pub enum Error {
     #[error("{0}")]
     Check(String),
 
+    #[error("{path} is not a valid table: {message}")]
+    Table { path: PathBuf, message: String },
+
+    #[error("lookup failed: {0}")]
+    Lookup(String),
+
+    #[error("{0}")]
+    Characterise(String),
+
     #[error("{0}")]
     Invalid(String),
 }

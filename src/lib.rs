@@ -1,3 +1,4 @@
+pub mod characterise;
 pub mod check;
 pub mod circuit;
 pub mod design;
@@ -5,3 +6,4 @@ pub mod error;
 pub mod kit;
 pub mod layout;
 pub mod spice;
+pub mod tables;

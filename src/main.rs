@@ -46,6 +46,30 @@ enum Command {
         #[arg(long)]
         to: String,
     },
+    /// Sweep each kit device in ngspice at every corner section and temperature and write its tables
+    Characterise {
+        /// Kit to characterise
+        #[arg(long, default_value = "ihp-sg13g2")]
+        kit: String,
+        /// Device to sweep (repeat for more); every device when left out
+        #[arg(long = "device")]
+        devices: Vec<String>,
+        /// Build folder; the runs and their manifest go in BUILD/characterise
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Folder for the tables
+        #[arg(long, default_value = "build/tables")]
+        out: PathBuf,
+        /// Worker count, one ngspice run each; the number of cores when left out
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Write the manifest and the decks, and run nothing
+        #[arg(long, conflicts_with = "collect")]
+        prepare: bool,
+        /// Read runs finished elsewhere (make -j, a job array) and write the tables
+        #[arg(long)]
+        collect: bool,
+    },
     /// Check built views against the schematic
     Check {
         #[command(subcommand)]
@@ -145,6 +169,44 @@ fn run(command: Command) -> Result<()> {
             let design = Design::load(placed.design.as_deref())?;
             let cell = design.cell(&placed.cell)?;
             limen_sizer::layout::wiring::run(cell, &placed.floorplan, &placed.build, &net, &to)
+        }
+        Command::Characterise {
+            kit,
+            devices,
+            build,
+            out,
+            jobs,
+            prepare,
+            collect,
+        } => {
+            let pdk_root = std::env::var_os("PDK_ROOT")
+                .map(PathBuf::from)
+                .ok_or_else(|| {
+                    Error::Characterise(
+                        "PDK_ROOT is not set, so the kit's models cannot be found".into(),
+                    )
+                })?;
+            let workers =
+                jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+            if workers == 0 {
+                return Err(Error::Invalid("--jobs must be at least 1".into()));
+            }
+            let mode = if prepare {
+                limen_sizer::characterise::Mode::Prepare
+            } else if collect {
+                limen_sizer::characterise::Mode::Collect
+            } else {
+                limen_sizer::characterise::Mode::All
+            };
+            limen_sizer::characterise::run(&limen_sizer::characterise::Options {
+                kit,
+                pdk_root,
+                devices,
+                build,
+                out,
+                workers,
+                mode,
+            })
         }
         Command::Check {
             check:
