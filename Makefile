@@ -9,7 +9,7 @@ BUILD := build
 TOOL := target/release/limen-sizer
 KLAYOUT := klayout -zz
 
-.PHONY: all tool write cells layout merge lef layout-cases check-resistors test signoff clean
+.PHONY: all tool write cells layout merge lef layout-cases check-resistors device-tables tables test misses signoff clean
 
 all: merge
 
@@ -53,9 +53,25 @@ layout-cases: write
 	  cp $(BUILD)/$$cell/devices.json tests/cases/layout_$$cell.json || exit 1; \
 	done
 
+# Device tables from ngspice sweeps, one worker a core
+device-tables: tool
+	$(TOOL) characterise --build $(BUILD) --out $(BUILD)/tables
+
+# Regenerate the committed tables and the fT plot
+tables: device-tables
+	mkdir -p tables
+	rm -f tables/*.csv
+	cp $(BUILD)/tables/*.csv tables/
+	$(TOOL) plot-ft --tables tables --out doc/npn13G2_ft.svg
+
 test:
 	cargo test --release --locked -- --nocapture
 	bash tests/device_cells_test.sh
+
+# Listed misses: tests that stay in while they fail; this target never fails on them
+misses:
+	cargo test --release --locked -- --ignored --list 2>/dev/null | grep ': test$$' || true
+	cargo test --release --locked -- --ignored --nocapture || true
 
 signoff:
 	signoff run signoff/hfus_lna.toml
