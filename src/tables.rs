@@ -111,7 +111,9 @@ impl Table {
     pub fn parse(text: &str, path: &Path) -> Result<Table> {
         let mut lines = text.lines().enumerate();
         let title = match lines.next() {
-            Some((_, line)) if line.starts_with("# ") => line[2..].to_string(),
+            Some((_, line)) if line.starts_with("# ") && !line.starts_with("# axes:") => {
+                line[2..].to_string()
+            }
             Some(_) => return Err(table_error(path, "line 1 does not name the generator")),
             None => return Err(table_error(path, "the file is empty")),
         };

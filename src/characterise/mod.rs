@@ -205,9 +205,19 @@ pub fn jobs(family: &dyn Family) -> Vec<Job> {
 pub fn job_command(folder: &Path) -> String {
     format!(
         "cd {} && PDK={} ngspice -b deck.cir > ngspice.out 2> ngspice.err; echo $? > ngspice.status",
-        folder.display(),
+        shell_word(&folder.display().to_string()),
         kit::KIT
     )
+}
+
+// Quote a path for sh unless it holds only characters that need no quoting
+fn shell_word(text: &str) -> String {
+    let plain = |c: char| c.is_ascii_alphanumeric() || "/._-+=:,@%".contains(c);
+    if !text.is_empty() && text.chars().all(plain) {
+        text.to_string()
+    } else {
+        format!("'{}'", text.replace('\'', "'\\''"))
+    }
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {
@@ -339,39 +349,72 @@ pub fn run(options: &Options) -> Result<()> {
         pool::run_all(&folders, &names, options.workers, &options.pdk_root);
     }
 
+    write_tables(&selected, &folders, &options.out)?;
+    Ok(())
+}
+
+// Build a table from every finished run, and write the tables only when every job gave one
+pub fn write_tables(
+    selected: &[(&dyn Family, Job)],
+    folders: &[PathBuf],
+    out: &Path,
+) -> Result<Vec<PathBuf>> {
+    if selected.len() != folders.len() {
+        return Err(Error::Characterise(format!(
+            "{} jobs for {} run folders",
+            selected.len(),
+            folders.len()
+        )));
+    }
+
     // Build every table before writing any
     let mut tables = Vec::new();
     let mut failures = Vec::new();
-    for ((family, job), folder) in selected.iter().zip(&folders) {
-        let table = finished_run(folder).and_then(|run| family.table(job, &run));
-        match table {
-            Ok(mut table) => {
+    for ((family, job), folder) in selected.iter().zip(folders) {
+        let table = finished_run(folder)
+            .and_then(|run| family.table(job, &run))
+            .and_then(|mut table| {
                 table.title = job.table_title();
                 table.sort();
-                tables.push((tables::file_name(job.device, job.section, job.temp), table));
-            }
-            Err(error) => failures.push(format!("{}: {error}", job.name())),
+
+                // Refuse a table that would not read back, such as one without rows
+                let name = tables::file_name(job.device, job.section, job.temp);
+                Table::parse(&table.to_csv(), Path::new(&name))?;
+                Ok((name, table))
+            });
+        match table {
+            Ok(entry) => tables.push(entry),
+            Err(error) => failures.push((job.name(), error)),
         }
     }
     if !failures.is_empty() {
-        for failure in &failures {
-            eprintln!("characterise: {failure}");
+        for (name, error) in &failures {
+            eprintln!("characterise: {name}: {error}");
         }
+        let names: Vec<&str> = failures.iter().map(|(name, _)| name.as_str()).collect();
+        let runs = folders
+            .first()
+            .and_then(|folder| folder.parent())
+            .unwrap_or(Path::new("."));
         return Err(Error::Characterise(format!(
-            "{} of {} jobs failed, so no table was written (runs in {})",
+            "{} of {} jobs failed ({}), so no table was written (runs in {})",
             failures.len(),
             folders.len(),
+            names.join(", "),
             runs.display()
         )));
     }
-    make_folder(&options.out)?;
+    make_folder(out)?;
+    let mut written = Vec::new();
     for (name, table) in &tables {
-        table.write(&options.out.join(name))?;
+        let path = out.join(name);
+        table.write(&path)?;
+        written.push(path);
     }
     println!(
         "characterise: wrote {} tables to {}",
-        tables.len(),
-        options.out.display()
+        written.len(),
+        out.display()
     );
-    Ok(())
+    Ok(written)
 }

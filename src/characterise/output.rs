@@ -57,6 +57,7 @@ pub fn records(stdout: &str, kind: &str) -> Result<Vec<Record>> {
         for pair in rest.split_whitespace() {
             let parsed = pair
                 .split_once('=')
+                .filter(|(name, _)| !name.is_empty())
                 .and_then(|(name, value)| number(value).map(|v| (name.to_string(), v)));
             match parsed {
                 Some(entry) => record.push(entry),
@@ -105,6 +106,13 @@ pub fn wrdata(text: &str) -> Result<(Vec<String>, Vec<Vec<f64>>)> {
         Some(line) => line.split_whitespace().map(String::from).collect(),
         None => return Err(parse_error("the data file is empty".to_string())),
     };
+
+    // Refuse a file written without wr_vecnames, whose first row would be taken as names
+    if let Some(name) = names.iter().find(|name| number(name).is_some()) {
+        return Err(parse_error(format!(
+            "the data file's first line holds the number '{name}', not vector names"
+        )));
+    }
     let mut rows = Vec::new();
     for (index, line) in lines.enumerate() {
         let row: Vec<f64> = line
