@@ -278,18 +278,27 @@ impl Table {
                 .collect();
             curve.sort_by(|a, b| a.0.total_cmp(&b.0));
             let xs: Vec<f64> = curve.iter().map(|(x, _)| *x).collect();
+            let point: Vec<String> = self
+                .axes
+                .iter()
+                .zip(&corner)
+                .map(|(a, (v, _))| format!("{a} = {v}"))
+                .collect();
+            let at_point = if point.is_empty() {
+                String::new()
+            } else {
+                format!(" at {}", point.join(", "))
+            };
+            if xs.is_empty() {
+                return Err(Error::Lookup(format!(
+                    "table '{}' has no {} curve{at_point}",
+                    self.title, self.curve
+                )));
+            }
             let weights = bracket(&xs, curve_at, true).map_err(|range| {
-                let point: Vec<String> = self
-                    .axes
-                    .iter()
-                    .zip(&corner)
-                    .map(|(a, (v, _))| format!("{a} = {v}"))
-                    .collect();
                 Error::Lookup(format!(
-                    "{} = {curve_at} is outside the range {range} of table '{}' at {}",
-                    self.curve,
-                    self.title,
-                    point.join(", ")
+                    "{} = {curve_at} is outside the range {range} of table '{}'{at_point}",
+                    self.curve, self.title
                 ))
             })?;
             let value: f64 = weights
