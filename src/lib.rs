@@ -5,5 +5,6 @@ pub mod design;
 pub mod error;
 pub mod kit;
 pub mod layout;
+pub mod plot;
 pub mod spice;
 pub mod tables;

@@ -70,6 +70,15 @@ enum Command {
         #[arg(long)]
         collect: bool,
     },
+    /// Draw npn13G2 fT against collector current density at each corner section
+    PlotFt {
+        /// Folder of the npn13G2 tables
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        /// SVG file to write
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Check built views against the schematic
     Check {
         #[command(subcommand)]
@@ -208,6 +217,7 @@ fn run(command: Command) -> Result<()> {
                 mode,
             })
         }
+        Command::PlotFt { tables, out } => limen_sizer::plot::write_ft(&tables, &out),
         Command::Check {
             check:
                 Check::Resistors {
