@@ -55,7 +55,10 @@ pub fn ft_curve(table: &Table, section: &str) -> Result<Curve> {
             points.len()
         )));
     }
-    if let Some(point) = points.iter().find(|(x, y)| !(*x > 0.0) || !(*y > 0.0)) {
+    if let Some(point) = points
+        .iter()
+        .find(|(x, y)| x.is_nan() || y.is_nan() || *x <= 0.0 || *y <= 0.0)
+    {
         return Err(plot_error(format!(
             "table '{}' has a point at {} mA/um2 and {} GHz, which a log axis cannot show",
             table.title, point.0, point.1

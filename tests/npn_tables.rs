@@ -84,8 +84,9 @@ fn peak(curve: &[(f64, f64)]) -> (usize, f64, f64) {
 
 #[test]
 fn gm_follows_ic_over_vt_at_low_density() {
-    // Nx = 1, 0.9 V, 10 uA at hbt_typ, 27 C: gm = IC / (nf kT/q) at the device temperature,
-    // 37.97 /V at 300.25 K. The reverse Early voltage (ver = 5.3 V) takes about 1 % off.
+    // gm is IC / (nf kT/q) at the device temperature, 37.97 /V at 300.25 K for Nx = 1,
+    // 0.9 V and 10 uA at hbt_typ, 27 C. The reverse Early voltage (ver = 5.3 V) takes
+    // about 1 % off.
     let typ = table("hbt_typ", 27);
     let ic = value(&typ, 1.0, 0.9, 1e-5, "ic_a");
     let dtemp = value(&typ, 1.0, 0.9, 1e-5, "dtemp_k");
@@ -151,7 +152,7 @@ fn ft_peaks_inside_the_grid_and_falls_past_it() {
 
 #[test]
 fn ft_matches_gm_over_the_input_capacitance_at_low_density() {
-    // Nx = 1, 0.9 V, 10 uA at hbt_typ, 27 C: fT = gm / (2 pi C), where C holds every
+    // fT is gm / (2 pi C) for Nx = 1, 0.9 V and 10 uA at hbt_typ, 27 C, where C holds every
     // capacitance from the base to the AC-grounded emitter and collector. cbep sits between
     // the extrinsic base and the collector, so it loads the base as cbc does.
     let typ = table("hbt_typ", 27);
@@ -163,8 +164,8 @@ fn ft_matches_gm_over_the_input_capacitance_at_low_density() {
 
 #[test]
 fn noise_currents_are_shot_noise_at_low_density() {
-    // Nx = 1, 0.9 V, 1 uA at hbt_typ, 27 C: in_c = sqrt(2 q IC) and in_b = sqrt(2 q IB).
-    // The thermal noise of rb and re adds about 1 % to in_c here, and rb with the input
+    // in_c is sqrt(2 q IC) and in_b is sqrt(2 q IB) for Nx = 1, 0.9 V and 1 uA at hbt_typ,
+    // 27 C. The thermal noise of rb and re adds about 0.5 % to in_c here, and rb with the input
     // capacitance at 80 MHz about 1 % to in_b.
     let typ = table("hbt_typ", 27);
     let at = |column| value(&typ, 1.0, 0.9, 1e-6, column);
@@ -184,8 +185,8 @@ fn noise_currents_are_shot_noise_at_low_density() {
 
 #[test]
 fn re_follows_the_model_card_and_its_temperature_law() {
-    // Nx = 1, 1.2 V, 2.51 mA at hbt_typ, 27 C, where self-heating is near 34 K:
-    // re = 7.13 x (4 / Nx) x (T / 300.15 K)^-0.42 = 27.25 ohm
+    // re is 7.13 x (4 / Nx) x (T / 300.15 K)^-0.42 = 27.25 ohm for Nx = 1, 1.2 V and
+    // 2.51 mA at hbt_typ, 27 C, where self-heating is near 34 K
     let typ = table("hbt_typ", 27);
     let ic = 2.51189e-3;
     let dtemp = value(&typ, 1.0, 1.2, ic, "dtemp_k");
@@ -263,7 +264,7 @@ fn a_run_gives_each_column_from_its_records() {
     assert_eq!(table.rows.len(), 2);
     let row = 1;
 
-    // Point at 100 uA: terminal currents and voltages with their signs turned
+    // Terminal currents and voltages at 100 uA, with their signs turned
     assert_eq!(cell(&table, row, "ic_unit_a"), 1e-4);
     assert_eq!(cell(&table, row, "ic_a"), 1e-4);
     assert_eq!(cell(&table, row, "ib_a"), 1.25004e-7);
@@ -299,7 +300,7 @@ fn a_run_gives_each_column_from_its_records() {
         1e-12,
     );
 
-    // Resistances at 27 C plus 1.02 K; rbi and rci keep their tnom values
+    // Resistances at 27 C plus 1.02 K, where rbi and rci keep their tnom values
     let temp = 27.0 + 1.02277;
     assert_near(
         "re",
@@ -321,7 +322,7 @@ fn a_run_gives_each_column_from_its_records() {
 
 #[test]
 fn a_collector_current_off_its_grid_value_is_refused() {
-    // Tolerance 1e-4: 0.8e-4 off passes, 1.2e-4 off fails
+    // A current 0.8e-4 off its grid value passes and one 1.2e-4 off fails
     let within = small_run().replace("icm=-0.0001 ", "icm=-0.000100008 ");
     assert!(small_table(&within).is_ok());
     let past = small_run().replace("icm=-0.0001 ", "icm=-0.000100012 ");
@@ -405,8 +406,8 @@ fn showmod_values_need_every_name_and_the_fixture_model() {
 
 #[test]
 fn transit_frequency_takes_the_highest_frequency_below_a_twentieth_of_ft() {
-    // At 1 GHz fT would be 19.9 GHz, just under 20 x 1 GHz, so 100 MHz is taken;
-    // at 10 GHz fT would be 150 GHz, under 200 GHz
+    // At 1 GHz fT would be 19.9 GHz, just under 20 x 1 GHz, so 100 MHz is taken. At
+    // 10 GHz it would be 150 GHz, under 200 GHz.
     let points = [(1e8, 1e8 / 18e9), (1e9, 1e9 / 19.9e9), (1e10, 1e10 / 150e9)];
     let (ft, at) = transit_frequency(&points).unwrap();
     assert_eq!(at, 1e8);
@@ -417,7 +418,7 @@ fn transit_frequency_takes_the_highest_frequency_below_a_twentieth_of_ft() {
     reversed.reverse();
     assert_eq!(transit_frequency(&reversed).unwrap(), (ft, at));
 
-    // Just over the limit at 1 GHz: 20.1 GHz is taken there
+    // Take 1 GHz when fT there is 20.1 GHz, just past 20 x 1 GHz
     let points = [(1e8, 1e8 / 18e9), (1e9, 1e9 / 20.1e9)];
     let (ft, at) = transit_frequency(&points).unwrap();
     assert_eq!(at, 1e9);
@@ -440,7 +441,8 @@ fn transit_frequency_refuses_a_sweep_it_cannot_read() {
 
 #[test]
 fn resistance_temperature_law_matches_a_hand_calculation() {
-    // 28.52 ohm at 27 C with xre = -0.42, at 57 C: 28.52 x (330.15 / 300.15)^-0.42 = 27.40 ohm
+    // 28.52 ohm at 27 C with xre = -0.42 gives 28.52 x (330.15 / 300.15)^-0.42 = 27.40 ohm
+    // at 57 C
     assert_near("re", resistance_at(28.52, -0.42, 27.0, 57.0), 27.4014, 1e-4);
     assert_eq!(resistance_at(82.1069, 0.0, 27.0, 85.0), 82.1069);
     assert_eq!(resistance_at(52.0, 0.245, 27.0, 27.0), 52.0);

@@ -74,10 +74,12 @@ impl Grid {
     // Collector current a unit at ten points a decade from 1 uA to 3.98 mA. Every curve
     // has its fT peak at or below 2.51 mA and falls past it. The top two points lie past
     // the model card's range of 3 mA x Nx. The grid stops there because at VCE 0.6 V the
-    // collector and emitter resistances take most of VCE (0.53 V at 3.98 mA, typical):
-    // at 5 mA the transistor is deep in saturation with fT below 30 GHz, and from 5 to
-    // 10 mA, by corner and temperature, gmin stepping, source stepping and the transient
-    // operating point all fail, so the AC analysis that follows has no vectors.
+    // collector and emitter resistances take most of VCE (0.53 V at 3.98 mA, typical).
+    // At 5 mA the transistor is deep in saturation with fT below 30 GHz, and from 5 to
+    // 10 mA, by corner and temperature, ngspice finds no operating point that carries
+    // the current. Its gmin and source stepping fail, and its transient operating point
+    // either fails too, which leaves the AC analysis without vectors, or ends near zero
+    // collector current.
     pub fn standard() -> Grid {
         Grid {
             nx: vec![1, 4, 9, 10],
@@ -110,13 +112,17 @@ fn number_text(value: f64) -> String {
     format!("{value:.5e}")
 }
 
+// Finite and greater than zero
+fn positive(value: f64) -> bool {
+    value.is_finite() && value > 0.0
+}
+
 // VBIC temperature law of a resistance, R(T) = R(tnom) (T / tnom)^x in kelvin
 pub fn resistance_at(r_tnom: f64, exponent: f64, tnom_c: f64, temp_c: f64) -> f64 {
     r_tnom * ((temp_c + CELSIUS_TO_KELVIN) / (tnom_c + CELSIUS_TO_KELVIN)).powf(exponent)
 }
 
-// fT from Im(1/h21) at each swept frequency, as (frequency, Im(1/h21)) pairs; returns
-// fT and the frequency it was read at.
+// fT and the frequency it was read at, from (frequency, Im(1/h21)) pairs
 //
 // Where h21 falls as a single pole, 1/h21 = 1/beta + j f/fT, so f / Im(1/h21) gives fT
 // at any f and needs no |h21| > 1. That holds over the whole grid, whereas f |h21| at
@@ -130,7 +136,7 @@ pub fn transit_frequency(points: &[(f64, f64)]) -> Result<(f64, f64)> {
         return Err(Error::Characterise("no h21 values to read fT from".into()));
     }
     for (frequency, imaginary) in points {
-        if !(*frequency > 0.0) || !(*imaginary > 0.0) {
+        if !positive(*frequency) || !positive(*imaginary) {
             return Err(Error::Characterise(format!(
                 "Im(1/h21) is {imaginary} at {frequency} Hz; it must be positive"
             )));
@@ -390,7 +396,7 @@ pub fn grid_table(job: &Job, stdout: &str, grid: &Grid) -> Result<Table> {
                 ic_unit * nx
             )));
         }
-        if !(ib > 0.0) {
+        if !positive(ib) {
             return Err(fail(format!("the base current is {ib} A")));
         }
         let dtemp = field(op, "dt")?;
@@ -423,7 +429,7 @@ pub fn grid_table(job: &Job, stdout: &str, grid: &Grid) -> Result<Table> {
             ))
         };
 
-        // Capacitances: cbe_f is the intrinsic and extrinsic B-E charge capacitance with
+        // cbe_f is the intrinsic and extrinsic B-E charge capacitance with
         // the B-E overlap (cbe + cbex + cbeo), cbc_f the same on B-C (cbc + cbcx + cbco),
         // cbep_f the parasitic transistor's B-E junction between the extrinsic base and
         // the collector (cbep), and cbcp_f the collector-substrate junction (cbcp)
