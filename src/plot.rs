@@ -9,7 +9,8 @@ use crate::tables::{self, Table};
 
 pub const FT_SECTIONS: [&str; 3] = ["hbt_typ", "hbt_bcs", "hbt_wcs"];
 pub const FT_NX: f64 = 1.0;
-pub const FT_VCE_V: f64 = 0.9;
+// VCE of the plotted curves; fT collapses past its peak at 0.6 V and falls gently at 0.9 V
+pub const FT_VCE_V: [f64; 2] = [0.6, 0.9];
 pub const FT_TEMP: i32 = 27;
 
 // Line that the SVG carries after its XML prologue
@@ -22,6 +23,7 @@ const HEIGHT: u32 = 520;
 #[derive(Debug, Clone, PartialEq)]
 pub struct Curve {
     pub section: String,
+    pub vce_v: f64,
     pub points: Vec<(f64, f64)>,
 }
 
@@ -29,8 +31,8 @@ fn plot_error(message: impl std::fmt::Display) -> Error {
     Error::Invalid(format!("cannot draw the fT plot: {message}"))
 }
 
-// fT against current density for Nx = 1 at 0.9 V and 27 C from one table
-pub fn ft_curve(table: &Table, section: &str) -> Result<Curve> {
+// fT against current density for Nx = 1 at one VCE and 27 C from one table
+pub fn ft_curve(table: &Table, section: &str, vce_v: f64) -> Result<Curve> {
     let column = |name: &str| {
         table
             .column(name)
@@ -45,12 +47,12 @@ pub fn ft_curve(table: &Table, section: &str) -> Result<Curve> {
     let mut points: Vec<(f64, f64)> = table
         .rows
         .iter()
-        .filter(|row| row[nx] == FT_NX && row[vce] == FT_VCE_V)
+        .filter(|row| row[nx] == FT_NX && row[vce] == vce_v)
         .map(|row| (row[jc], row[ft] / 1e9))
         .collect();
     if points.len() < 2 {
         return Err(plot_error(format!(
-            "table '{}' has {} rows at Nx = {FT_NX} and VCE = {FT_VCE_V} V",
+            "table '{}' has {} rows at Nx = {FT_NX} and VCE = {vce_v} V",
             table.title,
             points.len()
         )));
@@ -67,20 +69,23 @@ pub fn ft_curve(table: &Table, section: &str) -> Result<Curve> {
     points.sort_by(|a, b| a.0.total_cmp(&b.0));
     Ok(Curve {
         section: section.to_string(),
+        vce_v,
         points,
     })
 }
 
-// Curves of the three corner sections, read from the tables folder
+// Curves of the three corner sections at each VCE, read from the tables folder
 pub fn ft_curves(folder: &Path) -> Result<Vec<Curve>> {
-    FT_SECTIONS
-        .iter()
-        .map(|section| {
-            let path = tables::path(folder, DEVICE, section, FT_TEMP);
-            eprintln!("plot-ft: reading {}", path.display());
-            ft_curve(&Table::read(&path)?, section)
-        })
-        .collect()
+    let mut curves = Vec::new();
+    for section in FT_SECTIONS {
+        let path = tables::path(folder, DEVICE, section, FT_TEMP);
+        eprintln!("plot-ft: reading {}", path.display());
+        let table = Table::read(&path)?;
+        for vce in FT_VCE_V {
+            curves.push(ft_curve(&table, section, vce)?);
+        }
+    }
+    Ok(curves)
 }
 
 // Decade bounds around every point
@@ -108,10 +113,7 @@ pub fn ft_svg(curves: &[Curve]) -> Result<String> {
         let root = SVGBackend::with_string(&mut svg, (WIDTH, HEIGHT)).into_drawing_area();
         root.fill(&WHITE).map_err(plot_error)?;
         let mut chart = ChartBuilder::on(&root)
-            .caption(
-                format!("{DEVICE}, Nx = 1, VCE = {FT_VCE_V} V, {FT_TEMP} C"),
-                ("sans-serif", 22),
-            )
+            .caption(format!("{DEVICE}, Nx = 1, {FT_TEMP} C"), ("sans-serif", 22))
             .margin(20)
             .x_label_area_size(50)
             .y_label_area_size(65)
@@ -126,18 +128,23 @@ pub fn ft_svg(curves: &[Curve]) -> Result<String> {
             .draw()
             .map_err(plot_error)?;
 
-        // Draw one line a corner section
-        for (curve, colour) in curves.iter().zip(colours.iter().cycle()) {
-            let colour = *colour;
+        // Draw one line a corner section and VCE, thin at the lowest VCE
+        for curve in curves {
+            let index = FT_SECTIONS
+                .iter()
+                .position(|s| *s == curve.section)
+                .unwrap_or(0);
+            let colour = colours[index % colours.len()];
+            let width = if curve.vce_v == FT_VCE_V[0] { 1 } else { 3 };
             chart
                 .draw_series(LineSeries::new(
                     curve.points.iter().copied(),
-                    colour.stroke_width(2),
+                    colour.stroke_width(width),
                 ))
                 .map_err(plot_error)?
-                .label(curve.section.as_str())
+                .label(format!("{}, VCE = {} V", curve.section, curve.vce_v))
                 .legend(move |(x, y)| {
-                    PathElement::new(vec![(x, y), (x + 24, y)], colour.stroke_width(2))
+                    PathElement::new(vec![(x, y), (x + 24, y)], colour.stroke_width(width))
                 });
         }
         chart

@@ -486,7 +486,10 @@ fn ft_plot_is_the_same_from_run_to_run_and_matches_the_committed_copy() {
     let text = String::from_utf8(first).unwrap();
     assert!(text.starts_with(plot::FT_GENERATOR));
     for section in plot::FT_SECTIONS {
-        assert!(text.contains(section), "the plot has no {section} legend");
+        for vce in plot::FT_VCE_V {
+            let label = format!("{section}, VCE = {vce} V");
+            assert!(text.contains(&label), "the plot has no '{label}' legend");
+        }
     }
 }
 
