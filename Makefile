@@ -71,7 +71,7 @@ test:
 # Listed misses: tests that stay in while they fail; this target never fails on them
 misses:
 	cargo test --release --locked -- --ignored --list 2>/dev/null | grep ': test$$' || true
-	cargo test --release --locked -- --ignored --nocapture || true
+	cargo test --release --locked --no-fail-fast -- --ignored --nocapture || true
 
 signoff:
 	signoff run signoff/hfus_lna.toml

@@ -21,6 +21,11 @@ const NF: f64 = 1.018;
 const RE_NX4: f64 = 7.13;
 const XRE: f64 = -0.42;
 const TNOM_K: f64 = 300.15;
+const RTH_NX4: f64 = 3.26e3;
+const RTH_EXPONENT: f64 = 0.9;
+const VEF: f64 = 189.0;
+const VER: f64 = 5.3;
+const IS_NX4: f64 = 4.81e-17;
 
 fn tables_folder() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tables")
@@ -196,6 +201,68 @@ fn re_follows_the_model_card_and_its_temperature_law() {
     );
     let expected = RE_NX4 * 4.0 * ((TNOM_K + dtemp) / TNOM_K).powf(XRE);
     assert_near("re", value(&typ, 1.0, 1.2, ic, "re_ohm"), expected, 0.002);
+}
+
+#[test]
+fn self_heating_follows_the_thermal_resistance() {
+    // dtemp is rth (VCE IC + VBE IB), with rth = 3260 x (4 / Nx)^0.9 = 11352 K/W for
+    // Nx = 1: 10.23 K at 0.9 V and 1 mA at hbt_typ, 27 C
+    let typ = table("hbt_typ", 27);
+    let (ic, vce) = (1e-3, 0.9);
+    let power = vce * value(&typ, 1.0, vce, ic, "ic_a")
+        + value(&typ, 1.0, vce, ic, "vbe_v") * value(&typ, 1.0, vce, ic, "ib_a");
+    let rth = RTH_NX4 * 4f64.powf(RTH_EXPONENT);
+    assert_near(
+        "dtemp",
+        value(&typ, 1.0, vce, ic, "dtemp_k"),
+        rth * power,
+        0.01,
+    );
+}
+
+#[test]
+fn output_conductance_follows_the_early_voltage_at_low_density() {
+    // go is near IC / vef = 5.3e-8 S at 10 uA for Nx = 1 at 0.9 V, hbt_typ, 27 C; the
+    // reverse Early term and qb move it by a few tens of percent, never by a factor of 2
+    let typ = table("hbt_typ", 27);
+    let ic = 1e-5;
+    let go = value(&typ, 1.0, 0.9, ic, "go_s");
+    assert!(go > 0.0, "go of {go:e} S is not positive");
+    assert_near("go", go, ic / VEF, 0.25);
+}
+
+#[test]
+fn base_emitter_voltage_follows_the_diode_law_at_low_density() {
+    // VBE = nf VT ln(IC qb / IS) + IE re, with IS = 4.81e-17 x Nx / 4 and qb near
+    // 1 / (1 - VBE / ver): 0.7269 V at 10 uA for Nx = 1, 0.9 V, hbt_typ, 27 C
+    let typ = table("hbt_typ", 27);
+    let ic = 1e-5;
+    let vbe = value(&typ, 1.0, 0.9, ic, "vbe_v");
+    let dtemp = value(&typ, 1.0, 0.9, ic, "dtemp_k");
+    let vt = NF * K_OVER_Q * (TNOM_K + dtemp);
+    let qb = 1.0 / (1.0 - vbe / VER);
+    let re = value(&typ, 1.0, 0.9, ic, "re_ohm");
+    let expected = vt * (ic * qb / (IS_NX4 / 4.0)).ln() + ic * re;
+    eprintln!("npn tables:   VBE {vbe:.5} V against {expected:.5} V");
+    assert!(
+        (vbe - expected).abs() < 2e-3,
+        "VBE {vbe:.5} V is more than 2 mV from {expected:.5} V"
+    );
+}
+
+#[test]
+fn current_gain_lies_in_the_process_specification_range() {
+    // NPN13G2_BETA is 300 to 1200 for one emitter; beta is IC / IB
+    let typ = table("hbt_typ", 27);
+    for ic in [1e-5, 1e-4, 1e-3] {
+        let beta = value(&typ, 1.0, 1.2, ic, "beta");
+        let ratio = value(&typ, 1.0, 1.2, ic, "ic_a") / value(&typ, 1.0, 1.2, ic, "ib_a");
+        assert_near("beta", beta, ratio, 1e-4);
+        assert!(
+            (300.0..=1200.0).contains(&beta),
+            "beta {beta} at {ic} A is outside 300 to 1200"
+        );
+    }
 }
 
 #[test]
