@@ -17,7 +17,7 @@ must cover it.
 The project today holds the crate with its SPICE writer and the first two
 cells, main_stage (Q1, Q1C, M1C) and aux_stage (the Q2 and Q2C arrays with
 RE), which are entered in signoff for drc, lvs, pex and lef, together with
-the resistor check and the wiring model. The sizer, the device tables, the
+the resistor check, the wiring model and the device tables. The sizer, the
 benches, the bias, the hfus_lna top and the other own checks are not built
 yet, so most rows name a covering test that comes with a later part. The schematic runs of rows 16 to 18 are in ``studies/second_review`` and use
 ideal bias sources, so their figures hold for that stand-in only.
@@ -147,8 +147,11 @@ ideal bias sources, so their figures hold for that stand-in only.
      - Blocks sizing or erodes the prediction
      - The hv sweeps reach a VSB of 2.4 V and cover VDS. A lookup outside a
        table fails.
-     - Not built yet. Comes with the tables, a test that must fail out of
-       range, and ZP predicted against ngspice at the fast corner and -20 C.
+     - The hv tables sweep VSB to 2.4 V and VDS from 0.1 to 3.3 V, and
+       ``lookups_past_each_edge_fail`` and
+       ``lookup_above_a_curve_that_ends_early_fails`` (tests/mos_tables.rs)
+       hold that a lookup out of range fails. ZP predicted against ngspice at
+       the fast corner and -20 C comes with the predictor.
    * - 12
      - P1 near triode at the slow cold corner
      - At the slow corner, -20 C and 3.135 V, Y reaches 2.85 V and leaves P1

@@ -2,7 +2,7 @@
 
 limen-sizer sizes wideband receive front ends on the IHP SG13G2 process and carries them through layout and sign-off. Its first block, hfus_lna, is a 50 ohm matched noise-cancelling LNA for 30 to 100 MHz ultrasound and photoacoustic transducers on a 3.3 V supply, with every npn13G2 held below 1.5 V VCE. The tool reads a design file, writes each cell's schematic netlist from typed Rust structures, draws every device from the kit's SG13_dev PCells in KLayout, places and routes the cells, and writes GDS through gds21 and LEF through lef21.
 
-This release builds the first two cells of hfus_lna, the main and the auxiliary gain stage, through layout and sign-off, checks their drawn resistors against the schematic, and works out the resistance of their wiring from the drawn shapes. The device tables, the sizer, the predictor, the benches, the bias and the hfus_lna top level come in later releases. signoff/pending lists everything that is still open.
+This release characterises npn13G2, the sg13_lv and sg13_hv MOS devices, rppd and rsil at every corner section of the kit and at -20, 27 and 85 C, and builds the first two cells of hfus_lna, the main and the auxiliary gain stage, through layout and sign-off. It checks their drawn resistors against the schematic and works out the resistance of their wiring from the drawn shapes. The sizer, the predictor, the benches, the bias and the hfus_lna top level come in later releases. signoff/pending lists everything that is still open.
 
 ## What you need
 
@@ -11,6 +11,7 @@ This release builds the first two cells of hfus_lna, the main and the auxiliary 
 | Rust (cargo) | building limen-sizer |
 | KLayout with the kit's PCells | device cells and the merge (klayout/device_cells.py reads the kit's sg13g2_tech.json and sg13g2.lyp under `$PDK_ROOT`, so PDK_ROOT must be set) |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, PCells, DRC and LVS decks |
+| ngspice | the device tables (`limen-sizer characterise` runs it with `PDK=ihp-sg13g2` and the kit's .spiceinit) |
 | `signoff` | the project's sign-off (runs the kit's KLayout DRC, Magic and Netgen for LVS and extraction, and ngspice) |
 
 `signoff` is a tool that this project needs but does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is not a sign-off.
@@ -33,7 +34,15 @@ Run the sign-off on what you have just built:
 
     make signoff
 
-`.ci/run` does all four on a fresh clone, prints signoff/pending and the wall time of each part, and fails when the resistor check or the sign-off fails.
+Regenerate the device tables in tables/ and the fT plot in doc/:
+
+    make tables
+
+`make tables` took 6.9 s of wall time and 40 s of CPU time on 8 cores (run on 2026-12-21, with every table and the plot byte-identical to the committed copies). `make device-tables` writes the tables into build/tables only, which CI does before the sign-off compares them with tables/.
+
+`.ci/run` does all of this on a fresh clone: the build, the device tables, the resistor check, the tests, the listed misses and the sign-off. It prints signoff/pending and the wall time of each part, and fails when the resistor check, a test or the sign-off fails.
+
+A listed miss is a test that states what was expected and fails on what the kit or the design gives. It stays in the code, marked `#[ignore = "listed miss: ..."]`, so that `make test` shows it as ignored with its reason. `make misses` lists and runs these tests and never fails on them.
 
 The layout tests read copies of the device cells in tests/cases/layout_main_stage.json and tests/cases/layout_aux_stage.json. After a change to the device cells, run `make layout-cases` to regenerate them. Its first line names the command that wrote it.
 
@@ -49,8 +58,11 @@ The layout tests read copies of the device cells in tests/cases/layout_main_stag
 | Merged layout | build/CELL/CELL.gds | klayout/merge.py |
 | Extracted netlist of each cell | build/extracted/CELL.spice | `signoff extract signoff/hfus_lna.toml CELL` (run by `make check-resistors`) |
 | Sign-off report | build/signoff/hfus_lna/report.json | `signoff run signoff/hfus_lna.toml` |
+| Device tables | build/tables/DEVICE_SECTION_TEMP.csv (committed copies in tables/) | `limen-sizer characterise` |
+| ngspice runs of the tables and their manifest | build/characterise/JOB/, build/characterise/manifest.tsv | `limen-sizer characterise` |
+| fT plot of npn13G2 | doc/npn13G2_ft.svg | `limen-sizer plot-ft` (run by `make tables`) |
 
-CELL is main_stage or aux_stage. After a layout change, run `make lef` to regenerate the committed LEF views in lef/, because the sign-off compares them with the ones just built.
+CELL is main_stage or aux_stage. After a layout change, run `make lef` to regenerate the committed LEF views in lef/, and after a change to the sweeps run `make tables`, because the sign-off compares both with the ones just built.
 
 ## The design file
 
@@ -73,6 +85,10 @@ Every device cell carries its own substrate tie, and every npn13G2 substrate ter
 | `limen-sizer layout --cell CELL [--design FILE] [--floorplan FILE] [--build DIR]` | places and routes one cell, writes routing.gds and the LEF |
 | `limen-sizer check resistors [--cell CELL ...] [--design FILE] [--build DIR] [--extracted DIR]` | matches every rppd and rsil of the extracted netlist with the schematic by its nets, and fails when W or L differs by more than 1 % or a resistor is missing on either side |
 | `limen-sizer wiring --cell CELL --net NET --to INSTANCE.PIN [--design FILE] [--floorplan FILE] [--build DIR]` | works out the Metal2, Metal3 and Via2 resistance from every terminal of a net to the reference terminal, at the process specification's minimum, target and maximum values |
+| `limen-sizer characterise [--device NAME ...] [--jobs N] [--build DIR] [--out DIR] [--prepare \| --collect] [--kit NAME]` | sweeps each device in ngspice at every corner section and temperature, one run a job on a pool of workers (one a core unless `--jobs` says otherwise), and writes its tables to `--out` (build/tables); `--prepare` writes the decks and the manifest only, and `--collect` reads runs finished elsewhere |
+| `limen-sizer plot-ft --tables DIR --out FILE` | draws fT against current density for npn13G2 (Nx = 1, 27 C, VCE 0.6 and 0.9 V) at the three HBT sections as SVG |
+
+doc/device_tables.rst describes each table's grid and columns, how the sweeps are made, and the hand comparisons that the tests hold. A table is CSV with a first line that names its generator and a second line that names its grid axes and its curve. `Table::value` interpolates linearly on the grid axes and on a log scale along the curve, and a lookup outside any range fails. PDK_ROOT must be set. A failed or unfinished ngspice run, an unparsed line or a corner section that the kit lacks ends the command with the names of the failed jobs and a non-zero exit, and no table is written.
 
 The resistor check exists because signoff's LVS does not compare resistor bodies. It prints one line for each resistor and a last line of PASS or FAIL, and it fails on a missing file, a line it cannot parse or a net it cannot name. The wiring model treats every Metal2 and Metal3 shape of the net as a conductor along its long side and every Via2 block as one resistor, because Magic extracts no wire resistance to an npn13G2. studies/emitter_wiring gives its figures for Q2's and Q1's emitter paths.
 
