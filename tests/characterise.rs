@@ -265,6 +265,19 @@ fn aborted_line_fails() {
 }
 
 #[test]
+fn dropped_netlist_line_fails() {
+    eprintln!("characterise: check_run on output with a netlist line that ngspice ignored");
+    let warning = "Warning: r1 a is not a valid resistor instance line, ignored!";
+    let message = run_error("0", &good_stdout(), &format!("{warning}\n"));
+    assert!(
+        message.contains(&format!("ngspice reported '{warning}'")),
+        "{message}"
+    );
+    let message = run_error("0", &stdout_with(warning), "");
+    assert!(message.contains("ignored!"), "{message}");
+}
+
+#[test]
 fn missing_done_line_fails() {
     eprintln!("characterise: check_run on output without the done line");
     let cut = good_stdout().replace("limen done\n", "");

@@ -26,9 +26,12 @@ pub fn check_run(status: &str, stdout: &str, stderr: &str) -> Result<()> {
     for line in stdout.lines().chain(stderr.lines()) {
         let line = line.trim();
         let lower = line.to_lowercase();
+        // A netlist line that ngspice cannot read is dropped with only a warning
+        let dropped = lower.contains("ignored") && !lower.starts_with("limen ");
         if lower.starts_with("error")
             || lower.contains("aborted")
             || lower.starts_with("doanalyses")
+            || dropped
         {
             return Err(parse_error(format!("ngspice reported '{line}'")));
         }
