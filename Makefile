@@ -55,6 +55,7 @@ layout-cases: write
 
 # Device tables from ngspice sweeps, one worker a core
 device-tables: tool
+	rm -rf $(BUILD)/tables
 	$(TOOL) characterise --build $(BUILD) --out $(BUILD)/tables
 
 # Regenerate the committed tables and the fT plot

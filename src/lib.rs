@@ -3,6 +3,7 @@ pub mod check;
 pub mod circuit;
 pub mod design;
 pub mod error;
+pub mod files;
 pub mod kit;
 pub mod layout;
 pub mod plot;

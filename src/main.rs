@@ -7,6 +7,7 @@ use clap::{Args, Parser, Subcommand};
 use limen_sizer::circuit::{cell_request, Subcircuit};
 use limen_sizer::design::{Design, DEFAULT_DESIGN_NAME};
 use limen_sizer::error::{Error, Result};
+use limen_sizer::files::write_text;
 
 #[derive(Parser)]
 #[command(
@@ -139,19 +140,6 @@ fn source_name(design: Option<&Path>) -> String {
         .unwrap_or_else(|| DEFAULT_DESIGN_NAME.to_string())
 }
 
-fn write_file(path: &Path, text: &str) -> Result<()> {
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).map_err(|source| Error::Write {
-            path: parent.to_path_buf(),
-            source,
-        })?;
-    }
-    std::fs::write(path, text).map_err(|source| Error::Write {
-        path: path.to_path_buf(),
-        source,
-    })
-}
-
 fn run(command: Command) -> Result<()> {
     match command {
         Command::Write { design, build } => {
@@ -160,11 +148,11 @@ fn run(command: Command) -> Result<()> {
             for cell in &design.cells {
                 let folder = build.join(&cell.name);
                 let netlist = Subcircuit::from_cell(cell).to_spice(&source);
-                write_file(&folder.join(format!("{}.spice", cell.name)), &netlist)?;
+                write_text(&folder.join(format!("{}.spice", cell.name)), &netlist)?;
                 let request = cell_request(cell, &design.kit, &source);
                 let json = serde_json::to_string_pretty(&request)
                     .map_err(|e| Error::Invalid(e.to_string()))?;
-                write_file(&folder.join("devices.request.json"), &(json + "\n"))?;
+                write_text(&folder.join("devices.request.json"), &(json + "\n"))?;
                 println!("write: {} -> {}", cell.name, folder.display());
             }
             Ok(())

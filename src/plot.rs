@@ -5,6 +5,7 @@ use plotters::prelude::*;
 
 use crate::characterise::npn::DEVICE;
 use crate::error::{Error, Result};
+use crate::files::write_text;
 use crate::tables::{self, Table};
 
 pub const FT_SECTIONS: [&str; 3] = ["hbt_typ", "hbt_bcs", "hbt_wcs"];
@@ -173,16 +174,7 @@ pub fn ft_svg(curves: &[Curve]) -> Result<String> {
 
 pub fn write_ft(folder: &Path, out: &Path) -> Result<()> {
     let svg = ft_svg(&ft_curves(folder)?)?;
-    if let Some(parent) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent).map_err(|source| Error::Write {
-            path: parent.to_path_buf(),
-            source,
-        })?;
-    }
-    std::fs::write(out, svg).map_err(|source| Error::Write {
-        path: out.to_path_buf(),
-        source,
-    })?;
+    write_text(out, &svg)?;
     println!("plot-ft: wrote {}", out.display());
     Ok(())
 }

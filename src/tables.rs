@@ -2,6 +2,7 @@
 use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
+use crate::files::{read_text, write_text};
 
 pub const TEMPERATURES: [i32; 3] = [-20, 27, 85];
 
@@ -191,18 +192,12 @@ impl Table {
     }
 
     pub fn read(path: &Path) -> Result<Table> {
-        let text = std::fs::read_to_string(path).map_err(|source| Error::Read {
-            path: path.to_path_buf(),
-            source,
-        })?;
+        let text = read_text(path)?;
         Table::parse(&text, path)
     }
 
     pub fn write(&self, path: &Path) -> Result<()> {
-        std::fs::write(path, self.to_csv()).map_err(|source| Error::Write {
-            path: path.to_path_buf(),
-            source,
-        })
+        write_text(path, &self.to_csv())
     }
 
     // Distinct sorted values of one column

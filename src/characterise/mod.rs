@@ -8,6 +8,7 @@ pub mod resistor;
 use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
+use crate::files::{make_folder, read_text, write_text};
 use crate::kit;
 use crate::tables::{self, Table, TEMPERATURES};
 
@@ -69,8 +70,7 @@ pub struct Run {
 impl Run {
     // A file that the deck wrote into its folder
     pub fn file(&self, name: &str) -> Result<String> {
-        let path = self.folder.join(name);
-        std::fs::read_to_string(&path).map_err(|source| Error::Read { path, source })
+        read_text(&self.folder.join(name))
     }
 }
 
@@ -158,10 +158,7 @@ pub fn select(devices: &[String]) -> Result<Vec<Box<dyn Family>>> {
 // Refuse a corner library or section that the kit does not have
 pub fn check_sections(pdk_root: &Path, family: &dyn Family) -> Result<()> {
     let path = models_folder(pdk_root).join(family.library());
-    let text = std::fs::read_to_string(&path).map_err(|source| Error::Read {
-        path: path.clone(),
-        source,
-    })?;
+    let text = read_text(&path)?;
     let present: Vec<String> = text
         .lines()
         .filter_map(|line| {
@@ -220,29 +217,11 @@ fn shell_word(text: &str) -> String {
     }
 }
 
-fn write(path: &Path, text: &str) -> Result<()> {
-    std::fs::write(path, text).map_err(|source| Error::Write {
-        path: path.to_path_buf(),
-        source,
-    })
-}
-
-fn make_folder(path: &Path) -> Result<()> {
-    std::fs::create_dir_all(path).map_err(|source| Error::Write {
-        path: path.to_path_buf(),
-        source,
-    })
-}
-
 // Write every job's folder with its deck and the kit's start-up file, and the manifest
 pub fn prepare(options: &Options, selected: &[(&dyn Family, Job)]) -> Result<Vec<PathBuf>> {
     let runs = runs_folder(&options.build);
     make_folder(&runs)?;
-    let init_path = spiceinit(&options.pdk_root);
-    let init = std::fs::read_to_string(&init_path).map_err(|source| Error::Read {
-        path: init_path,
-        source,
-    })?;
+    let init = read_text(&spiceinit(&options.pdk_root))?;
     let mut manifest = String::from("job\tdevice\tlibrary\tsection\ttemp_c\tfolder\tcommand\n");
     let mut folders = Vec::new();
     for (family, job) in selected {
@@ -273,8 +252,8 @@ pub fn prepare(options: &Options, selected: &[(&dyn Family, Job)]) -> Result<Vec
             })?;
         }
         make_folder(&folder)?;
-        write(&folder.join("deck.cir"), &deck)?;
-        write(&folder.join(".spiceinit"), &init)?;
+        write_text(&folder.join("deck.cir"), &deck)?;
+        write_text(&folder.join(".spiceinit"), &init)?;
         manifest += &format!(
             "{}\t{}\t{}\t{}\t{}\t{}\t{}\n",
             job.name(),
@@ -287,16 +266,13 @@ pub fn prepare(options: &Options, selected: &[(&dyn Family, Job)]) -> Result<Vec
         );
         folders.push(folder);
     }
-    write(&runs.join("manifest.tsv"), &manifest)?;
+    write_text(&runs.join("manifest.tsv"), &manifest)?;
     Ok(folders)
 }
 
 // Read one finished run and refuse any sign of failure
 pub fn finished_run(folder: &Path) -> Result<Run> {
-    let read = |name: &str| -> Result<String> {
-        let path = folder.join(name);
-        std::fs::read_to_string(&path).map_err(|source| Error::Read { path, source })
-    };
+    let read = |name: &str| read_text(&folder.join(name));
     let status = read("ngspice.status")?;
     let run = Run {
         folder: folder.to_path_buf(),
