@@ -6,6 +6,8 @@ pub mod error;
 pub mod files;
 pub mod kit;
 pub mod layout;
+pub mod limits;
 pub mod plot;
+pub mod sizing;
 pub mod spice;
 pub mod tables;

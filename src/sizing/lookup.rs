@@ -1,0 +1,364 @@
+// Device lookups from the tables
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex};
+
+use crate::error::{Error, Result};
+use crate::limits::Point;
+use crate::tables::{self, Curve, Table};
+
+// npn13G2 at one bias, whole device
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Npn {
+    pub nx: f64,
+    pub vce: f64,
+    pub ic: f64,
+    pub vbe: f64,
+    pub ib: f64,
+    pub beta: f64,
+    pub gm: f64,
+    pub gpi: f64,
+    pub go: f64,
+    pub ft: f64,
+    pub cbe: f64,
+    pub cbc: f64,
+    pub cbep: f64,
+    pub cbcp: f64,
+    pub rbx: f64,
+    pub rbi: f64,
+    pub re: f64,
+    pub rcx: f64,
+    pub rci: f64,
+    pub in_c: f64,
+    pub in_b: f64,
+    pub dtemp: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum MosKind {
+    HvNmos,
+    HvPmos,
+    LvNmos,
+    LvPmos,
+}
+
+impl MosKind {
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::HvNmos => "sg13_hv_nmos",
+            MosKind::HvPmos => "sg13_hv_pmos",
+            MosKind::LvNmos => "sg13_lv_nmos",
+            MosKind::LvPmos => "sg13_lv_pmos",
+        }
+    }
+}
+
+// One MOS at one bias, whole device; voltages and currents are magnitudes for a pmos
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Mos {
+    pub kind: MosKind,
+    pub w: f64,
+    pub l: f64,
+    pub id: f64,
+    pub vgs: f64,
+    pub vds: f64,
+    pub vsb: f64,
+    pub gm: f64,
+    pub gmb: f64,
+    pub gds: f64,
+    pub cgg: f64,
+    pub cgs: f64,
+    pub cgd: f64,
+    pub cdb: f64,
+    pub vth: f64,
+    pub vdsat: f64,
+    pub sid: f64,
+    // Slope of gm against VGS, for the second-order term
+    pub dgm_dvgs: f64,
+}
+
+impl Mos {
+    pub fn saturation_margin(&self) -> f64 {
+        self.vds - self.vdsat
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Material {
+    Rppd,
+    Rsil,
+}
+
+impl Material {
+    pub fn model(self) -> &'static str {
+        match self {
+            Material::Rppd => "rppd",
+            Material::Rsil => "rsil",
+        }
+    }
+}
+
+type CurveKey = (String, Vec<u64>);
+
+// Tables of one folder, read once and shared
+pub struct Library {
+    folder: PathBuf,
+    tables: Mutex<HashMap<String, Arc<Table>>>,
+    curves: Mutex<HashMap<CurveKey, Arc<Curve>>>,
+}
+
+// Lowest grid VCE, which bounds every npn13G2 lookup
+pub const NPN_VCE_MIN: f64 = 0.6;
+
+impl Library {
+    pub fn open(folder: &Path) -> Library {
+        Library {
+            folder: folder.to_path_buf(),
+            tables: Mutex::new(HashMap::new()),
+            curves: Mutex::new(HashMap::new()),
+        }
+    }
+
+    pub fn folder(&self) -> &Path {
+        &self.folder
+    }
+
+    fn table(&self, device: &str, section: &str, temp: i32) -> Result<Arc<Table>> {
+        let name = tables::file_name(device, section, temp);
+        if let Some(table) = self.tables.lock().unwrap().get(&name) {
+            return Ok(table.clone());
+        }
+        let table = Arc::new(Table::read(&self.folder.join(&name))?);
+        self.tables.lock().unwrap().insert(name, table.clone());
+        Ok(table)
+    }
+
+    fn curve(
+        &self,
+        device: &str,
+        section: &str,
+        temp: i32,
+        at: &[(&str, f64)],
+    ) -> Result<Arc<Curve>> {
+        let name = tables::file_name(device, section, temp);
+        let key = (name, at.iter().map(|(_, v)| v.to_bits()).collect());
+        if let Some(curve) = self.curves.lock().unwrap().get(&key) {
+            return Ok(curve.clone());
+        }
+        let curve = Arc::new(self.table(device, section, temp)?.curve(at)?);
+        self.curves.lock().unwrap().insert(key, curve.clone());
+        Ok(curve)
+    }
+
+    fn npn_curve(&self, point: &Point, nx: f64, vce: f64) -> Result<Arc<Curve>> {
+        self.curve(
+            "npn13G2",
+            &point.corner.hbt,
+            point.temp,
+            &[("nx", nx), ("vce_v", vce)],
+        )
+        .map_err(|e| {
+            Error::Lookup(format!(
+                "npn13G2 at Nx = {nx}, VCE = {vce:.3} V, {}: {e}",
+                point.label()
+            ))
+        })
+    }
+
+    // npn13G2 at a collector current
+    pub fn npn(&self, point: &Point, nx: f64, vce: f64, ic: f64) -> Result<Npn> {
+        let curve = self.npn_curve(point, nx, vce)?;
+        let row = curve.at(ic / nx).map_err(|e| {
+            Error::Lookup(format!(
+                "npn13G2 at Nx = {nx}, IC = {ic:.4e} A, {}: {e}",
+                point.label()
+            ))
+        })?;
+        npn_from(&curve, &row, nx, vce)
+    }
+
+    // npn13G2 at a base-emitter voltage
+    pub fn npn_at_vbe(&self, point: &Point, nx: f64, vce: f64, vbe: f64) -> Result<Npn> {
+        let curve = self.npn_curve(point, nx, vce)?;
+        let unit = curve.solve("vbe_v", vbe).map_err(|e| {
+            Error::Lookup(format!(
+                "npn13G2 at Nx = {nx}, VBE = {vbe:.4} V, {}: {e}",
+                point.label()
+            ))
+        })?;
+        let row = curve.at(unit)?;
+        npn_from(&curve, &row, nx, vce)
+    }
+
+    fn mos_curve(
+        &self,
+        point: &Point,
+        kind: MosKind,
+        l: f64,
+        vds: f64,
+        vsb: f64,
+    ) -> Result<Arc<Curve>> {
+        self.curve(
+            kind.model(),
+            &point.corner.mos,
+            point.temp,
+            &[("l_um", l * 1e6), ("vds_v", vds), ("vsb_v", vsb)],
+        )
+        .map_err(|e| {
+            Error::Lookup(format!(
+                "{} at L = {:.2} um, VDS = {vds:.3} V, VSB = {vsb:.3} V, {}: {e}",
+                kind.model(),
+                l * 1e6,
+                point.label()
+            ))
+        })
+    }
+
+    // MOS at a drain current; w and l in metres
+    pub fn mos(
+        &self,
+        point: &Point,
+        kind: MosKind,
+        w: f64,
+        l: f64,
+        vds: f64,
+        vsb: f64,
+        id: f64,
+    ) -> Result<Mos> {
+        let curve = self.mos_curve(point, kind, l, vds, vsb)?;
+        let row = curve.at(id / w).map_err(|e| {
+            Error::Lookup(format!(
+                "{} W = {:.2} um at ID = {id:.4e} A, {}: {e}",
+                kind.model(),
+                w * 1e6,
+                point.label()
+            ))
+        })?;
+        mos_from(&curve, &row, kind, w, l, vds, vsb, id / w)
+    }
+
+    // MOS at a gate-source voltage
+    pub fn mos_at_vgs(
+        &self,
+        point: &Point,
+        kind: MosKind,
+        w: f64,
+        l: f64,
+        vds: f64,
+        vsb: f64,
+        vgs: f64,
+    ) -> Result<Mos> {
+        let curve = self.mos_curve(point, kind, l, vds, vsb)?;
+        let density = curve.solve("vgs_v", vgs).map_err(|e| {
+            Error::Lookup(format!(
+                "{} W = {:.2} um at VGS = {vgs:.4} V, {}: {e}",
+                kind.model(),
+                w * 1e6,
+                point.label()
+            ))
+        })?;
+        let row = curve.at(density)?;
+        mos_from(&curve, &row, kind, w, l, vds, vsb, density)
+    }
+
+    // Resistance of one drawn resistor; w and l in metres
+    pub fn resistor(&self, point: &Point, material: Material, w: f64, l: f64) -> Result<f64> {
+        let (sheet, end) = self.sheet(point, material, w)?;
+        Ok(sheet * l / w + 2.0 * end)
+    }
+
+    // Sheet resistance and the resistance of one end at a drawn width
+    pub fn sheet(&self, point: &Point, material: Material, w: f64) -> Result<(f64, f64)> {
+        let curve = self.curve(material.model(), &point.corner.res, point.temp, &[])?;
+        let row = curve.at(w * 1e6).map_err(|e| {
+            Error::Lookup(format!(
+                "{} at W = {:.2} um, {}: {e}",
+                material.model(),
+                w * 1e6,
+                point.label()
+            ))
+        })?;
+        Ok((
+            row[curve.column("rsh_ohm_sq")?],
+            row[curve.column("rend_ohm")?],
+        ))
+    }
+}
+
+fn npn_from(curve: &Curve, row: &[f64], nx: f64, vce: f64) -> Result<Npn> {
+    let get = |name: &str| -> Result<f64> { Ok(row[curve.column(name)?]) };
+    Ok(Npn {
+        nx,
+        vce,
+        ic: get("ic_a")?,
+        vbe: get("vbe_v")?,
+        ib: get("ib_a")?,
+        beta: get("beta")?,
+        gm: get("gm_s")?,
+        gpi: get("gpi_s")?,
+        go: get("go_s")?,
+        ft: get("ft_hz")?,
+        cbe: get("cbe_f")?,
+        cbc: get("cbc_f")?,
+        cbep: get("cbep_f")?,
+        cbcp: get("cbcp_f")?,
+        rbx: get("rbx_ohm")?,
+        rbi: get("rbi_ohm")?,
+        re: get("re_ohm")?,
+        rcx: get("rcx_ohm")?,
+        rci: get("rci_ohm")?,
+        in_c: get("in_c_a_rthz")?,
+        in_b: get("in_b_a_rthz")?,
+        dtemp: get("dtemp_k")?,
+    })
+}
+
+#[allow(clippy::too_many_arguments)]
+fn mos_from(
+    curve: &Curve,
+    row: &[f64],
+    kind: MosKind,
+    w: f64,
+    l: f64,
+    vds: f64,
+    vsb: f64,
+    density: f64,
+) -> Result<Mos> {
+    let get = |name: &str| -> Result<f64> { Ok(row[curve.column(name)?]) };
+
+    // Take the slope of gm against VGS from the neighbouring curve points
+    let vgs_c = curve.column("vgs_v")?;
+    let gm_c = curve.column("gm_w_s_m")?;
+    let k = curve
+        .x
+        .iter()
+        .position(|x| *x >= density)
+        .unwrap_or(curve.x.len() - 1)
+        .max(1);
+    let (a, b) = (&curve.rows[k - 1], &curve.rows[k]);
+    let dgm_dvgs = if b[vgs_c] > a[vgs_c] {
+        w * (b[gm_c] - a[gm_c]) / (b[vgs_c] - a[vgs_c])
+    } else {
+        0.0
+    };
+    Ok(Mos {
+        kind,
+        w,
+        l,
+        id: density * w,
+        vgs: get("vgs_v")?,
+        vds,
+        vsb,
+        gm: w * get("gm_w_s_m")?,
+        gmb: w * get("gmb_w_s_m")?,
+        gds: w * get("gds_w_s_m")?,
+        cgg: w * get("cgg_w_f_m")?,
+        cgs: w * get("cgs_w_f_m")?,
+        cgd: w * get("cgd_w_f_m")?,
+        cdb: w * get("cdb_w_f_m")?,
+        vth: get("vth_v")?,
+        vdsat: get("vdsat_v")?,
+        sid: w * get("sid_w_a2_hz_m")?,
+        dgm_dvgs,
+    })
+}

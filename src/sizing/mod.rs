@@ -1,0 +1,3 @@
+// Sizing and prediction
+pub mod lookup;
+pub mod nodal;
