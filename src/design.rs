@@ -18,6 +18,9 @@ pub struct Design {
     pub rsource: f64,
     #[serde(rename = "cell")]
     pub cells: Vec<Cell>,
+    // Choices for the sizer, read by limen-sizer size
+    #[serde(default)]
+    pub sizing: Option<toml::Table>,
 }
 
 #[derive(Debug, Clone, Deserialize)]

@@ -31,6 +31,21 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
     },
+    /// Size hfus_lna at every corner and temperature from the specification and the tables
+    Size {
+        /// Design file holding the [sizing] choices
+        #[arg(long, default_value = "designs/hfus_lna.toml")]
+        design: PathBuf,
+        /// Folder of the device tables
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        /// Build folder; sizing.json and predictions.csv go in BUILD/hfus_lna
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Open list of the project, which must hold every row that the best design misses
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
     /// Place and route one cell, writing routing.gds and the LEF
     Layout {
         #[command(flatten)]
@@ -123,8 +138,33 @@ enum Check {
     },
 }
 
+// Exit status of a size run whose best design misses listed rows
+const MISSED: u8 = 3;
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
+    if let Command::Size {
+        design,
+        tables,
+        build,
+        pending,
+    } = &cli.command
+    {
+        let options = limen_sizer::sizing::run::Options {
+            design: design.clone(),
+            tables: tables.clone(),
+            build: build.clone(),
+            pending: pending.clone(),
+        };
+        return match limen_sizer::sizing::run::run(&options) {
+            Ok(limen_sizer::sizing::run::Outcome::Accepted) => ExitCode::SUCCESS,
+            Ok(limen_sizer::sizing::run::Outcome::Missed) => ExitCode::from(MISSED),
+            Err(error) => {
+                eprintln!("limen-sizer: error: {error}");
+                ExitCode::FAILURE
+            }
+        };
+    }
     match run(cli.command) {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {
@@ -157,6 +197,7 @@ fn run(command: Command) -> Result<()> {
             }
             Ok(())
         }
+        Command::Size { .. } => unreachable!("size returns its own status"),
         Command::Layout { placed } => {
             let design = Design::load(placed.design.as_deref())?;
             let cell = design.cell(&placed.cell)?;

@@ -100,10 +100,154 @@ impl Material {
 
 type CurveKey = (String, Vec<u64>);
 
+// Put what was looked up in front of a lookup's own message
+fn within(error: Error, what: String) -> Error {
+    match error {
+        Error::Lookup(message) => Error::Lookup(format!("{what}: {message}")),
+        other => other,
+    }
+}
+
+// A table with its rows grouped by grid point, for fast curve interpolation
+struct Indexed {
+    table: Table,
+    axes: Vec<Vec<f64>>,
+    curve_column: usize,
+    groups: HashMap<Vec<u64>, Vec<usize>>,
+}
+
+impl Indexed {
+    fn new(table: Table) -> Result<Indexed> {
+        let mut axes = Vec::new();
+        for axis in &table.axes {
+            axes.push(table.values(axis)?);
+        }
+        let axis_columns: Vec<usize> = table
+            .axes
+            .iter()
+            .map(|a| table.column(a).unwrap())
+            .collect();
+        let curve_column = table.column(&table.curve).unwrap();
+        let mut groups: HashMap<Vec<u64>, Vec<usize>> = HashMap::new();
+        for (i, row) in table.rows.iter().enumerate() {
+            let key = axis_columns.iter().map(|&c| row[c].to_bits()).collect();
+            groups.entry(key).or_default().push(i);
+        }
+        for rows in groups.values_mut() {
+            rows.sort_by(|&a, &b| {
+                table.rows[a][curve_column].total_cmp(&table.rows[b][curve_column])
+            });
+        }
+        Ok(Indexed {
+            table,
+            axes,
+            curve_column,
+            groups,
+        })
+    }
+
+    // Every column along the curve at a point of the grid axes, as Table::curve gives it
+    fn curve(&self, at: &[(&str, f64)]) -> Result<Curve> {
+        let table = &self.table;
+        let mut brackets: Vec<Vec<(f64, f64)>> = vec![Vec::new()];
+        for (axis, values) in table.axes.iter().zip(&self.axes) {
+            let x = at
+                .iter()
+                .find(|(n, _)| n == axis)
+                .map(|(_, v)| *v)
+                .ok_or_else(|| {
+                    Error::Lookup(format!(
+                        "lookup in '{}' gives no value for '{axis}'",
+                        table.title
+                    ))
+                })?;
+            let (low, high) = (values[0], values[values.len() - 1]);
+            if !x.is_finite() || x < low || x > high {
+                return Err(Error::Lookup(format!(
+                    "{axis} = {x} is outside the range {low} to {high} of table '{}'",
+                    table.title
+                )));
+            }
+            let options: Vec<(f64, f64)> = match values.iter().position(|v| *v >= x) {
+                Some(k) if values[k] == x => vec![(x, 1.0)],
+                Some(k) => {
+                    let (a, b) = (values[k - 1], values[k]);
+                    let t = (x - a) / (b - a);
+                    vec![(a, 1.0 - t), (b, t)]
+                }
+                None => unreachable!(),
+            };
+            let mut next = Vec::new();
+            for prefix in &brackets {
+                for option in &options {
+                    let mut combo = prefix.clone();
+                    combo.push(*option);
+                    next.push(combo);
+                }
+            }
+            brackets = next;
+        }
+        let mut parts: Vec<(f64, &Vec<usize>)> = Vec::new();
+        let mut xs: Option<Vec<f64>> = None;
+        for corner in &brackets {
+            let weight: f64 = corner.iter().map(|(_, w)| w).product();
+            if weight == 0.0 {
+                continue;
+            }
+            let key: Vec<u64> = corner.iter().map(|(v, _)| v.to_bits()).collect();
+            let rows = self.groups.get(&key).ok_or_else(|| {
+                Error::Lookup(format!(
+                    "table '{}' has no {} curve at this point",
+                    table.title, table.curve
+                ))
+            })?;
+            let these: Vec<f64> = rows
+                .iter()
+                .map(|&r| table.rows[r][self.curve_column])
+                .collect();
+            xs = Some(match xs {
+                None => these,
+                Some(previous) => previous.into_iter().filter(|x| these.contains(x)).collect(),
+            });
+            parts.push((weight, rows));
+        }
+        let x = xs.unwrap_or_default();
+        if x.len() < 2 {
+            return Err(Error::Lookup(format!(
+                "table '{}' has no {} curve at this point",
+                table.title, table.curve
+            )));
+        }
+        let mut rows = vec![vec![0.0; table.columns.len()]; x.len()];
+        for (weight, part) in &parts {
+            let mut k = 0;
+            for &r in part.iter() {
+                let row = &table.rows[r];
+                if k < x.len() && row[self.curve_column] == x[k] {
+                    for (total, value) in rows[k].iter_mut().zip(row.iter()) {
+                        *total += weight * value;
+                    }
+                    k += 1;
+                }
+            }
+        }
+        Ok(Curve {
+            title: table.title.clone(),
+            name: table.curve.clone(),
+            columns: table.columns.clone(),
+            x,
+            rows,
+        })
+    }
+}
+
+// Cached curves at most, before the cache is emptied
+const CURVE_CACHE: usize = 4096;
+
 // Tables of one folder, read once and shared
 pub struct Library {
     folder: PathBuf,
-    tables: Mutex<HashMap<String, Arc<Table>>>,
+    tables: Mutex<HashMap<String, Arc<Indexed>>>,
     curves: Mutex<HashMap<CurveKey, Arc<Curve>>>,
 }
 
@@ -123,12 +267,12 @@ impl Library {
         &self.folder
     }
 
-    fn table(&self, device: &str, section: &str, temp: i32) -> Result<Arc<Table>> {
+    fn table(&self, device: &str, section: &str, temp: i32) -> Result<Arc<Indexed>> {
         let name = tables::file_name(device, section, temp);
         if let Some(table) = self.tables.lock().unwrap().get(&name) {
             return Ok(table.clone());
         }
-        let table = Arc::new(Table::read(&self.folder.join(&name))?);
+        let table = Arc::new(Indexed::new(Table::read(&self.folder.join(&name))?)?);
         self.tables.lock().unwrap().insert(name, table.clone());
         Ok(table)
     }
@@ -146,7 +290,11 @@ impl Library {
             return Ok(curve.clone());
         }
         let curve = Arc::new(self.table(device, section, temp)?.curve(at)?);
-        self.curves.lock().unwrap().insert(key, curve.clone());
+        let mut curves = self.curves.lock().unwrap();
+        if curves.len() >= CURVE_CACHE {
+            curves.clear();
+        }
+        curves.insert(key, curve.clone());
         Ok(curve)
     }
 
@@ -158,10 +306,10 @@ impl Library {
             &[("nx", nx), ("vce_v", vce)],
         )
         .map_err(|e| {
-            Error::Lookup(format!(
-                "npn13G2 at Nx = {nx}, VCE = {vce:.3} V, {}: {e}",
-                point.label()
-            ))
+            within(
+                e,
+                format!("npn13G2 at Nx = {nx}, VCE = {vce:.3} V, {}", point.label()),
+            )
         })
     }
 
@@ -169,10 +317,10 @@ impl Library {
     pub fn npn(&self, point: &Point, nx: f64, vce: f64, ic: f64) -> Result<Npn> {
         let curve = self.npn_curve(point, nx, vce)?;
         let row = curve.at(ic / nx).map_err(|e| {
-            Error::Lookup(format!(
-                "npn13G2 at Nx = {nx}, IC = {ic:.4e} A, {}: {e}",
-                point.label()
-            ))
+            within(
+                e,
+                format!("npn13G2 at Nx = {nx}, IC = {ic:.4e} A, {}", point.label()),
+            )
         })?;
         npn_from(&curve, &row, nx, vce)
     }
@@ -181,10 +329,10 @@ impl Library {
     pub fn npn_at_vbe(&self, point: &Point, nx: f64, vce: f64, vbe: f64) -> Result<Npn> {
         let curve = self.npn_curve(point, nx, vce)?;
         let unit = curve.solve("vbe_v", vbe).map_err(|e| {
-            Error::Lookup(format!(
-                "npn13G2 at Nx = {nx}, VBE = {vbe:.4} V, {}: {e}",
-                point.label()
-            ))
+            within(
+                e,
+                format!("npn13G2 at Nx = {nx}, VBE = {vbe:.4} V, {}", point.label()),
+            )
         })?;
         let row = curve.at(unit)?;
         npn_from(&curve, &row, nx, vce)
@@ -202,15 +350,22 @@ impl Library {
             kind.model(),
             &point.corner.mos,
             point.temp,
-            &[("l_um", l * 1e6), ("vds_v", vds), ("vsb_v", vsb)],
+            &[
+                ("l_um", (l * 1e10).round() / 1e4),
+                ("vds_v", vds),
+                ("vsb_v", vsb),
+            ],
         )
         .map_err(|e| {
-            Error::Lookup(format!(
-                "{} at L = {:.2} um, VDS = {vds:.3} V, VSB = {vsb:.3} V, {}: {e}",
-                kind.model(),
-                l * 1e6,
-                point.label()
-            ))
+            within(
+                e,
+                format!(
+                    "{} at L = {:.2} um, VDS = {vds:.3} V, VSB = {vsb:.3} V, {}",
+                    kind.model(),
+                    l * 1e6,
+                    point.label()
+                ),
+            )
         })
     }
 
@@ -227,12 +382,15 @@ impl Library {
     ) -> Result<Mos> {
         let curve = self.mos_curve(point, kind, l, vds, vsb)?;
         let row = curve.at(id / w).map_err(|e| {
-            Error::Lookup(format!(
-                "{} W = {:.2} um at ID = {id:.4e} A, {}: {e}",
-                kind.model(),
-                w * 1e6,
-                point.label()
-            ))
+            within(
+                e,
+                format!(
+                    "{} W = {:.2} um at ID = {id:.4e} A, {}",
+                    kind.model(),
+                    w * 1e6,
+                    point.label()
+                ),
+            )
         })?;
         mos_from(&curve, &row, kind, w, l, vds, vsb, id / w)
     }
@@ -250,15 +408,31 @@ impl Library {
     ) -> Result<Mos> {
         let curve = self.mos_curve(point, kind, l, vds, vsb)?;
         let density = curve.solve("vgs_v", vgs).map_err(|e| {
-            Error::Lookup(format!(
-                "{} W = {:.2} um at VGS = {vgs:.4} V, {}: {e}",
-                kind.model(),
-                w * 1e6,
-                point.label()
-            ))
+            within(
+                e,
+                format!(
+                    "{} W = {:.2} um at VGS = {vgs:.4} V, {}",
+                    kind.model(),
+                    w * 1e6,
+                    point.label()
+                ),
+            )
         })?;
         let row = curve.at(density)?;
         mos_from(&curve, &row, kind, w, l, vds, vsb, density)
+    }
+
+    // Range of drain current per width that a MOS curve covers
+    pub fn mos_range(
+        &self,
+        point: &Point,
+        kind: MosKind,
+        l: f64,
+        vds: f64,
+        vsb: f64,
+    ) -> Result<(f64, f64)> {
+        let curve = self.mos_curve(point, kind, l, vds, vsb)?;
+        Ok((curve.x[0], curve.x[curve.x.len() - 1]))
     }
 
     // Resistance of one drawn resistor; w and l in metres
@@ -271,12 +445,15 @@ impl Library {
     pub fn sheet(&self, point: &Point, material: Material, w: f64) -> Result<(f64, f64)> {
         let curve = self.curve(material.model(), &point.corner.res, point.temp, &[])?;
         let row = curve.at(w * 1e6).map_err(|e| {
-            Error::Lookup(format!(
-                "{} at W = {:.2} um, {}: {e}",
-                material.model(),
-                w * 1e6,
-                point.label()
-            ))
+            within(
+                e,
+                format!(
+                    "{} at W = {:.2} um, {}",
+                    material.model(),
+                    w * 1e6,
+                    point.label()
+                ),
+            )
         })?;
         Ok((
             row[curve.column("rsh_ohm_sq")?],
