@@ -72,27 +72,47 @@ impl Design {
     }
 
     fn validate(&self, path: &Path) -> Result<()> {
-        let fail = |message: String| Error::Design {
+        self.check().map_err(|message| Error::Design {
             path: path.to_path_buf(),
             message,
-        };
+        })
+    }
+
+    // Check the whole design, as read or after sizes were given to it
+    pub fn check(&self) -> std::result::Result<(), String> {
         if !(self.rsource > 0.0) {
-            return Err(fail(format!(
-                "rsource must be positive, not {}",
-                self.rsource
-            )));
+            return Err(format!("rsource must be positive, not {}", self.rsource));
         }
         if self.cells.is_empty() {
-            return Err(fail("the design has no [[cell]]".into()));
+            return Err("the design has no [[cell]]".into());
         }
         let mut cell_names = BTreeSet::new();
         for cell in &self.cells {
             if !cell_names.insert(cell.name.as_str()) {
-                return Err(fail(format!("cell '{}' is defined twice", cell.name)));
+                return Err(format!("cell '{}' is defined twice", cell.name));
             }
-            cell.validate().map_err(fail)?;
+            cell.validate()?;
         }
         Ok(())
+    }
+
+    // Devices that lack a parameter of their model, as CELL/DEVICE (PARAM, ...)
+    pub fn unsized_devices(&self) -> Vec<String> {
+        let mut list = Vec::new();
+        for cell in &self.cells {
+            for device in &cell.devices {
+                let missing = device.missing_params();
+                if !missing.is_empty() {
+                    list.push(format!(
+                        "{}/{} ({})",
+                        cell.name,
+                        device.name,
+                        missing.join(", ")
+                    ));
+                }
+            }
+        }
+        list
     }
 }
 
@@ -201,6 +221,17 @@ impl Cell {
 impl Device {
     pub fn pin_order(&self) -> &'static [&'static str] {
         kit::model_pins(&self.model).unwrap_or(&[])
+    }
+
+    // Parameters of the model that the device does not set
+    pub fn missing_params(&self) -> Vec<&'static str> {
+        kit::model(&self.model)
+            .map(|model| model.params)
+            .unwrap_or(&[])
+            .iter()
+            .filter(|param| !self.params.contains_key(**param))
+            .copied()
+            .collect()
     }
 
     pub fn ordered_nets(&self) -> Vec<String> {

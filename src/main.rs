@@ -8,6 +8,7 @@ use limen_sizer::circuit::{cell_request, Subcircuit};
 use limen_sizer::design::{Design, DEFAULT_DESIGN_NAME};
 use limen_sizer::error::{Error, Result};
 use limen_sizer::files::write_text;
+use limen_sizer::sizing::sizes::{default_path, sized_design};
 
 #[derive(Parser)]
 #[command(
@@ -30,6 +31,9 @@ enum Command {
         /// Build folder
         #[arg(long, default_value = "build")]
         build: PathBuf,
+        /// Sizing file from limen-sizer size; BUILD/BLOCK/sizing.json when left out (build/hfus_lna/sizing.json)
+        #[arg(long)]
+        sizing: Option<PathBuf>,
     },
     /// Place and route one cell, writing routing.gds and the LEF
     Layout {
@@ -102,6 +106,9 @@ struct Placed {
     /// Cell to route
     #[arg(long)]
     cell: String,
+    /// Sizing file from limen-sizer size; BUILD/BLOCK/sizing.json when left out (build/hfus_lna/sizing.json)
+    #[arg(long)]
+    sizing: Option<PathBuf>,
 }
 
 #[derive(Subcommand)]
@@ -134,6 +141,12 @@ fn main() -> ExitCode {
     }
 }
 
+impl Placed {
+    fn design(&self) -> Result<Design> {
+        sized_design(self.design.as_deref(), self.sizing.as_deref(), &self.build)
+    }
+}
+
 fn source_name(design: Option<&Path>) -> String {
     design
         .map(|path| path.display().to_string())
@@ -142,9 +155,17 @@ fn source_name(design: Option<&Path>) -> String {
 
 fn run(command: Command) -> Result<()> {
     match command {
-        Command::Write { design, build } => {
-            let source = source_name(design.as_deref());
-            let design = Design::load(design.as_deref())?;
+        Command::Write {
+            design: design_file,
+            build,
+            sizing,
+        } => {
+            let design = sized_design(design_file.as_deref(), sizing.as_deref(), &build)?;
+            let sizing = sizing.unwrap_or_else(|| default_path(&build, &design));
+            let mut source = source_name(design_file.as_deref());
+            if sizing.exists() {
+                source = format!("{source} with sizes from {}", sizing.display());
+            }
             for cell in &design.cells {
                 let folder = build.join(&cell.name);
                 let netlist = Subcircuit::from_cell(cell).to_spice(&source);
@@ -158,12 +179,12 @@ fn run(command: Command) -> Result<()> {
             Ok(())
         }
         Command::Layout { placed } => {
-            let design = Design::load(placed.design.as_deref())?;
+            let design = placed.design()?;
             let cell = design.cell(&placed.cell)?;
             limen_sizer::layout::run(cell, &placed.floorplan, &placed.build)
         }
         Command::Wiring { placed, net, to } => {
-            let design = Design::load(placed.design.as_deref())?;
+            let design = placed.design()?;
             let cell = design.cell(&placed.cell)?;
             limen_sizer::layout::wiring::run(cell, &placed.floorplan, &placed.build, &net, &to)
         }

@@ -7,7 +7,7 @@ use std::process::Command;
 use limen_sizer::circuit::{cell_request, Subcircuit};
 use limen_sizer::design::Design;
 
-use common::{case, expect_write_refusal};
+use common::{case, expect_write_refusal, sized_design};
 
 fn binary() -> Command {
     Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
@@ -27,11 +27,11 @@ fn spice_writer_matches_known_circuit() {
 
 #[test]
 fn request_lists_each_device_cell_once() {
-    eprintln!("design: device-cell request of the embedded design");
-    let design = Design::load(None).unwrap();
+    eprintln!("design: device-cell request of the sized embedded design");
+    let design = sized_design();
     let aux = design.cell("aux_stage").unwrap();
     let request = cell_request(aux, &design.kit, "test");
-    assert_eq!(request.instances.len(), 9);
+    assert_eq!(request.instances.len(), 12);
     assert_eq!(request.devices.len(), 2);
     let q2 = request
         .instances
@@ -39,6 +39,12 @@ fn request_lists_each_device_cell_once() {
         .filter(|i| i.name.starts_with("Q2"))
         .count();
     assert_eq!(q2, 8);
+    let re = request
+        .instances
+        .iter()
+        .filter(|i| i.name.starts_with("RE_"))
+        .count();
+    assert_eq!(re, 4);
 }
 
 #[test]
@@ -47,7 +53,7 @@ fn embedded_design_has_both_cells() {
     let design = Design::load(None).unwrap();
     let main = design.cell("main_stage").unwrap();
     assert_eq!(main.ports, ["X", "Y", "VB1", "VG1", "VSS"]);
-    assert_eq!(design.cell("aux_stage").unwrap().devices.len(), 9);
+    assert_eq!(design.cell("aux_stage").unwrap().devices.len(), 12);
     assert!(design.cell("nocell").is_err());
 }
 
@@ -89,11 +95,13 @@ fn missing_design_fails() {
 
 #[test]
 fn write_gives_netlist_and_request() {
-    eprintln!("design: write on the embedded design");
+    eprintln!("design: write on the embedded design with the first-pass sizes");
     let build = tempfile::tempdir().unwrap();
     let status = binary()
         .args(["write", "--build"])
         .arg(build.path())
+        .arg("--sizing")
+        .arg(case("sizing_first_pass.json"))
         .status()
         .unwrap();
     assert!(status.success());
@@ -111,9 +119,9 @@ fn write_gives_netlist_and_request() {
 
 #[test]
 fn request_carries_the_largest_pin_current() {
-    // C2 is 6 mA over four like collectors, so 1.5 mA each; RE takes all of E2
-    eprintln!("design: device currents of the embedded aux_stage");
-    let design = Design::load(None).unwrap();
+    // C2 is 6 mA over four like collectors, so 1.5 mA each, and each RE_n takes all of its E2_n
+    eprintln!("design: device currents of the sized embedded aux_stage");
+    let design = sized_design();
     let aux = design.cell("aux_stage").unwrap();
     let request = cell_request(aux, &design.kit, "test");
     let current = |name: &str| {
@@ -125,7 +133,7 @@ fn request_carries_the_largest_pin_current() {
             .current_ma
     };
     assert_eq!(current("npn13G2_Nx9"), 1.5);
-    assert_eq!(current("rppd"), 6.0);
+    assert_eq!(current("rppd"), 1.5);
 
     // Two instances of one device cell on unequal nets, in both orders
     for (first, second) in [(2.0, 0.5), (0.5, 2.0)] {
@@ -185,12 +193,12 @@ fn pin_current_follows_like_pins() {
         ("aux_stage", "Q2_1", "c", 1.5),
         // C2 is 6.0 mA over four npn13G2 emitters, those of Q2C_1 to Q2C_4
         ("aux_stage", "Q2C_1", "e", 1.5),
-        // E2 is 6.0 mA over four npn13G2 emitters
+        // E2_4 is 1.5 mA with one npn13G2 emitter on it
         ("aux_stage", "Q2_4", "e", 1.5),
-        // E2 is 6.0 mA with one rppd pin 1 on it
-        ("aux_stage", "RE", "1", 6.0),
-        // VSS is 6.0 mA with one rppd pin 2 on it
-        ("aux_stage", "RE", "2", 6.0),
+        // E2_1 is 1.5 mA with one rppd pin 1 on it
+        ("aux_stage", "RE_1", "1", 1.5),
+        // VSS is 6.0 mA over four rppd pins 2
+        ("aux_stage", "RE_3", "2", 1.5),
         // X is 0.2 mA over four npn13G2 bases
         ("aux_stage", "Q2_1", "b", 0.05),
         // the npn13G2 substrate carries no DC current, although VSS has 6.0 mA

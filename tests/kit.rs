@@ -10,7 +10,7 @@ use limen_sizer::kit::{
     METAL3, VIA1, VIA2,
 };
 
-use common::expect_write_refusal;
+use common::{case, expect_write_refusal};
 
 const RULES_FILE: &str = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
 const LAYERS_FILE: &str = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp";
@@ -301,6 +301,8 @@ fn request_carries_kit_facts() {
     let output = Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
         .args(["write", "--build"])
         .arg(build.path())
+        .arg("--sizing")
+        .arg(case("sizing_first_pass.json"))
         .output()
         .unwrap();
     assert!(output.status.success());

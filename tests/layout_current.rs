@@ -1,10 +1,9 @@
 // Wire widths against the net currents
 mod common;
 
-use limen_sizer::design::Design;
 use limen_sizer::kit::{METAL2, METAL3, VIA2};
 
-use common::route_case;
+use common::{route_case, sized_design};
 
 #[test]
 fn widths_follow_the_current_density() {
@@ -25,12 +24,19 @@ fn widths_follow_the_current_density() {
 #[test]
 fn aux_trunks_carry_their_current() {
     eprintln!("current: routing aux_stage");
-    let design = Design::load(None).unwrap();
+    let design = sized_design();
     let cell = design.cell("aux_stage").unwrap();
     let layout = route_case("aux_stage");
 
-    // The widest Metal2 wire of each high-current net is its trunk
-    for net in ["E2", "C2", "Z"] {
+    // The widest Metal2 wire of each high-current net is its trunk; 1.5 mA at 2 mA/um is 0.75 um
+    for (net, least) in [
+        ("E2_1", 750),
+        ("E2_2", 750),
+        ("E2_3", 750),
+        ("E2_4", 750),
+        ("C2", 3000),
+        ("Z", 3000),
+    ] {
         let trunk = layout
             .shapes
             .iter()
@@ -43,8 +49,9 @@ fn aux_trunks_carry_their_current() {
             cell.current(net)
         );
         assert!(
-            trunk >= 3000,
-            "{net} trunk of {trunk} nm is too narrow for 6 mA"
+            trunk >= least,
+            "{net} trunk of {trunk} nm is too narrow for {} mA",
+            cell.current(net)
         );
     }
 }

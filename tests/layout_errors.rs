@@ -4,11 +4,10 @@ mod common;
 use std::path::Path;
 use std::process::Command;
 
-use limen_sizer::design::Design;
 use limen_sizer::error::Error;
 use limen_sizer::layout;
 
-use common::case;
+use common::{case, sized_design};
 
 fn build_with(devices: &str) -> tempfile::TempDir {
     let build = tempfile::tempdir().unwrap();
@@ -19,7 +18,7 @@ fn build_with(devices: &str) -> tempfile::TempDir {
 }
 
 fn run_main(build: &Path, floorplan: &Path) -> Result<(), Error> {
-    let design = Design::load(None).unwrap();
+    let design = sized_design();
     layout::run(design.cell("main_stage").unwrap(), floorplan, build)
 }
 
@@ -30,6 +29,8 @@ fn missing_devices_fails() {
     let output = Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
         .args(["layout", "--cell", "main_stage", "--floorplan"])
         .arg(case("layout_floorplan.toml"))
+        .arg("--sizing")
+        .arg(case("sizing_first_pass.json"))
         .arg("--build")
         .arg(build.path())
         .output()

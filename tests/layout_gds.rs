@@ -1,16 +1,16 @@
 // GDS round trip of a placement
 mod common;
 
-use gds21::{GdsElement, GdsLibrary};
-use limen_sizer::design::Design;
-use limen_sizer::layout::gds;
+use gds21::{GdsElement, GdsLibrary, GdsTextElem};
+use limen_sizer::kit::METAL2;
+use limen_sizer::layout::{gds, Rect};
 
-use common::route_case;
+use common::{route_case, sized_design};
 
 #[test]
 fn placement_round_trip() {
     eprintln!("layout: round trip of main_stage placement");
-    let design = Design::load(None).unwrap();
+    let design = sized_design();
     let cell = design.cell("main_stage").unwrap();
     let layout = route_case("main_stage");
     assert_eq!(layout.placements.len(), 3);
@@ -66,6 +66,40 @@ fn placement_round_trip() {
         });
         assert!(found, "no label {} at ({x}, {y})", pin.net);
     }
+
+    // Check internal net labels, one on the first trunk of each routed net that is no port
+    for net in ["C1", "N1"] {
+        let trunk = layout
+            .shapes
+            .iter()
+            .find(|shape| shape.net == net && shape.layer == METAL2.drawing)
+            .unwrap_or_else(|| panic!("no trunk of {net}"));
+        let texts: Vec<&GdsTextElem> = top
+            .elems
+            .iter()
+            .filter_map(|element| match element {
+                GdsElement::GdsTextElem(text) if text.string == net => Some(text),
+                _ => None,
+            })
+            .collect();
+        eprintln!("layout: {} label of internal net {net}", texts.len());
+        assert_eq!(texts.len(), 1, "labels of {net}");
+        let text = texts[0];
+        let at = Rect::new(
+            text.xy.x as i64,
+            text.xy.y as i64,
+            text.xy.x as i64,
+            text.xy.y as i64,
+        );
+        assert_eq!((text.layer, text.texttype), METAL2.text);
+        assert!(trunk.rect.contains(&at), "{net} label off its trunk");
+    }
+    let texts = top
+        .elems
+        .iter()
+        .filter(|element| matches!(element, GdsElement::GdsTextElem(_)))
+        .count();
+    assert_eq!(texts, cell.ports.len() + 2);
 
     // Check the file is reproducible
     eprintln!("layout: writing main_stage twice");

@@ -2,15 +2,14 @@
 mod common;
 
 use lef21::{LefLibrary, LefMacroClass};
-use limen_sizer::design::Design;
 use limen_sizer::layout;
 
-use common::{case, route_case};
+use common::{case, route_case, sized_design};
 
 #[test]
 fn lef_reads_back() {
     eprintln!("layout: LEF of aux_stage through lef21");
-    let design = Design::load(None).unwrap();
+    let design = sized_design();
     let cell = design.cell("aux_stage").unwrap();
     let build = tempfile::tempdir().unwrap();
     let folder = build.path().join("aux_stage");

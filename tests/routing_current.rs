@@ -204,8 +204,9 @@ fn expected_current_shares_like_pins() {
         |instance: &str, pin: &str| expected_current(&routed, routed.terminal(instance, pin));
     assert_eq!(share("Q2_1", "c"), 1.5);
     assert_eq!(share("Q2C_3", "e"), 1.5);
-    assert_eq!(share("RE", "1"), 6.0);
+    assert_eq!(share("RE_1", "1"), 1.5);
+    assert_eq!(share("RE_4", "2"), 1.5);
     assert_eq!(share("Q2_2", "b"), 0.05);
     assert_eq!(share("Q2_2", "bn"), 0.0);
-    assert_eq!(share("RE", "bn"), 0.0);
+    assert_eq!(share("RE_2", "bn"), 0.0);
 }

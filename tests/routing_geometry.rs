@@ -189,8 +189,8 @@ fn aux_stage_risers_join_their_trunks() {
     let (joined, faults) = riser_faults(&routed);
     assert!(faults.is_empty(), "{}", faults.join("\n"));
 
-    // E2 and VSS use channels 1 and 2, so the riser code must run
-    assert_eq!(joined, 2, "aux_stage: nets in several channels");
+    // VSS uses channels 0 and 1, so the riser code must run
+    assert_eq!(joined, 1, "aux_stage: nets in several channels");
 }
 
 #[test]

@@ -4,12 +4,11 @@ mod common;
 use std::path::PathBuf;
 use std::process::Command;
 
-use limen_sizer::design::Design;
 use limen_sizer::kit::{SHEET_MAX, SHEET_MIN, SHEET_TARGET};
 use limen_sizer::layout::wiring::{farthest, nearest, Level, Net, Terminal, Wire};
 use limen_sizer::layout::{devices, floorplan, route, Rect};
 
-use common::case;
+use common::{case, sized_design};
 
 // Fifteen Via2 cuts, five across and three high, centred on (x, y)
 fn block(x: i64, y: i64) -> Vec<Rect> {
@@ -206,21 +205,21 @@ fn garbled_net_fails() {
     assert!(error.to_string().contains("must be positive"));
 }
 
-fn aux_e2() -> Net {
-    let design = Design::load(None).unwrap();
+fn aux_unit(net: &str) -> Net {
+    let design = sized_design();
     let cell = design.cell("aux_stage").unwrap();
     let floorplan_path =
         PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs/hfus_lna.floorplan.toml");
     let plan = floorplan::load(&floorplan_path, cell).unwrap();
     let cells = devices::load(&case("layout_aux_stage.json"), cell).unwrap();
     let layout = route::build(cell, &plan, &cells).unwrap();
-    Net::from_layout(&layout, cell, &cells, "E2").unwrap()
+    Net::from_layout(&layout, cell, &cells, net).unwrap()
 }
 
 #[test]
-fn farthest_aux_unit_matches_the_hand_calculation() {
-    eprintln!("wiring: aux_stage E2 on the hfus_lna floorplan");
-    let net = aux_e2();
+fn aux_unit_matches_the_hand_calculation() {
+    eprintln!("wiring: aux_stage E2_1 on the hfus_lna floorplan");
+    let net = aux_unit("E2_1");
     for (i, wire) in net.wires.iter().enumerate() {
         eprintln!(
             "wiring: wire {i} {} {:?}, {} x {} nm",
@@ -237,48 +236,40 @@ fn farthest_aux_unit_matches_the_hand_calculation() {
         );
     }
 
-    // Path of Q2_4.e to RE.1 from the shapes printed above, at 88 mOhm per square and 9 ohm per via:
-    //   Q2_4 emitter bar, 1.555 um wide, middle at x 62.23 um to the spur at 53.545 um: 8.685 um   0.4915
+    // Path of Q2_1.e to RE_1.1 from the shapes printed above, at 88 mOhm per square and 9 ohm per via:
+    //   Q2_1 emitter bar, 1.555 um wide, middle at x 31.47 um to the spur at 22.735 um: 8.735 um   0.4943
     //   4 cuts to the Metal3 spur                                                                     2.2500
-    //   spur, 0.75 um wide, y 42.925 um to 37.73 um: 5.195 um                                         0.6095
-    //   14 cuts to the channel 2 trunk                                                                0.6429
-    //   channel 2 trunk, 3 um wide, x 53.545 um to the riser at 4.74 um: 48.805 um                    1.4316
-    //   42 cuts to the Metal3 riser                                                                   0.2143
-    //   riser, 3 um wide, y 37.73 um to 14.42 um: 23.31 um                                            0.6838
-    //   42 cuts to the channel 1 trunk                                                                0.2143
-    //   channel 1 trunk, 3 um wide, x 4.74 um to the RE spur at 42.8 um: 38.06 um                     1.1164
-    //   42 cuts to the RE spur                                                                        0.2143
-    //   RE spur, 3 um wide, y 14.42 um to 3.925 um: 10.495 um                                         0.3079
-    //   21 cuts to RE.1's bar                                                                         0.4286
-    //   RE.1 bar, 3 um wide, x 42.8 um to its middle at 51.28 um: 8.48 um                             0.2487
-    //   total                                                                                         8.8538
-    let hand = 0.4915
-        + 2.25
-        + 0.6095
-        + 0.6429
-        + 1.4316
-        + 0.2143
-        + 0.6838
-        + 0.2143
-        + 1.1164
-        + 0.2143
-        + 0.3079
-        + 0.4286
-        + 0.2487;
-    let figures = net.against("RE.1", &SHEET_TARGET).unwrap();
-    for figure in &figures {
-        eprintln!(
-            "wiring: {} alone {:.3} ohm, equal share {:.3} ohm",
-            figure.terminal, figure.alone, figure.shared
-        );
-    }
-    let far = farthest(&figures).unwrap();
+    //   spur, 0.75 um wide, y 11.595 um to 4.555 um: 7.04 um                                          0.8260
+    //   4 cuts to the channel 0 trunk                                                                 2.2500
+    //   channel 0 trunk, 0.75 um wide, x 22.735 um to the RE_1 spur at 5.775 um: 16.96 um             1.9900
+    //   4 cuts to the RE_1 spur                                                                       2.2500
+    //   RE_1 spur, 0.75 um wide, y 4.555 um to 10.33 um: 5.775 um                                     0.6776
+    //   4 cuts to RE_1.1's bar                                                                        2.2500
+    //   RE_1.1 bar, 1 um wide, x 5.775 um to its middle at 12.38 um: 6.605 um                         0.5812
+    //   total                                                                                         13.5691
+    let hand = 0.4943 + 2.25 + 0.8260 + 2.25 + 1.9900 + 2.25 + 0.6776 + 2.25 + 0.5812;
+    let figures = net.against("RE_1.1", &SHEET_TARGET).unwrap();
+    assert_eq!(figures.len(), 1);
+    let unit = &figures[0];
     eprintln!(
-        "wiring: farthest {} at {:.3} ohm, hand calculation {hand:.3} ohm",
-        far.terminal, far.alone
+        "wiring: {} alone {:.3} ohm, hand calculation {hand:.3} ohm",
+        unit.terminal, unit.alone
     );
-    assert_eq!(far.terminal, "Q2_4.e");
-    assert!(close(far.alone, hand, 0.05));
+    assert_eq!(unit.terminal, "Q2_1.e");
+    assert!(close(unit.alone, hand, 0.01));
+
+    // E2_1 takes the lowest track of channel 0, so the other units' spurs are shorter
+    for number in 2..=4 {
+        let other = aux_unit(&format!("E2_{number}"));
+        let figures = other
+            .against(&format!("RE_{number}.1"), &SHEET_TARGET)
+            .unwrap();
+        eprintln!(
+            "wiring: {} alone {:.3} ohm",
+            figures[0].terminal, figures[0].alone
+        );
+        assert!(figures[0].alone < unit.alone);
+    }
 }
 
 fn run_wiring(build: &std::path::Path, args: &[&str]) -> (bool, String, String) {
@@ -289,6 +280,8 @@ fn run_wiring(build: &std::path::Path, args: &[&str]) -> (bool, String, String) 
         .arg(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs/hfus_lna.floorplan.toml"))
         .arg("--build")
         .arg(build)
+        .arg("--sizing")
+        .arg(case("sizing_first_pass.json"))
         .output()
         .unwrap();
     (
@@ -308,17 +301,18 @@ fn aux_build() -> tempfile::TempDir {
 
 #[test]
 fn command_prints_the_tables() {
-    eprintln!("wiring: command on aux_stage VSS against RE.2");
+    eprintln!("wiring: command on aux_stage VSS against RE_1.2");
     let build = aux_build();
     let (ok, stdout, stderr) = run_wiring(
         build.path(),
-        &["--cell", "aux_stage", "--net", "VSS", "--to", "RE.2"],
+        &["--cell", "aux_stage", "--net", "VSS", "--to", "RE_1.2"],
     );
     eprint!("{stdout}{stderr}");
     assert!(ok);
-    assert!(stdout.contains("against RE.2"));
+    assert!(stdout.contains("against RE_1.2"));
     assert!(stdout.contains("against pin VSS"));
     assert!(stdout.contains("mean equal share of the 8 npn13G2.bn terminals"));
+    assert!(stdout.contains("mean equal share of the 3 rppd.2 terminals"));
 }
 
 #[test]
@@ -328,22 +322,22 @@ fn command_errors_end_with_one_line() {
     let cases: [(&std::path::Path, [&str; 6], &str); 4] = [
         (
             build.path(),
-            ["--cell", "nocell", "--net", "E2", "--to", "RE.1"],
+            ["--cell", "nocell", "--net", "E2_1", "--to", "RE_1.1"],
             "no cell named 'nocell'",
         ),
         (
             build.path(),
-            ["--cell", "aux_stage", "--net", "E9", "--to", "RE.1"],
+            ["--cell", "aux_stage", "--net", "E9", "--to", "RE_1.1"],
             "no net 'E9'",
         ),
         (
             build.path(),
-            ["--cell", "aux_stage", "--net", "E2", "--to", "RE.2"],
-            "no terminal 'RE.2'",
+            ["--cell", "aux_stage", "--net", "E2_1", "--to", "RE_1.2"],
+            "no terminal 'RE_1.2'",
         ),
         (
             empty.path(),
-            ["--cell", "aux_stage", "--net", "E2", "--to", "RE.1"],
+            ["--cell", "aux_stage", "--net", "E2_1", "--to", "RE_1.1"],
             "missing",
         ),
     ];

@@ -9,6 +9,7 @@ use gds21::{
 
 use super::{Layout, Rect};
 use crate::error::{Error, Result};
+use crate::kit::{GRID, METAL2};
 
 // gds21 stamps the current time by default; build a fixed one through serde to keep the file reproducible
 fn fixed_dates() -> GdsDateTimes {
@@ -79,6 +80,26 @@ pub fn library(layout: &Layout) -> Result<GdsLibrary> {
             string: pin.net.clone(),
             layer: pin.metal.text.0,
             texttype: pin.metal.text.1,
+            xy: point(x, y)?,
+            ..Default::default()
+        }));
+    }
+
+    // Label each internal net on its first trunk
+    //
+    // Magic names an unlabelled net after a device terminal (emitter, emitter_ and so on), and
+    // the resistor check matches the extracted resistors with the schematic by net name.
+    let mut labelled: BTreeSet<&str> = layout.ports.iter().map(String::as_str).collect();
+    for shape in &layout.shapes {
+        if shape.layer != METAL2.drawing || !labelled.insert(shape.net.as_str()) {
+            continue;
+        }
+        let (x, y) = shape.rect.center();
+        let (x, y) = (x - x.rem_euclid(GRID), y - y.rem_euclid(GRID));
+        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: shape.net.clone(),
+            layer: METAL2.text.0,
+            texttype: METAL2.text.1,
             xy: point(x, y)?,
             ..Default::default()
         }));

@@ -1,3 +1,4 @@
 // Sizing and prediction
 pub mod lookup;
 pub mod nodal;
+pub mod sizes;

@@ -5,6 +5,7 @@ use limen_sizer::design::{Cell, Design};
 use limen_sizer::kit::GdsLayer;
 use limen_sizer::layout::floorplan::CellPlan;
 use limen_sizer::layout::{devices, floorplan, route, Layout, Rect, Shape};
+use limen_sizer::sizing::sizes::Sizes;
 
 pub fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -12,10 +13,21 @@ pub fn case(name: &str) -> PathBuf {
         .join(name)
 }
 
+// Embedded design with the first-pass sizes of tests/cases/sizing_first_pass.json
+#[allow(dead_code)]
+pub fn sized_design() -> Design {
+    let mut design = Design::load(None).unwrap();
+    Sizes::load(&case("sizing_first_pass.json"))
+        .unwrap()
+        .apply(&mut design)
+        .unwrap();
+    design
+}
+
 // Route one embedded cell on the test floorplan and its copied devices.json
 #[allow(dead_code)]
 pub fn route_case(cell_name: &str) -> Layout {
-    let design = Design::load(None).unwrap();
+    let design = sized_design();
     let cell = design.cell(cell_name).unwrap();
     let plan = floorplan::load(&case("layout_floorplan.toml"), cell).unwrap();
     let cells = devices::load(&case(&format!("layout_{cell_name}.json")), cell).unwrap();
@@ -72,7 +84,7 @@ impl Routed {
 #[allow(dead_code)]
 pub fn route_real(cell_name: &str) -> Routed {
     eprintln!("routing: {cell_name} on the design's floorplan");
-    let design = Design::load(None).unwrap();
+    let design = sized_design();
     let cell = design.cell(cell_name).unwrap().clone();
     let floorplan =
         PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs/hfus_lna.floorplan.toml");
