@@ -9,3 +9,4 @@ pub mod nodal;
 pub mod predict;
 pub mod report;
 pub mod run;
+pub mod sizes;
