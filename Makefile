@@ -9,15 +9,19 @@ BUILD := build
 TOOL := target/release/limen-sizer
 KLAYOUT := klayout -zz
 
-.PHONY: all tool write cells layout merge lef layout-cases check-resistors device-tables tables test misses signoff clean
+.PHONY: all tool size write cells layout merge lef layout-cases check-resistors device-tables tables test misses signoff clean
 
 all: merge
 
 tool:
 	cargo build --release --locked
 
+# Sizes at every corner; status 3 is a design that misses rows, all of them listed in signoff/pending
+size: tool
+	$(TOOL) size --build $(BUILD); status=$$?; [ $$status -eq 0 ] || [ $$status -eq 3 ]
+
 # Netlists and device-cell requests
-write: tool
+write: size
 	$(TOOL) write --build $(BUILD)
 
 # Kit PCells for every cell

@@ -15,7 +15,6 @@ pub const DEFAULT_DESIGN_NAME: &str = "designs/hfus_lna.toml";
 pub struct Design {
     pub block: String,
     pub kit: String,
-    pub rsource: f64,
     #[serde(rename = "cell")]
     pub cells: Vec<Cell>,
     // Choices for the sizer, read by limen-sizer size
@@ -83,9 +82,6 @@ impl Design {
 
     // Check the whole design, as read or after sizes were given to it
     pub fn check(&self) -> std::result::Result<(), String> {
-        if !(self.rsource > 0.0) {
-            return Err(format!("rsource must be positive, not {}", self.rsource));
-        }
         if self.cells.is_empty() {
             return Err("the design has no [[cell]]".into());
         }

@@ -142,7 +142,6 @@ fn request_carries_the_largest_pin_current() {
             r#"
 block = "pair"
 kit = "ihp-sg13g2"
-rsource = 50.0
 [[cell]]
 name = "pair"
 ports = ["A", "B", "VSS"]

@@ -1,7 +1,6 @@
 # Coupling capacitor, whose plates lie above the device-cell access
 block = "small"
 kit = "ihp-sg13g2"
-rsource = 50.0
 
 [[cell]]
 name = "pair"

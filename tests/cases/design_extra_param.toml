@@ -1,7 +1,6 @@
 # Resistor given a finger count, which rppd does not take
 block = "small"
 kit = "ihp-sg13g2"
-rsource = 50.0
 
 [[cell]]
 name = "pair"

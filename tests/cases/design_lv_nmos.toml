@@ -1,7 +1,6 @@
 # Cascode with a thin-oxide nmos, which no device cell draws
 block = "small"
 kit = "ihp-sg13g2"
-rsource = 50.0
 
 [[cell]]
 name = "pair"

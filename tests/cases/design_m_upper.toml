@@ -1,7 +1,6 @@
 # Device with an M multiplier in upper case
 block = "small"
 kit = "ihp-sg13g2"
-rsource = 50.0
 
 [[cell]]
 name = "pair"

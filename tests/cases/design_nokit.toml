@@ -1,7 +1,6 @@
 # Design naming the made-up kit nokit
 block = "small"
 kit = "nokit"
-rsource = 50.0
 
 [[cell]]
 name = "pair"

@@ -1,7 +1,6 @@
 # Device with its base left open
 block = "small"
 kit = "ihp-sg13g2"
-rsource = 50.0
 
 [[cell]]
 name = "pair"

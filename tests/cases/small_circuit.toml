@@ -1,7 +1,6 @@
 # Small known circuit for the SPICE writer
 block = "small"
 kit = "ihp-sg13g2"
-rsource = 50.0
 
 [[cell]]
 name = "pair"
