@@ -32,6 +32,8 @@ pub struct Npn {
     pub in_c: f64,
     pub in_b: f64,
     pub dtemp: f64,
+    // Slope of gm against the intrinsic VBE, for the second-order term
+    pub dgm_dvbe: f64,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
@@ -110,6 +112,12 @@ pub struct Library {
 // Lowest grid VCE, which bounds every npn13G2 lookup
 pub const NPN_VCE_MIN: f64 = 0.6;
 
+// Micrometres from metres, rounded to the picometre. The product alone can fall just
+// below a grid value (0.45e-6 * 1e6 is 0.44999999999999996), which a lookup refuses.
+fn micrometres(metres: f64) -> f64 {
+    (metres * 1e12).round() / 1e6
+}
+
 impl Library {
     pub fn open(folder: &Path) -> Library {
         Library {
@@ -174,7 +182,7 @@ impl Library {
                 point.label()
             ))
         })?;
-        npn_from(&curve, &row, nx, vce)
+        npn_from(&curve, &row, nx, vce, ic / nx)
     }
 
     // npn13G2 at a base-emitter voltage
@@ -187,7 +195,7 @@ impl Library {
             ))
         })?;
         let row = curve.at(unit)?;
-        npn_from(&curve, &row, nx, vce)
+        npn_from(&curve, &row, nx, vce, unit)
     }
 
     fn mos_curve(
@@ -202,7 +210,7 @@ impl Library {
             kind.model(),
             &point.corner.mos,
             point.temp,
-            &[("l_um", l * 1e6), ("vds_v", vds), ("vsb_v", vsb)],
+            &[("l_um", micrometres(l)), ("vds_v", vds), ("vsb_v", vsb)],
         )
         .map_err(|e| {
             Error::Lookup(format!(
@@ -270,7 +278,7 @@ impl Library {
     // Sheet resistance and the resistance of one end at a drawn width
     pub fn sheet(&self, point: &Point, material: Material, w: f64) -> Result<(f64, f64)> {
         let curve = self.curve(material.model(), &point.corner.res, point.temp, &[])?;
-        let row = curve.at(w * 1e6).map_err(|e| {
+        let row = curve.at(micrometres(w)).map_err(|e| {
             Error::Lookup(format!(
                 "{} at W = {:.2} um, {}: {e}",
                 material.model(),
@@ -285,8 +293,21 @@ impl Library {
     }
 }
 
-fn npn_from(curve: &Curve, row: &[f64], nx: f64, vce: f64) -> Result<Npn> {
+fn npn_from(curve: &Curve, row: &[f64], nx: f64, vce: f64, unit: f64) -> Result<Npn> {
     let get = |name: &str| -> Result<f64> { Ok(row[curve.column(name)?]) };
+
+    // Take gm dgm/dIC from the neighbouring curve points. gm is dIC/dVbei, so this is
+    // the slope of gm against the intrinsic VBE, which falls below gm^2 / IC as high
+    // injection sets in.
+    let (ic_c, gm_c) = (curve.column("ic_a")?, curve.column("gm_s")?);
+    let (a, b) = neighbours(curve, unit);
+    let dgm_dic = (b[gm_c] - a[gm_c]) / (b[ic_c] - a[ic_c]);
+    if !dgm_dic.is_finite() {
+        return Err(Error::Lookup(format!(
+            "table '{}' gives no slope of gm at {} = {unit:.4e}",
+            curve.title, curve.name
+        )));
+    }
     Ok(Npn {
         nx,
         vce,
@@ -310,7 +331,19 @@ fn npn_from(curve: &Curve, row: &[f64], nx: f64, vce: f64) -> Result<Npn> {
         in_c: get("in_c_a_rthz")?,
         in_b: get("in_b_a_rthz")?,
         dtemp: get("dtemp_k")?,
+        dgm_dvbe: get("gm_s")? * dgm_dic,
     })
+}
+
+// Curve rows on both sides of a curve value
+fn neighbours(curve: &Curve, x: f64) -> (&[f64], &[f64]) {
+    let k = curve
+        .x
+        .iter()
+        .position(|v| *v >= x)
+        .unwrap_or(curve.x.len() - 1)
+        .max(1);
+    (&curve.rows[k - 1], &curve.rows[k])
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -329,13 +362,7 @@ fn mos_from(
     // Take the slope of gm against VGS from the neighbouring curve points
     let vgs_c = curve.column("vgs_v")?;
     let gm_c = curve.column("gm_w_s_m")?;
-    let k = curve
-        .x
-        .iter()
-        .position(|x| *x >= density)
-        .unwrap_or(curve.x.len() - 1)
-        .max(1);
-    let (a, b) = (&curve.rows[k - 1], &curve.rows[k]);
+    let (a, b) = neighbours(curve, density);
     let dgm_dvgs = if b[vgs_c] > a[vgs_c] {
         w * (b[gm_c] - a[gm_c]) / (b[vgs_c] - a[vgs_c])
     } else {

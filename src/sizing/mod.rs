@@ -1,3 +1,4 @@
 // Sizing and prediction
+pub mod devices;
 pub mod lookup;
 pub mod nodal;
