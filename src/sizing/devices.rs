@@ -440,6 +440,30 @@ mod tests {
         assert_near("y21 at 1 kHz", ic / vb, expected, 0.01);
     }
 
+    // Current into the base with 1 V driven at the collector, and the base and emitter
+    // held at ground through 1 mohm ammeters
+    fn base_current(device: &Npn, f: f64) -> Complex {
+        let mut net = Network::new();
+        npn(&mut net, "q", "c", "b", "e", device, 0.0, ROOM_K).unwrap();
+        for node in ["c", "b", "e"] {
+            net.conductance(node, "0", 1e3);
+        }
+        let solution = net.solve(f, &[("0", "c", Complex::real(1e3))]).unwrap();
+        solution.v("b").unwrap().scale(-1e3)
+    }
+
+    #[test]
+    fn stamp_couples_the_collector_to_the_base_through_cbc_and_cbep() {
+        // Nx = 4, VCE = 0.9 V, IC = 1 mA at hbt_typ 27 C. With the collector driven at
+        // 1 GHz the base current is -jw (cbc + cbep), since both couple the collector to
+        // the base.
+        let device = table_npn(4.0, 0.9, 1e-3);
+        let f = 1e9;
+        let w = 2.0 * std::f64::consts::PI * f;
+        let base = base_current(&device, f);
+        assert_near("cbc + cbep", -base.im / w, device.cbc + device.cbep, 0.05);
+    }
+
     #[test]
     fn stamp_charges_every_source_to_its_device() {
         let device = table_npn(1.0, 0.9, 0.5e-3);
@@ -599,9 +623,12 @@ mod tests {
             assert_near("gm", drain.re, device.gm, 1e-4);
             assert_near("cgg", gate.im / w, device.cgg, 1e-4);
 
-            // Bulk drive: gmb
-            let (drain, _) = mos_currents(&device, "b", f);
+            // Bulk drive: gmb, and -cdb and -cgb at the drain and the gate
+            let (drain, gate) = mos_currents(&device, "b", f);
             assert_near("gmb", drain.re, device.gmb, 1e-4);
+            assert_near("cdb", -drain.im / w, device.cdb, 1e-4);
+            let cgb = device.cgg - device.cgs - device.cgd;
+            assert_near("cgb", -gate.im / w, cgb, 1e-4);
 
             // Drain drive: gds and cgd + cdb at the drain, -cgd at the gate
             let (drain, gate) = mos_currents(&device, "d", f);
