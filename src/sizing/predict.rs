@@ -89,7 +89,7 @@ pub fn network(
                 .npn
                 .get(name)
                 .ok_or_else(|| Error::Invalid(format!("the DC model has no {name}")))?;
-            devices::npn(net, name, c, b, e, device, extra, t);
+            devices::npn(net, name, c, b, e, device, extra, t)?;
             Ok(())
         };
     let mos = |net: &mut Network, name: &str, d: &str, g: &str, s: &str, b: &str| -> Result<()> {
@@ -97,7 +97,7 @@ pub fn network(
             .mos
             .get(name)
             .ok_or_else(|| Error::Invalid(format!("the DC model has no {name}")))?;
-        devices::mos(net, name, d, g, s, b, device);
+        devices::mos(net, name, d, g, s, b, device)?;
         Ok(())
     };
 
@@ -115,18 +115,18 @@ pub fn network(
     mos(&mut net, "P1", "Y", "GP1", "VDD", "VDD")?;
 
     // Feedback network
-    devices::resistor(&mut net, "RSH", "Y", "A", res(&sizes.rsh)?, t);
+    devices::resistor(&mut net, "RSH", "Y", "A", res(&sizes.rsh)?, t)?;
     npn(&mut net, "D1", "A", "A", "B", 0.0)?;
     npn(&mut net, "D2", "B", "B", "S", 0.0)?;
     mos(&mut net, "NT", "S", "GNT", "0", "0")?;
-    devices::resistor(&mut net, "RF2", "S", "X", res(&sizes.rf2)?, t);
+    devices::resistor(&mut net, "RF2", "S", "X", res(&sizes.rf2)?, t)?;
 
     // Auxiliary path
     let re = res(&sizes.re)? + sizes.q2_emitter_ohm;
     for k in 1..=sizes.q2_units {
         let e = format!("E2_{k}");
         npn(&mut net, &format!("Q2_{k}"), "C2", "X", &e, 0.0)?;
-        devices::resistor(&mut net, &format!("RE_{k}"), &e, "0", re, t);
+        devices::resistor(&mut net, &format!("RE_{k}"), &e, "0", re, t)?;
         npn(&mut net, &format!("Q2C_{k}"), "ZC", "VB2", "C2", 0.0)?;
     }
     mos(&mut net, "M2C", "Z", "GG2", "ZC", "0")?;
@@ -134,7 +134,7 @@ pub fn network(
     // Follower and combiner
     mos(&mut net, "M4", "VDD", "Y", "ZP", "0")?;
     mos(&mut net, "N4", "ZP", "GN4", "0", "0")?;
-    devices::resistor(&mut net, "R4", "ZP", "Z", res(&sizes.r4)?, t);
+    devices::resistor(&mut net, "R4", "ZP", "Z", res(&sizes.r4)?, t)?;
     mos(&mut net, "PZ", "Z", "GPZ", "PZS", "VDD")?;
     devices::resistor(
         &mut net,
@@ -143,7 +143,7 @@ pub fn network(
         "PZS",
         res(&sizes.pz_degeneration)?,
         t,
-    );
+    )?;
 
     // PZ's degenerated reference
     mos(&mut net, "MNZ", "GPZR", "GNR", "0", "0")?;
@@ -155,7 +155,7 @@ pub fn network(
         "PZRS",
         res(&sizes.pz_reference_degeneration)?,
         t,
-    );
+    )?;
 
     // Core
     mos(&mut net, "MPB", "PG", "PG", "VDD", "VDD")?;
@@ -163,7 +163,7 @@ pub fn network(
     for k in 1..=sizes.core_ratio {
         npn(&mut net, &format!("QB_{k}"), "CB", "CA", "EB", 0.0)?;
     }
-    devices::resistor(&mut net, "RREF", "EB", "0", res(&sizes.rref)?, t);
+    devices::resistor(&mut net, "RREF", "EB", "0", res(&sizes.rref)?, t)?;
     mos(&mut net, "MPA", "CA", "PG", "VDD", "VDD")?;
     npn(&mut net, "QA", "CA", "CA", "0", 0.0)?;
 
@@ -183,7 +183,7 @@ pub fn network(
             &first,
             res(&stack.resistor)?,
             t,
-        );
+        )?;
         for k in 1..=stack.diodes {
             let top = format!("{line}.d{k}");
             let bottom = if k == stack.diodes {
@@ -213,7 +213,7 @@ pub fn network(
             to,
             res(&filter.resistor)?,
             t,
-        );
+        )?;
         net.capacitor(to, &filter.ground, capacitance(point, &filter.capacitor));
     }
     Ok(net)
