@@ -38,6 +38,17 @@ pub struct MosSize {
 }
 
 impl MosSize {
+    // Two fingers, as the device cells draw a drawn cell's MOS
+    pub fn two_fingers(kind: MosKind, w: f64, l: f64) -> MosSize {
+        let finger = round_to(w.max(1.0e-6) / 2.0, 0.01e-6);
+        MosSize {
+            kind,
+            w: 2.0 * finger,
+            l: round_to(l, 0.01e-6),
+            ng: 2,
+        }
+    }
+
     // Split a total width into fingers of at most 10 um
     pub fn new(kind: MosKind, w: f64, l: f64) -> MosSize {
         let w = w.max(0.5e-6);

@@ -23,6 +23,9 @@ pub const RESISTOR_W_MIN: f64 = 0.5e-6;
 pub const RESISTOR_W_MAX: f64 = 20.0e-6;
 pub const FILTER_OHM: f64 = 100.0e3;
 pub const FILTER_F: f64 = 1.0e-12;
+pub const FILTER_CORNER_HZ: f64 = 1.6e6;
+// Filter capacitance against the gate-drain capacitance it holds, so that the drain's swing reaches the gate 4 % at most
+pub const FILTER_CGD_RATIO: f64 = 25.0;
 pub const DECOUPLING_F: f64 = 2.0e-12;
 pub const STARTUP_OHM: f64 = 250.0e3;
 pub const SATURATION_MARGIN: f64 = 0.1;
@@ -333,7 +336,7 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
         diode_nx: ch.diode_nx,
         q1_emitter_ohm: ch.q1_emitter_ohm,
         q2_emitter_ohm: ch.q2_emitter_ohm,
-        m1c: MosSize::new(MosKind::HvNmos, ic1 / m1c_density, CASCODE_L),
+        m1c: MosSize::two_fingers(MosKind::HvNmos, ic1 / m1c_density, CASCODE_L),
         p1: pmos(ip1),
         nt: nmos(tap),
         m2c: MosSize::new(MosKind::HvNmos, ic2 / m2c_density, CASCODE_L),
@@ -453,6 +456,8 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
         let _ = round;
     }
     let op = dc::solve(lib, p, &sizes, &cx.conditions)?;
+    set_filters(cx, &mut sizes, &op)?;
+    let op = dc::solve(lib, p, &sizes, &cx.conditions)?;
     let rf2_value = lib.resistor(p, sizes.rf2.material, sizes.rf2.w, sizes.rf2.l)?;
     sizes.laws.insert(
         "RF2".into(),
@@ -491,9 +496,35 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
         "M4".into(),
         format!("L = 0.45 um, gm/ID = {FOLLOWER_GM_ID} /V at the follower current"),
     );
-    sizes.laws.insert("filters".into(), "100 kOhm rppd and 1 pF cmim on every mirror gate line that feeds the signal path, a corner near 1.6 MHz".into());
+
     sizes.laws.insert("start-up".into(), format!("{:.0} kOhm rppd pull-up on the start-up gate, held low by a sense device on VCAS once the core runs", STARTUP_OHM / 1e3));
     Ok(sizes)
+}
+
+// Size each gate-line filter: a cmim of 25 times the gate-drain capacitance it holds, at least 1 pF,
+// and the rppd that keeps the corner at 1.6 MHz
+fn set_filters(cx: &Context, sizes: &mut Sizes, op: &Operating) -> Result<()> {
+    let mut notes = Vec::new();
+    for k in 0..sizes.filters.len() {
+        let line = sizes.filters[k].line.clone();
+        let cgd = op.mos.get(&line).map_or(0.0, |m| m.cgd);
+        let farads = (FILTER_CGD_RATIO * cgd).max(FILTER_F);
+        let capacitor = capacitor_for(farads);
+        let c = predict::capacitance(cx.design, &capacitor);
+        let ohms = 1.0 / (2.0 * std::f64::consts::PI * FILTER_CORNER_HZ * c);
+        sizes.filters[k].capacitor = capacitor;
+        sizes.filters[k].resistor = resistor_for(cx.library, cx.design, Material::Rppd, ohms)?;
+        notes.push(format!(
+            "{line} {:.2} pF and {:.1} kOhm",
+            c * 1e12,
+            ohms / 1e3
+        ));
+    }
+    sizes.laws.insert(
+        "filters".into(),
+        format!("rppd and cmim on every mirror and cascode gate line that feeds the signal path, the cmim 25 times the gate-drain capacitance it holds and at least 1 pF, the corner at 1.6 MHz: {}", notes.join(", ")),
+    );
+    Ok(())
 }
 
 pub fn dc_all(cx: &Context, sizes: &Sizes) -> Result<Vec<Operating>> {

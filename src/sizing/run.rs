@@ -242,7 +242,16 @@ pub fn search(cx: &Context, limits: &Limits) -> Result<Sized> {
             }
         };
         let misses = sized.evaluation.misses().len();
-        eprintln!("size:   {misses} misses at {gain_db:.0} dB");
+        let worst = sized.evaluation.worst();
+        let summary: Vec<String> = worst
+            .iter()
+            .filter(|(_, p)| !p.holds())
+            .map(|(row, p)| format!("{row} {:.3} at {}", p.margin, p.point()))
+            .collect();
+        eprintln!(
+            "size:   {misses} misses at {gain_db:.0} dB; least margins of the missing rows: {}",
+            summary.join(", ")
+        );
         if sized.evaluation.accepted() {
             return Ok(sized);
         }
