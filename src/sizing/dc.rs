@@ -338,8 +338,9 @@ pub fn solve(
         vsg = g;
         cb = cbn;
         ca = m.npn["QA"].vbe;
-        let (v, _) = m.stack(sizes.stack("VCAS"), vsg, vdd, vcas_guess)?;
+        let (v, stack_current) = m.stack(sizes.stack("VCAS"), vsg, vdd, vcas_guess)?;
         vcas = v;
+        supply.insert("stack VCAS".into(), stack_current);
         let cascode = m.mos_at(
             "MCB",
             sizes.core_cascode,

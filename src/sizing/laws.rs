@@ -475,7 +475,7 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
             p.label()
         ),
     );
-    sizes.laws.insert("N4".into(), format!("{:.3} mA, so that M4 carries the follower current of {} mA with PZ supplying {} of IC2", op.mos["N4"].id * 1e3, ch.follower_current_ma, ch.pz_share));
+    sizes.laws.insert("N4".into(), format!("{:.3} mA, so that M4 carries the follower current of {} mA with PZ supplying a share of {} of IC2", op.mos["N4"].id * 1e3, ch.follower_current_ma, ch.pz_share));
     sizes.laws.insert(
         "PZ".into(),
         format!(
