@@ -1,0 +1,221 @@
+Sizing and prediction
+=====================
+
+``limen-sizer size`` sizes the whole hfus_lna, signal path and bias, from
+the source resistance and the specification. It reads the rows, limits,
+corners and corner parameters from ``signoff/hfus_lna.limits.toml``, the
+device data from ``tables/``, and only the designer's choices from the
+``[sizing]`` table of ``designs/hfus_lna.toml``. It sizes the block at the
+typical corner and 27 C, predicts every row at the nine points (typical,
+slow and fast at -20, 27 and 85 C), and keeps each row's margin at each
+point. It writes ``build/hfus_lna/sizing.json`` and
+``build/hfus_lna/predictions.csv``.
+
+Choices
+-------
+
+.. list-table:: The ``[sizing]`` table
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Key
+     - Choice
+   * - ``topology``
+     - ``noise_cancelling_shunt_feedback``
+   * - ``limits``
+     - the limits file
+   * - ``q1_nx``, ``q1c_nx``, ``q2_units``, ``q2_nx``, ``q2c_nx``, ``diode_nx``
+     - emitter units of Q1 and Q1C, the count and size of the Q2 and Q2C
+       units, and of every diode
+   * - ``tap_current_ma``
+     - NT's tap current through RSH, D1 and D2
+   * - ``pz_share``
+     - the share of IC2 that PZ supplies
+   * - ``follower_current_ma``
+     - M4's drain current, which N4 sets
+   * - ``core_current_ua``, ``core_ratio``
+     - the bias core's branch current and its emitter ratio
+   * - ``q1_emitter_ohm``, ``q2_emitter_ohm``
+     - the emitter-path budgets of Q1 and of each Q2 unit, counted by the
+       sizer in series with each emitter
+
+Laws
+----
+
+Every value is traced to a law or a rule in sizing.json (``laws``).
+
+.. list-table:: Sizing laws at the typical corner and 27 C
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Value
+     - Law
+   * - IC1
+     - 1/gm1 + re1 + the emitter budget + rb1/beta1 = RS, from the npn13G2
+       table; P1 is then searched within -15 % and +20 % of IC1 plus the
+       tap and base currents for the least S11 over the band
+   * - RE of each Q2 unit
+     - gm2 RE = 1 at the unit's own current, which the emitter ratio to Q1
+       sets through X
+   * - RF = RSH + RF2 + 2 rd
+     - the gain target from the EMF, corrected with the predictor's gain
+   * - RSH
+     - puts Y at the lowest supply less P1's VDSAT, the 0.1 V saturation
+       margin, the swing and Y's cold rise
+   * - R4
+     - gm2,eff (R4 + 1/gm4) = a4 (1 + RF/RS), in rppd or rsil, whichever
+       holds the condition better over the nine points
+   * - PZ, N4
+     - PZ supplies ``pz_share`` of IC2 and N4 sets M4's current to
+       ``follower_current_ma``, both read from the DC model
+   * - Mirrors
+     - hv pmos at L = 0.45 um for a VDSAT of 0.19 V, hv nmos at L = 1 um for
+       0.2 V; PZ has its own degenerated reference with 0.4 V across each
+       source resistor
+   * - M1C, M2C, M4, MCB
+     - L = 0.45 um at a gm/ID of 12 /V
+   * - Bias stacks (VCAS, VB1, VG1, VB2, VG2)
+     - one to four diodes and an rppd, fed from the PTAT line; the diode
+       count is the one that follows the line's target best over the nine
+       points, and M2C's gate is centred between Q2C's floor and M2C's
+       margin at the bottom of the swing
+   * - RREF
+     - the VBE difference of QA and the QB units over the core current
+   * - Gate-line filters
+     - a cmim of 25 times the gate-drain capacitance that the line holds,
+       at least 1 pF, and the rppd that keeps the corner at 1.6 MHz
+   * - Resistors
+     - at least 2 um long and 0.5 to 20 um wide, from the table's sheet
+       and head resistance at their width
+
+The gain target is tried at 24, 22, 20 and 18 dB in turn. The first design
+that holds every row at every point is kept. When none holds, the best one
+is kept, the one with the fewest misses and then, row by row in the order
+of the limits file, the larger least margin of a missing row. No scalar cost
+is formed.
+
+DC model
+--------
+
+The DC model solves the bias core (QA against ``core_ratio`` QB units and
+RREF, the pmos mirror, the cascode over QB and its stack), the nmos
+reference line, PZ's reference, the five bias stacks and the signal path at
+each point. Every mirror output is read from the MOS tables at its own VDS,
+so IC1 = IP1 - INT - IB carries the mirrors' errors. The signal path is
+iterated with damping until no node moves by more than 0.1 uV. The supply
+current counts every branch from VDD, the bias included. A device whose
+bias lies outside a table's range (an npn13G2 below 0.6 V or above 1.2 V of
+VCE, a MOS below 0.1 V of VDS or beyond 2.4 V of VSB) is read at the table's
+edge and counted by the rule ``headroom:outside_tables``.
+
+Predictor
+---------
+
+The predictor builds a complex nodal network of the whole block from the
+tables at the DC point: a hybrid-pi for every npn13G2 with its resistances,
+capacitances and shot noise, gm, gmb, gds, the capacitances and the drain
+noise for every MOS, the thermal noise of every resistor at the point's
+temperature, the bench's source (50 ohm at 290 K behind 10 nF) and load
+(10 kOhm and 1 pF), and the supply tied by 1 kS. It gives the gain from the
+EMF and S11 over 30 to 100 MHz at 15 points, the upper -3 dB frequency
+against the gain at the band centre, the noise figure at 80 MHz with each
+device's share of the noise factor, and PSRR at 1 MHz. HD2 at 80 MHz for
+200 mVpp at OUT comes from the method of nonlinear currents: the
+fundamental sets each device's controlling voltage, each second-order
+current is injected at 160 MHz, and the terms are summed as phasors, so that
+M4's sign against Q2's is kept. sizing.json lists the terms of Q2, M4, D1
+and D2, Q1 and the input node.
+
+Headroom rules
+--------------
+
+.. list-table:: Rules held at every point
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Row
+     - Rule
+   * - ``headroom:NAME_saturation``
+     - every MOS current source keeps VDS 0.1 V above VDSAT, P1, PZ, NT and
+       N4 at the worst of the swing
+   * - ``headroom:P1_vdsat``
+     - P1's VDSAT stays below 0.2 V
+   * - ``headroom:M2C_saturation_swing_bottom``
+     - M2C keeps 0.1 V over VDSAT at the bottom of the swing (rule 8)
+   * - ``headroom:Q2C_vce_swing_bottom``
+     - Q2C keeps 0.45 V of VCE at the bottom of the swing (rule 8)
+   * - ``headroom:Q1C_vce_transient``, ``headroom:Q2C_vce_transient``
+     - the cascode gate less its threshold over the emitter at three times
+       the current stays below 1.4 V (rule 9)
+   * - ``headroom:vce_swing_top``
+     - every npn13G2 stays below 1.5 V at the top of the swing
+   * - ``headroom:outside_tables``
+     - every device is read inside its table
+
+Outputs and exit status
+-----------------------
+
+sizing.json holds the choices, the laws, every device with its parameters
+and its group, and each point's node voltages, branch currents, device
+biases and figures. predictions.csv holds one line a row and point: the row,
+corner, temperature, predicted value, limit, margin and unit. Both are
+byte-identical from run to run.
+
+The command exits with 0 when a design holds every row, with 3 when the best
+design misses rows that signoff/pending lists (``hfus_lna:spec:ROW``, or
+``limen:check:headroom`` for a headroom rule), and with 1 on an error: a
+missing or garbled input, a lookup out of range, or a miss whose row is not
+on the list. CI runs ``make size`` before ``write``.
+
+Figures of the committed design
+-------------------------------
+
+``make size`` on 2026-12-21 (the commit that carries this guide) kept the
+18 dB design, with 25 misses.
+
+.. list-table:: Predicted rows
+   :header-rows: 1
+
+   * - Row
+     - Typical, 27 C
+     - Worst point
+     - Limit
+   * - Gain from the EMF
+     - 18.3 dB
+     - 17.95 dB, fast 85 C
+     - at least 14 dB
+   * - Upper -3 dB frequency
+     - 404 MHz
+     - 340 MHz, slow 85 C
+     - at least 200 MHz
+   * - S11
+     - -17.5 dB
+     - -12.7 dB, slow -20 C
+     - at most -12 dB
+   * - Noise figure at 80 MHz
+     - 2.57 dB
+     - 3.03 dB, slow 85 C
+     - at most 3.5 dB
+   * - HD2 at 80 MHz
+     - -41.6 dBc
+     - -38.9 dBc, slow -20 C (miss)
+     - at most -45 dBc
+   * - Supply current
+     - 6.25 mA
+     - 8.26 mA, fast 85 C
+     - at most 10 mA
+   * - Largest VCE
+     - 0.89 V
+     - 0.93 V, fast -20 C
+     - at most 1.5 V
+   * - PSRR at 1 MHz
+     - 40.2 dB
+     - 38.1 dB, slow 85 C
+     - above 30 dB
+
+The headroom misses of this design are P1's saturation margin at slow
+-20 C (0.079 V against 0.1 V), P1's VDSAT at 85 C (up to 0.226 V), M2C's
+margin at the bottom of the swing at 85 C (down to -0.044 V), Q2C's VCE at
+the bottom of the swing at slow 85 C (0.41 V), and the four Q2C units below
+the tables' 0.6 V of VCE at rest at eight points. They and the HD2 row stay
+on signoff/pending.

@@ -2,7 +2,7 @@
 
 limen-sizer sizes wideband receive front ends on the IHP SG13G2 process and carries them through layout and sign-off. Its first block, hfus_lna, is a 50 ohm matched noise-cancelling LNA for 30 to 100 MHz ultrasound and photoacoustic transducers on a 3.3 V supply, with every npn13G2 held below 1.5 V VCE. The tool reads a design file, writes each cell's schematic netlist from typed Rust structures, draws every device from the kit's SG13_dev PCells in KLayout, places and routes the cells, and writes GDS through gds21 and LEF through lef21.
 
-This release characterises npn13G2, the sg13_lv and sg13_hv MOS devices, rppd and rsil at every corner section of the kit and at -20, 27 and 85 C, and builds the first two cells of hfus_lna, the main and the auxiliary gain stage, through layout and sign-off. It checks their drawn resistors against the schematic and works out the resistance of their wiring from the drawn shapes. The sizer, the predictor, the benches, the bias and the hfus_lna top level come in later releases. signoff/pending lists everything that is still open.
+This release characterises npn13G2, the sg13_lv and sg13_hv MOS devices, rppd and rsil at every corner section of the kit and at -20, 27 and 85 C, sizes the whole hfus_lna (signal path and bias) from the specification and the tables at every corner and temperature, predicts every row before simulation, and builds the first two cells of hfus_lna, the main and the auxiliary gain stage, from those sizes through layout and sign-off. It checks their drawn resistors against the schematic and works out the resistance of their wiring from the drawn shapes. The benches, the whole-block netlist and layout come in later releases. signoff/pending lists everything that is still open.
 
 ## What you need
 
@@ -18,9 +18,11 @@ This release characterises npn13G2, the sg13_lv and sg13_hv MOS devices, rppd an
 
 ## Building and testing
 
-Build every netlist, GDS and LEF from source on the embedded default design:
+Size the block, then build every netlist, GDS and LEF from source:
 
     make
+
+`make` runs `make size` first, because `write` and `layout` take the sizes of main_stage and aux_stage from build/hfus_lna/sizing.json. `make size` accepts the sizer's status 3 (a best design whose misses are all on signoff/pending) and fails on any other.
 
 Run the tests:
 
@@ -50,6 +52,8 @@ The layout tests read copies of the device cells in tests/cases/layout_main_stag
 
 | Output | Path | Written by |
 |---|---|---|
+| Sizes, laws and the DC point of every device at nine points | build/hfus_lna/sizing.json | `limen-sizer size` |
+| Predicted value, limit and margin of each row at each point | build/hfus_lna/predictions.csv | `limen-sizer size` |
 | Schematic netlist of each cell | build/CELL/CELL.spice | `limen-sizer write` |
 | Device-cell request | build/CELL/devices.request.json | `limen-sizer write` |
 | Device cells and their terminal shapes | build/CELL/devices.gds, build/CELL/devices.json | klayout/device_cells.py |
@@ -64,27 +68,40 @@ The layout tests read copies of the device cells in tests/cases/layout_main_stag
 
 CELL is main_stage or aux_stage. After a layout change, run `make lef` to regenerate the committed LEF views in lef/, and after a change to the sweeps run `make tables`, because the sign-off compares both with the ones just built.
 
+## Sizing
+
+`limen-sizer size` reads the rows, limits, corners and corner parameters (rsource, rload, cload, the frequencies, vdd) from signoff/hfus_lna.limits.toml, the device data from tables/, and the designer's choices from the `[sizing]` table of designs/hfus_lna.toml (topology, Q1's Nx, the unit counts, the tap current, the share of IC2 from PZ, the follower and core currents and the emitter budgets). It sizes the block at the typical corner and 27 C by the laws of the plan, solves the DC point at the nine points with each mirror at its own VDS, predicts gain, S11, bandwidth, noise figure with each device's share, PSRR, HD2 term by term, the supply current and the largest VCE with a complex nodal analysis, and holds headroom rules 7 to 9 at every point. It prints a progress line for each point, the margin of every row at every point and each miss. doc/sizing.rst gives the laws, the models and the figures of the committed design.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | a design holds every row at every point |
+| 3 | no design holds every row; the best one is written, and every miss is listed in signoff/pending |
+| 1 | an error: a missing or garbled limits file, design file or table, a lookup outside a table, or a miss whose row signoff/pending does not list |
+
+The committed design misses the HD2 row at every point (-38.9 dBc at slow and -20 C, against -45 dBc) and five headroom rules, all listed in signoff/pending (run of `make size` on 2026-12-21). The other rows hold at all nine points.
+
 ## The design file
 
-designs/hfus_lna.toml holds the cells, their ports, the devices with their kit model, pins and parameters, and the worst-case DC current of every net, which sets its wire width. The binary embeds this file, and `--design FILE` reads another one. Each device is one instance: write a second instance rather than a multiplier, because ngspice can drop an m= on a subcircuit without a warning. The kit facts that the tool and the device cells share (each model's pins, parameters, PCell and kind, the layers, the routing rules and the current limits) are kept in src/kit.rs, and `limen-sizer write` passes them to klayout/device_cells.py in the device-cell request. The device cells draw npn13G2, sg13_hv_nmos, sg13_hv_pmos, rppd and rsil. A design that names another model of the kit, such as sg13_lv_nmos or cap_cmim, is refused at `write`. designs/hfus_lna.floorplan.toml places every instance. For each cell it lists the rows of instances, bottom row first and each row from left to right, the spacing between device cells in um, and the routing channel of each net. Channel k runs below row k, and the last channel runs above the top row. A net's Metal2 trunk runs in its channel, and each terminal reaches it through a Metal3 spur. A net given a list of channels is joined by a Metal3 riser at the left edge, where every port also gets its pin and label.
+designs/hfus_lna.toml holds the sizer's choices, the cells, their ports, the devices with their kit model and pins, the parameters that are choices (the npn13G2 Nx, le and we), and the worst-case DC current of every net, which sets its wire width. Every other size comes from build/hfus_lna/sizing.json, and `write`, `layout` and `wiring` stop with an error that says to run `limen-sizer size` when that file is missing. The binary embeds this file, and `--design FILE` reads another one. Each device is one instance: write a second instance rather than a multiplier, because ngspice can drop an m= on a subcircuit without a warning. The kit facts that the tool and the device cells share (each model's pins, parameters, PCell and kind, the layers, the routing rules and the current limits) are kept in src/kit.rs, and `limen-sizer write` passes them to klayout/device_cells.py in the device-cell request. The device cells draw npn13G2, sg13_hv_nmos, sg13_hv_pmos, rppd and rsil. A design that names another model of the kit, such as sg13_lv_nmos or cap_cmim, is refused at `write`. designs/hfus_lna.floorplan.toml places every instance. For each cell it lists the rows of instances, bottom row first and each row from left to right, the spacing between device cells in um, and the routing channel of each net. Channel k runs below row k, and the last channel runs above the top row. A net's Metal2 trunk runs in its channel, and each terminal reaches it through a Metal3 spur. A net given a list of channels is joined by a Metal3 riser at the left edge, where every port also gets its pin and label.
 
 ## The cells
 
 | Cell | Ports | Devices | Size |
 |---|---|---|---|
-| main_stage | X, Y, VB1, VG1, VSS | Q1 (npn13G2, Nx = 4), Q1C (npn13G2, Nx = 1), M1C (sg13_hv_nmos, W = 20 um, L = 0.45 um, 2 fingers) | 28.91 um x 22.04 um |
-| aux_stage | X, Z, VB2, VSS | Q2_1 to Q2_4 (npn13G2, Nx = 9), Q2C_1 to Q2C_4 (npn13G2, Nx = 9, cascode), RE (rppd, W = 20 um, L = 0.5 um, about 10 ohm) | 95.08 um x 47.34 um |
+| main_stage | X, Y, VB1, VG1, VSS | Q1 (npn13G2, Nx = 4), Q1C (npn13G2, Nx = 1), M1C (sg13_hv_nmos, L = 0.45 um, 2 fingers, W from the sizer, 208.8 um today) | 28.91 um x 116.44 um |
+| aux_stage | X, Z, VB2, VSS | Q2_1 to Q2_4 (npn13G2, Nx = 9), Q2C_1 to Q2C_4 (npn13G2, Nx = 9, cascode), RE_1 to RE_4 (rppd at each Q2 unit's emitter, W and L from the sizer, 12.66 um by 2 um today, about 47 ohm) | 151.60 um x 35.50 um |
 
-Every device cell carries its own substrate tie, and every npn13G2 substrate terminal and hv MOS body is VSS. In aux_stage, Q2 and Q2C sit in two rows in the order A B B A over B A A B, so that the arrays share one centroid. The sizes come from the first-pass values of the plan, and the sizer replaces them in a later release. The cell sizes are the ones `limen-sizer layout` printed on 2026-12-21, and the same run of `signoff run signoff/hfus_lna.toml` gave areas of 632.77 um2 and 4453.7 um2, with drc, lvs, pex and lef passing for both cells.
+Every device cell carries its own substrate tie, and every npn13G2 substrate terminal and hv MOS body is VSS. In aux_stage, each RE_n sits beside its Q2_n in the bottom row and the four Q2C units sit in the row above, all facing the same way so that the emitter paths match. The cell sizes are the ones `limen-sizer layout` printed on 2026-12-21 from the sizer's sizing.json, and the same run of `signoff run signoff/hfus_lna.toml` gave areas of 3343 um2 and 5374.7 um2, with drc, lvs, pex, lef and rebuilt passing for both cells. The whole-block layout of the plan (Q1 between the Q2 units) comes later.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `limen-sizer write [--design FILE] [--build DIR]` | writes every cell's netlist and device-cell request |
-| `limen-sizer layout --cell CELL [--design FILE] [--floorplan FILE] [--build DIR]` | places and routes one cell, writes routing.gds and the LEF |
+| `limen-sizer size [--design FILE] [--tables DIR] [--build DIR] [--pending FILE]` | sizes hfus_lna at every corner and temperature, writes sizing.json and predictions.csv, and prints every row's margin at every point |
+| `limen-sizer write [--design FILE] [--build DIR] [--sizing FILE]` | writes every cell's netlist and device-cell request, with the sizes of sizing.json |
+| `limen-sizer layout --cell CELL [--design FILE] [--floorplan FILE] [--build DIR] [--sizing FILE]` | places and routes one cell, writes routing.gds and the LEF |
 | `limen-sizer check resistors [--cell CELL ...] [--design FILE] [--build DIR] [--extracted DIR]` | matches every rppd and rsil of the extracted netlist with the schematic by its nets, and fails when W or L differs by more than 1 % or a resistor is missing on either side |
-| `limen-sizer wiring --cell CELL --net NET --to INSTANCE.PIN [--design FILE] [--floorplan FILE] [--build DIR]` | works out the Metal2, Metal3 and Via2 resistance from every terminal of a net to the reference terminal, at the process specification's minimum, target and maximum values |
+| `limen-sizer wiring --cell CELL --net NET --to INSTANCE.PIN [--design FILE] [--floorplan FILE] [--build DIR] [--sizing FILE]` | works out the Metal2, Metal3 and Via2 resistance from every terminal of a net to the reference terminal, at the process specification's minimum, target and maximum values |
 | `limen-sizer characterise [--device NAME ...] [--jobs N] [--build DIR] [--out DIR] [--prepare \| --collect] [--kit NAME]` | sweeps each device in ngspice at every corner section and temperature, one run a job on a pool of workers (one a core unless `--jobs` says otherwise), and writes its tables to `--out` (build/tables); `--prepare` writes the decks and the manifest only, and `--collect` reads runs finished elsewhere |
 | `limen-sizer plot-ft --tables DIR --out FILE` | draws fT against current density for npn13G2 (Nx = 1, 27 C, VCE 0.6 and 0.9 V) at the three HBT sections as SVG |
 
