@@ -235,9 +235,11 @@ ideal bias sources, so their figures hold for that stand-in only.
      - Not built yet. P1, NT and PZ are mirrored from one PTAT reference
        branch, and NT leaves the list of currents that may use a flatter
        reference.
-     - ``studies/second_review`` (case3 decks) on the stand-in. The covering op and ac
-       rows are not built yet and come with the bias and the sizer. Pending
-       row limen:size:hfus_lna.
+     - ``studies/second_review`` (case3 decks) on the stand-in. The sizer
+       mirrors P1, NT and PZ from the core's PTAT line (PZ through its own
+       degenerated reference fed from the nmos line) and reads each mirror
+       at its own VDS (doc/sizing.rst). The op and ac rows on the schematic
+       come with the benches. Pending row hfus_lna:spec:s11.
    * - 19
      - Layout. Wire resistance in Q2's emitter path is missing after
        extraction
@@ -259,8 +261,9 @@ ideal bias sources, so their figures hold for that stand-in only.
        revised plan gives each Q2 unit its own RE at its emitter (row 23).
      - In part. ``limen-sizer wiring`` works out each path from the drawn
        shapes, and ``tests/wiring.rs`` holds it to a hand calculation of
-       Q2_4's path within 5 % and of a plain trunk within 1 %. The sizer's
-       use of it is not built yet. Pending row limen:size:hfus_lna.
+       Q2_1's path and of a plain trunk. The sizer counts a budget of 2 ohm
+       for each Q2 unit in series with its RE, and aux_stage's drawn paths
+       of 12.9 to 13.6 ohm a unit exceed it. Pending row hfus_lna:spec:s11.
    * - 20
      - Second revision. M2C's gate drifts against Z
      - A three-diode 2.2 V gate rises 0.155 V from typical to slow and -20 C
@@ -312,10 +315,12 @@ ideal bias sources, so their figures hold for that stand-in only.
        to an npn13G2.
      - In part. ``limen-sizer wiring`` works out each emitter path from the
        drawn shapes and is held to a hand calculation of one Q2 unit in
-       ``tests/wiring.rs``. The budget of 2 % between the units, the RE at
-       each unit and the predict check on the extracted block come with the
-       sizer and the whole-block layout. Pending rows limen:size:hfus_lna and
-       limen:check:predict_gain.
+       ``tests/wiring.rs``. aux_stage now has an RE at each Q2 unit (about
+       47 ohm, 12.66 um by 2 um from the sizer). Its drawn paths are 12.9 to
+       13.6 ohm a unit against the sizer's budget of 2 ohm, and 0.7 ohm
+       apart (5 %, against 2 %), so the finding holds for today's cells. The
+       predict check on the extracted block comes with the whole-block
+       layout. Pending rows hfus_lna:spec:s11 and limen:check:predict_gain.
    * - 24
      - Second revision. Q1's emitter path moves the match
      - About 5 ohm from Q1's emitter to VSS in the first main_stage (four
@@ -327,9 +332,8 @@ ideal bias sources, so their figures hold for that stand-in only.
      - In part. ``limen-sizer wiring --cell main_stage --net VSS --to Q1.e``
        gives 5.71 ohm (3.50 to 11.41 ohm over the process range) for
        today's main_stage, mostly two 4-cut Via2 blocks, so the finding
-       holds. The strap and the 0.5 ohm budget come with the sizer and the
-       whole-block layout. Pending rows limen:size:hfus_lna and
-       hfus_lna:spec:s11.
+       holds. The sizer counts the 0.5 ohm budget in Q1's emitter. The strap
+       comes with the whole-block layout. Pending row hfus_lna:spec:s11.
    * - 25
      - Second revision. Q1 is not in the mirror's layout
      - The first layout puts Q1 in another cell, about 50 um from the Q2
@@ -340,8 +344,8 @@ ideal bias sources, so their figures hold for that stand-in only.
        substrate ties on their own trunk.
      - Not built yet. Comes with the whole-block layout and the IC2 spread of
        the mismatch run. Today's main_stage and aux_stage still have the
-       first arrangement. Pending rows limen:size:hfus_lna (the block's
-       layout follows the sizer) and limen:check:mismatch.
+       first arrangement. Pending rows hfus_lna:spec:s11 (the whole block is
+       not built yet) and limen:check:mismatch.
    * - 26
      - Review of the first cells. LVS does not compare resistor bodies
      - signoff's LVS leaves resistor bodies out, so a drawn RE, RF2, RSH, R4

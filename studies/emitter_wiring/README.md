@@ -1,5 +1,7 @@
 # Emitter wiring of aux_stage and main_stage
 
+This study covers the first aux_stage, with one shared RE. aux_stage now has an RE at each Q2 unit, so the E2, RE.1 and RE.2 commands below name nets and terminals that the cell no longer has. For the new cell, `limen-sizer wiring --cell aux_stage --net E2_n --to RE_n.1` gave 12.87 to 13.57 ohm a unit at target values with the first-pass RE of 14 um by 2 um (tests/cases/sizing_first_pass.json), and Q1's path in main_stage stayed at 5.71 ohm.
+
 RE (rppd, W = 20 um, L = 0.5 um) degenerates the four Q2 units of aux_stage, and the Metal2, Metal3 and Via2 between the Q2 emitters and RE add to it. Q1's emitter in main_stage reaches the VSS pin through the same kind of wiring. Magic extracts no wire resistance to an npn13G2, so the figures below are worked out by limen-sizer from the drawn shapes of the routed cells.
 
 ## Method
