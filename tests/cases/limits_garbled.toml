@@ -1,0 +1,17 @@
+# Limits case: a row whose table header is never closed
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {rsource = 50}
+
+[[spec
+name = "gain"
+figure = "ac.gain_min_db"
+min = 14
+unit = "dB"
+about = "Gain from source EMF"
