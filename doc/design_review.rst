@@ -71,8 +71,12 @@ ideal bias sources, so their figures hold for that stand-in only.
      - The sizer holds the current row at the fast corner and 85 C with the
        bias counted. Only N4 and the bias stacks may come from a flatter
        reference. P1, NT and PZ are mirrored from one PTAT branch (row 18).
-     - Not built yet. Comes with the sizer's current list by branch and the
-       op bench at the fast corner and 85 C.
+     - The sizer counts every branch from VDD, the bias included, and holds
+       the current row at all nine points, so a design that passes at
+       typical 27 C and fails at the fast corner and 85 C is refused
+       (``supply_current_is_held_at_fast_85_c``, tests/size_findings.rs).
+       The committed design draws 8.33 mA there. The op bench comes with
+       the benches.
    * - 5
      - Q2C overstressed while Q2 is off
      - With Q2 off at power-up or after a negative transmit pulse, a PZ larger
@@ -138,8 +142,13 @@ ideal bias sources, so their figures hold for that stand-in only.
      - The predictor solves DC with each mirror at its own VDS, and the MOS
        tables get a VDS axis. P1 and NT come from one reference branch. The
        Monte Carlo reports the spread of IC1 and S11.
-     - Not built yet. Comes with a predictor test that moves IC1 by 2 % and
-       sees S11 move about 1.5 dB, and with ``limen-sizer check predict``.
+     - In part. The DC model reads every mirror at its own VDS.
+       ``s11_follows_ic1_on_its_side_of_the_match`` (tests/size_findings.rs)
+       moves IC1 by 2 % either way and sees S11 follow the side of the
+       match. ``s11_moves_about_1_5_db_for_2_percent_of_ic1`` is a listed
+       miss: the committed design sits at a Zin of 57.8 + 9.7j ohm, where
+       2 % of IC1 moves S11 by about 0.23 dB. ``limen-sizer check predict``
+       comes with the benches.
    * - 11
      - The hv tables stop short of the body bias in use
      - M1C runs at a VSB of 1.76 V and M4 at up to 2.0 V at -20 C with the
@@ -150,8 +159,11 @@ ideal bias sources, so their figures hold for that stand-in only.
      - The hv tables sweep VSB to 2.4 V and VDS from 0.1 to 3.3 V, and
        ``lookups_past_each_edge_fail`` and
        ``lookup_above_a_curve_that_ends_early_fails`` (tests/mos_tables.rs)
-       hold that a lookup out of range fails. ZP predicted against ngspice at
-       the fast corner and -20 C comes with the predictor.
+       hold that a lookup out of range fails, and so do
+       ``lookups_past_the_tables_fail`` and
+       ``size_with_a_table_missing_fails_and_names_it``
+       (tests/size_findings.rs) for the sizer. ZP predicted against ngspice
+       at the fast corner and -20 C comes with the whole-block benches.
    * - 12
      - P1 near triode at the slow cold corner
      - At the slow corner, -20 C and 3.135 V, Y reaches 2.85 V and leaves P1
@@ -160,8 +172,13 @@ ideal bias sources, so their figures hold for that stand-in only.
      - Erodes the s11 margin
      - P1's VDSAT stays below 0.2 V, and the headroom check covers the
        saturation of every MOS current source.
-     - Not built yet. Comes with op and ac at the slow corner and -20 C,
-       which print P1's VDS and VDSAT, and with the headroom check.
+     - In part. The sizer holds every current source's saturation margin
+       at all nine points, and
+       ``p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin``
+       (tests/size_findings.rs) shows a P1 pushed into triode there as a
+       negative ``headroom:P1_saturation``. The committed design misses it
+       by 0.021 V at slow -20 C (pending row limen:check:headroom). op and
+       ac at that point come with the benches.
    * - 13
      - Little phase margin with the input open
      - The loop has about 80 degrees with a 50 ohm source, but an unplugged
@@ -177,8 +194,10 @@ ideal bias sources, so their figures hold for that stand-in only.
        split of IC2 between PZ and R4, not 1.2 V.
      - Degrades the plan's accuracy
      - The plan's table now gives ranges.
-     - Not built yet. Comes with the sizer's predicted operating point
-       against ngspice.
+     - In part. ``shunt_feedback_stage_against_ngspice``
+       (tests/predictor_ngspice.rs) holds the DC model's VCE of one
+       npn13G2 stage within 20 mV of ngspice (0.8217 V both). The block's
+       predicted operating point against ngspice comes with the benches.
    * - 15
      - The CI budget was incomplete
      - The budget had no line for the project's own checks and counted three
@@ -274,9 +293,13 @@ ideal bias sources, so their figures hold for that stand-in only.
        diodes plus a PTAT drop. The sizer sets the gate voltage at every
        point rather than the width, and holds Q2C's VCE at 0.45 V or more at
        all nine points, with Z lowest at the slow corner and 85 C.
-     - Not built yet. Comes with the sizer's predicted stack margin at the
-       nine points and the headroom check at the bottom of the HD2 swing.
-       Pending rows limen:size:hfus_lna and limen:check:headroom.
+     - In part. The sizer sets M2C's gate from a stack whose diode count
+       follows the ideal gate best over the nine points, and predicts M2C's
+       margin at the bottom of the swing at all nine points
+       (``m2c_stack_margin_is_predicted_at_all_nine_points``,
+       tests/size_findings.rs). The committed design misses it by up to
+       0.144 V at 85 C. The headroom check at the bottom of the HD2 swing
+       comes with the benches. Pending row limen:check:headroom.
    * - 21
      - Second revision. The cascode fault cannot be planted through M2C
      - With M2C's gate at VDD, Q2C reaches only 0.99 V at typical, because

@@ -201,8 +201,8 @@ Figures of the committed design
      - -38.9 dBc, slow -20 C (miss)
      - at most -45 dBc
    * - Supply current
-     - 6.25 mA
-     - 8.26 mA, fast 85 C
+     - 6.30 mA
+     - 8.33 mA, fast 85 C
      - at most 10 mA
    * - Largest VCE
      - 0.89 V
@@ -219,3 +219,38 @@ margin at the bottom of the swing at 85 C (down to -0.044 V), Q2C's VCE at
 the bottom of the swing at slow 85 C (0.41 V), and the four Q2C units below
 the tables' 0.6 V of VCE at rest at eight points. They and the HD2 row stay
 on signoff/pending.
+
+Tests and benchmark
+-------------------
+
+.. list-table:: Tests of the sizer
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Test file
+     - Holds
+   * - tests/predictor_hand.rs
+     - Zin of a shunt-feedback stage, the gain -RF/RS and the cancellation
+       of an ideal noise-cancelling network, the noise figure of a resistive
+       network, and the HD2 of a degenerated npn13G2 against its closed
+       form and ngspice
+   * - tests/predictor_ngspice.rs
+     - one npn13G2 stage with shunt feedback against ngspice with kit
+       models: VCE within 20 mV, gain, input impedance and noise figure
+       within 0.5 dB
+   * - tests/size_findings.rs
+     - review findings 4, 10, 11, 12 and 20 on the committed design
+   * - tests/size_command.rs
+     - the command's outputs, byte-identical runs, a miss that the pending
+       list lacks, and missing or garbled inputs
+   * - tests/limits.rs, tests/acceptance.rs
+     - the limits file, margins just past each limit, the worst of two
+       points in both orders, the order of two designs, and the design
+       file's choices
+
+``cargo bench --bench size`` times one whole ``size`` search and one
+evaluation of a sized design at the nine points. On this machine
+(2026-12-21) the search took 11.6 s at best over 3 runs (four gain targets,
+each sized and evaluated), and one evaluation at the nine points took
+0.48 s at best and 0.52 s on average over 10 runs. The goal of one second
+holds for an evaluation at the nine points, not for the whole search.
