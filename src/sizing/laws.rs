@@ -11,13 +11,17 @@ use crate::sizing::predict::{self, Bench};
 // Rules of the first pass
 pub const MIRROR_L: f64 = 1.0e-6;
 pub const PMOS_L: f64 = 0.45e-6;
-pub const PMOS_VDSAT: f64 = 0.19;
+pub const PMOS_VDSAT: f64 = 0.185;
+pub const P1_MARGIN_ROOM: f64 = 0.02;
+// S11 that P1's current aims for, 1 dB inside the row's limit
+pub const S11_TARGET_DB: f64 = -13.0;
 pub const NMOS_VDSAT: f64 = 0.2;
 pub const PZ_DEGENERATION_V: f64 = 0.4;
 pub const CASCODE_L: f64 = 0.45e-6;
 pub const MIRROR_VDSAT: f64 = 0.15;
 pub const CASCODE_GM_ID: f64 = 12.0;
-pub const FOLLOWER_GM_ID: f64 = 12.0;
+pub const FOLLOWER_GM_ID: f64 = 20.0;
+pub const AUX_CASCODE_GM_ID: f64 = 16.0;
 pub const RESISTOR_L_MIN: f64 = 2.0e-6;
 pub const RESISTOR_W_MIN: f64 = 0.5e-6;
 pub const RESISTOR_W_MAX: f64 = 20.0e-6;
@@ -230,12 +234,18 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
         .fold(f64::INFINITY, f64::min);
     let y_target = vdd_min - MIRROR_VDSAT - SATURATION_MARGIN - 0.05 - 0.12;
     let rsh_value = ((y_target - x - 2.0 * d.vbe) / tap).max(50.0);
-    laws.insert("RSH".into(), format!("{rsh_value:.1} ohm, which puts Y at {y_target:.3} V at {}: the lowest supply less P1's VDSAT, the saturation margin, the swing and the cold rise of Y", p.label()));
+    let _ = y_target;
 
     // Mirror densities
+    let hottest = cx
+        .points
+        .iter()
+        .filter(|q| q.corner.mos == p.corner.mos)
+        .max_by_key(|q| q.temp)
+        .unwrap_or(p);
     let pmos_density = density_where(
         lib,
-        p,
+        hottest,
         MosKind::HvPmos,
         PMOS_L,
         1.0,
@@ -256,7 +266,7 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
     let core = ch.core_current_ua * 1e-6;
     let pmos = |current: f64| MosSize::new(MosKind::HvPmos, current / pmos_density, PMOS_L);
     let nmos = |current: f64| MosSize::new(MosKind::HvNmos, current / nmos_density, MIRROR_L);
-    laws.insert("mirrors".into(), format!("hv pmos at {pmos_density:.2} A/m, L = 0.45 um, for P1's VDSAT of {PMOS_VDSAT} V (under 0.2 V), and hv nmos at {nmos_density:.2} A/m, L = 1 um, for a VDSAT of {NMOS_VDSAT} V"));
+    laws.insert("mirrors".into(), format!("hv pmos at {pmos_density:.2} A/m, L = 0.45 um, for P1's VDSAT of {PMOS_VDSAT} V at {} (under 0.2 V at every point), and hv nmos at {nmos_density:.2} A/m, L = 1 um, for a VDSAT of {NMOS_VDSAT} V", hottest.label()));
 
     // Cascodes and follower at their gm/ID
     let m1c_density = density_where(
@@ -277,7 +287,7 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
         0.5,
         1.3,
         "gm_id",
-        CASCODE_GM_ID,
+        AUX_CASCODE_GM_ID,
     )?;
     let m4_density = density_where(
         lib,
@@ -404,7 +414,23 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
     // Settle the stacks, R4, RF and IC1 in turn
     for round in 0..4 {
         let ops = dc_all(cx, &sizes)?;
-        set_stacks(cx, &mut sizes, &ops)?;
+        let swings = swings_all(cx, &sizes, &ops)?;
+
+        // Move Y by RSH until P1 keeps its saturation margin with a little room at its worst point
+        let least = ops
+            .iter()
+            .zip(&swings)
+            .map(|(op, sw)| {
+                let m = &op.mos["P1"];
+                m.vds - sw.get("Y").copied().unwrap_or(0.0) - m.vdsat - SATURATION_MARGIN
+            })
+            .fold(f64::INFINITY, f64::min);
+        let rsh_now = lib.resistor(p, sizes.rsh.material, sizes.rsh.w, sizes.rsh.l)?;
+        let rsh_next = (rsh_now + (least - P1_MARGIN_ROOM) / tap).max(50.0);
+        sizes.rsh = resistor_for(lib, p, Material::Rppd, rsh_next)?;
+        let ops = dc_all(cx, &sizes)?;
+        let swings = swings_all(cx, &sizes, &ops)?;
+        set_stacks(cx, &mut sizes, &ops, &swings)?;
         let ops = dc_all(cx, &sizes)?;
         set_r4(cx, &mut sizes, &ops)?;
 
@@ -422,7 +448,18 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
         sizes.rf2 = resistor_for(lib, p, Material::Rppd, (rf - rsh_now - 2.0 * rd).max(20.0))?;
 
         // Centre the match: IC1 that gives the least S11 over the band at the design point
-        best_p1(cx, &mut sizes, ip1, &pmos)?;
+        // The last rounds take the worst S11 of the corners at their extreme temperatures
+        if round < 2 {
+            best_p1(cx, &mut sizes, ip1, &pmos, std::slice::from_ref(p))?;
+        } else {
+            let extremes: Vec<Point> = cx
+                .points
+                .iter()
+                .filter(|q| q.temp == -20 || q.temp == 85)
+                .cloned()
+                .collect();
+            best_p1(cx, &mut sizes, ip1, &pmos, &extremes)?;
+        }
 
         // PZ for its share of IC2 and N4 for the follower current, at the design point
         let op = dc::solve(lib, p, &sizes, &cx.conditions)?;
@@ -443,6 +480,7 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
                 sizes.pz_degeneration.l,
             )? / pz_scale,
         )?;
+        let op = dc::solve(lib, p, &sizes, &cx.conditions)?;
         let n4_now = op.mos["N4"].id;
         let n4_target = n4_now + (follower - op.mos["M4"].id);
         if !(n4_target > 0.0) {
@@ -453,7 +491,6 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
             )));
         }
         sizes.n4 = MosSize::new(MosKind::HvNmos, sizes.n4.w * n4_target / n4_now, MIRROR_L);
-        let _ = round;
     }
     let op = dc::solve(lib, p, &sizes, &cx.conditions)?;
     set_filters(cx, &mut sizes, &op)?;
@@ -470,7 +507,7 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
     sizes.laws.insert(
         "P1".into(),
         format!(
-            "{:.3} mA, the IC1 of the least S11 over the band at {} plus the tap and base currents",
+            "{:.3} mA at {}, the least IC1 that keeps S11 at -13 dB or below over the band at each corner at -20 and 85 C (or the IC1 of the least S11 where none does), plus the tap and base currents",
             op.mos["P1"].id * 1e3,
             p.label()
         ),
@@ -527,6 +564,23 @@ fn set_filters(cx: &Context, sizes: &mut Sizes, op: &Operating) -> Result<()> {
     Ok(())
 }
 
+// Node swings for the bench's output swing at every point
+pub fn swings_all(
+    cx: &Context,
+    sizes: &Sizes,
+    ops: &[Operating],
+) -> Result<Vec<BTreeMap<String, f64>>> {
+    cx.points
+        .iter()
+        .zip(ops)
+        .map(|(point, op)| {
+            let bench = Bench::from_point(point)?;
+            let net = predict::network(point, sizes, op, &bench, cx.library)?;
+            predict::swing(&net, &bench)
+        })
+        .collect()
+}
+
 pub fn dc_all(cx: &Context, sizes: &Sizes) -> Result<Vec<Operating>> {
     cx.points
         .iter()
@@ -535,29 +589,42 @@ pub fn dc_all(cx: &Context, sizes: &Sizes) -> Result<Vec<Operating>> {
 }
 
 // Set P1 for the least worst-case S11 over the band at the design point
-fn best_p1(cx: &Context, sizes: &mut Sizes, ip1: f64, pmos: &dyn Fn(f64) -> MosSize) -> Result<()> {
-    let p = cx.design;
-    let bench = Bench::from_point(p)?;
+fn best_p1(
+    cx: &Context,
+    sizes: &mut Sizes,
+    ip1: f64,
+    pmos: &dyn Fn(f64) -> MosSize,
+    points: &[Point],
+) -> Result<()> {
     let s11_at = |sizes: &mut Sizes, current: f64| -> Result<f64> {
         sizes.p1 = pmos(current);
-        let op = dc::solve(cx.library, p, sizes, &cx.conditions)?;
-        let net = predict::network(p, sizes, &op, &bench, cx.library)?;
         let mut worst = f64::NEG_INFINITY;
-        for k in 0..8 {
-            let f = bench.f_low + (bench.f_high - bench.f_low) * k as f64 / 7.0;
-            worst = worst.max(predict::gain_s11(&net, &bench, f)?.1.db());
+        for p in points {
+            let bench = Bench::from_point(p)?;
+
+            // A current that leaves M4 or Q1 without current ranks below every working one
+            let op = match dc::solve(cx.library, p, sizes, &cx.conditions) {
+                Ok(op) => op,
+                Err(Error::Invalid(_)) => return Ok(f64::INFINITY),
+                Err(other) => return Err(other),
+            };
+            let net = predict::network(p, sizes, &op, &bench, cx.library)?;
+            for k in 0..8 {
+                let f = bench.f_low + (bench.f_high - bench.f_low) * k as f64 / 7.0;
+                worst = worst.max(predict::gain_s11(&net, &bench, f)?.1.db());
+            }
         }
         Ok(worst)
     };
 
     // Golden-section search over P1's current
-    let (mut a, mut b) = (0.85 * ip1, 1.2 * ip1);
+    let (mut a, mut b) = (0.8 * ip1, 1.8 * ip1);
     let g = 0.618_033_988_75;
     let mut c = b - g * (b - a);
     let mut d = a + g * (b - a);
     let mut fc = s11_at(sizes, c)?;
     let mut fd = s11_at(sizes, d)?;
-    for _ in 0..18 {
+    for _ in 0..14 {
         if fc < fd {
             b = d;
             d = c;
@@ -572,91 +639,358 @@ fn best_p1(cx: &Context, sizes: &mut Sizes, ip1: f64, pmos: &dyn Fn(f64) -> MosS
             fd = s11_at(sizes, d)?;
         }
     }
-    sizes.p1 = pmos(0.5 * (a + b));
+    // Take the least current that still keeps 1 dB of room to the S11 limit, since
+    // every milliampere of P1 is supply current too
+    let best = 0.5 * (a + b);
+    let best_s11 = s11_at(sizes, best)?;
+    let target = S11_TARGET_DB;
+    let low = 0.8 * ip1;
+    if best_s11 <= target && s11_at(sizes, low)? > target {
+        let (mut lo, mut hi) = (low, best);
+        for _ in 0..10 {
+            let mid = 0.5 * (lo + hi);
+            if s11_at(sizes, mid)? <= target {
+                hi = mid;
+            } else {
+                lo = mid;
+            }
+        }
+        sizes.p1 = pmos(hi);
+    } else if best_s11 <= target {
+        sizes.p1 = pmos(low);
+    } else {
+        sizes.p1 = pmos(best);
+    }
     Ok(())
 }
 
-// Stack voltage at a point for a diode count and resistor
-fn stack_voltage(
+// What one bias line needs at one point, from the DC model and the swing
+struct LinePoint {
+    // Diode voltage of the stack's unit and the feeder's current at this point
+    vbe: f64,
+    current: f64,
+    // Resistance of the stack's rppd here over its value at the design point
+    ratio: f64,
+    feeder_vdsat: f64,
+    vt: f64,
+    // Current ratio of the stack today
+    today: f64,
+}
+
+// Stack currents tried, as ratios to the core current
+const STACK_RATIOS: [f64; 3] = [0.25, 0.5, 1.0];
+
+// Stack voltage for a diode count and a resistor at the design point
+fn line_voltage(at: &LinePoint, diodes: u32, ohms: f64, current_ratio: f64) -> f64 {
+    let scale = current_ratio / at.today;
+    f64::from(diodes) * (at.vbe + at.vt * scale.ln()) + at.current * scale * ohms * at.ratio
+}
+
+fn line_points(
     cx: &Context,
-    point: &Point,
     sizes: &Sizes,
-    op: &Operating,
+    ops: &[Operating],
     line: &str,
-    diodes: u32,
-    ohms_at_design: f64,
-) -> Result<f64> {
+) -> Result<Vec<LinePoint>> {
     let stack = sizes.stack(line);
-    let current = op.mos[&format!("MPS_{line}")].id;
-    let mut v = current * ohms_at_design * resistor_ratio(cx, point, &stack.resistor)?;
-    for _ in 0..diodes {
-        v += cx
+    let at_design = cx.library.resistor(
+        cx.design,
+        stack.resistor.material,
+        stack.resistor.w,
+        stack.resistor.l,
+    )?;
+    let mut out = Vec::new();
+    for (point, op) in cx.points.iter().zip(ops) {
+        let feeder = &op.mos[&format!("MPS_{line}")];
+        let vbe = cx
             .library
-            .npn(point, f64::from(sizes.diode_nx), 0.8, current)?
+            .npn(point, f64::from(sizes.diode_nx), 0.8, feeder.id)?
             .vbe;
+        let here = cx.library.resistor(
+            point,
+            stack.resistor.material,
+            stack.resistor.w,
+            stack.resistor.l,
+        )?;
+        out.push(LinePoint {
+            vbe,
+            current: feeder.id,
+            ratio: here / at_design,
+            feeder_vdsat: feeder.vdsat,
+            vt: 8.617333e-5 * point.temp_k(),
+            today: stack.current_ratio,
+        });
     }
-    Ok(v)
+    Ok(out)
 }
 
-fn resistor_ratio(cx: &Context, point: &Point, r: &Resistor) -> Result<f64> {
-    Ok(cx.library.resistor(point, r.material, r.w, r.l)?
-        / cx.library.resistor(cx.design, r.material, r.w, r.l)?)
+// Resistor values tried for a stack, log-spaced
+fn stack_resistors() -> Vec<f64> {
+    (0..64)
+        .map(|k| 300.0 * 10f64.powf(k as f64 / 30.0))
+        .collect()
 }
 
-// Ideal voltage of each bias line at a point, from the DC model's nodes
-fn ideal(line: &str, op: &Operating, swing_z: f64) -> f64 {
-    match line {
-        "VCAS" => op.v("EB") + CORE_VCE + op.mos["MCB"].vgs,
-        "VB1" => op.v("E1") + Q1_VCE + op.npn["Q1C"].vbe,
-        "VG1" => op.v("C1") + Q1C_VCE + op.mos["M1C"].vgs,
-        "VB2" => op.v("E2") + Q2_VCE + op.npn["Q2C_1"].vbe,
-        "VG2" => {
-            // Centre ZC between Q2C's floor and M2C's margin at the bottom of the swing
-            let high = op.v("Z") - swing_z - op.mos["M2C"].vdsat - SATURATION_MARGIN;
-            let low = op.v("C2") + Q2C_VCE_MIN;
-            0.5 * (high + low) + op.mos["M2C"].vgs
+// Least room that a pair of bias lines leaves over the nine points; each
+// closure gives the rules' margins at one point for the two line voltages
+type Rules<'a> = dyn Fn(usize, f64, f64) -> f64 + 'a;
+
+// Choose the diode counts and resistors of two lines that leave the most room to
+// the least-held rule over the nine points
+#[derive(Debug, Clone, Copy)]
+struct LineChoice {
+    diodes: u32,
+    ohms: f64,
+    current_ratio: f64,
+}
+
+fn best_pair(
+    first: &[LinePoint],
+    second: &[LinePoint],
+    rules: &Rules,
+) -> (f64, LineChoice, LineChoice) {
+    let grid = stack_resistors();
+    let start = LineChoice {
+        diodes: 1,
+        ohms: grid[0],
+        current_ratio: 1.0,
+    };
+    let mut best = (f64::NEG_INFINITY, start, start);
+    let mut choices = Vec::new();
+    for diodes in 1..=4u32 {
+        for &current_ratio in &STACK_RATIOS {
+            for &ohms in &grid {
+                choices.push(LineChoice {
+                    diodes,
+                    ohms,
+                    current_ratio,
+                });
+            }
         }
-        other => panic!("no bias line {other}"),
     }
-}
-
-// Choose each stack's diode count and resistor so that it tracks its ideal over the points
-fn set_stacks(cx: &Context, sizes: &mut Sizes, ops: &[Operating]) -> Result<()> {
-    let design_index = cx.points.iter().position(|q| q == cx.design).unwrap();
-    for line in ["VCAS", "VB1", "VG1", "VB2", "VG2"] {
-        let current = ops[design_index].mos[&format!("MPS_{line}")].id;
-        let mut best: Option<(f64, u32, f64)> = None;
-        for diodes in 1..=4u32 {
-            let target = ideal(line, &ops[design_index], 0.1);
-            let vbe = cx
-                .library
-                .npn(cx.design, f64::from(sizes.diode_nx), 0.8, current)?
-                .vbe;
-            let ohms = (target - f64::from(diodes) * vbe) / current;
-            if ohms < 1000.0 {
-                continue;
+    let v1: Vec<Vec<f64>> = choices
+        .iter()
+        .map(|c| {
+            first
+                .iter()
+                .map(|at| line_voltage(at, c.diodes, c.ohms, c.current_ratio))
+                .collect()
+        })
+        .collect();
+    let v2: Vec<Vec<f64>> = choices
+        .iter()
+        .map(|c| {
+            second
+                .iter()
+                .map(|at| line_voltage(at, c.diodes, c.ohms, c.current_ratio))
+                .collect()
+        })
+        .collect();
+    for (i, a) in choices.iter().enumerate() {
+        for (j, b) in choices.iter().enumerate() {
+            let mut least = f64::INFINITY;
+            for k in 0..first.len() {
+                least = least.min(rules(k, v1[i][k], v2[j][k]));
+                if least <= best.0 {
+                    break;
+                }
             }
-            let mut worst: f64 = 0.0;
-            for (point, op) in cx.points.iter().zip(ops) {
-                let v = stack_voltage(cx, point, sizes, op, line, diodes, ohms)?;
-                worst = worst.max((v - ideal(line, op, 0.1)).abs());
-            }
-            if best.map_or(true, |(w, ..)| worst < w) {
-                best = Some((worst, diodes, ohms));
+            if least > best.0 {
+                best = (least, *a, *b);
             }
         }
-        let (worst, diodes, ohms) = best.ok_or_else(|| {
-            Error::Invalid(format!("no diode count from 1 to 4 reaches the {line} line with a resistor of at least 1 kOhm"))
-        })?;
-        let resistor = resistor_for(cx.library, cx.design, Material::Rppd, ohms)?;
-        let stack = sizes.stacks.iter_mut().find(|s| s.line == line).unwrap();
-        stack.diodes = diodes;
-        stack.resistor = resistor;
-        sizes.laws.insert(
-            format!("stack {line}"),
-            format!("{diodes} diodes and {:.2} kOhm, the count that follows its target best over the nine points (within {:.0} mV)", ohms / 1e3, worst * 1e3),
-        );
     }
+    best
+}
+
+fn best_single(line: &[LinePoint], rules: &dyn Fn(usize, f64) -> f64) -> (f64, LineChoice) {
+    let mut best = (
+        f64::NEG_INFINITY,
+        LineChoice {
+            diodes: 1,
+            ohms: stack_resistors()[0],
+            current_ratio: 1.0,
+        },
+    );
+    for diodes in 1..=4u32 {
+        for &current_ratio in &STACK_RATIOS {
+            for &ohms in &stack_resistors() {
+                let least = line
+                    .iter()
+                    .enumerate()
+                    .map(|(k, at)| rules(k, line_voltage(at, diodes, ohms, current_ratio)))
+                    .fold(f64::INFINITY, f64::min);
+                if least > best.0 {
+                    best = (
+                        least,
+                        LineChoice {
+                            diodes,
+                            ohms,
+                            current_ratio,
+                        },
+                    );
+                }
+            }
+        }
+    }
+    best
+}
+
+fn set_line(
+    cx: &Context,
+    sizes: &mut Sizes,
+    line: &str,
+    choice: LineChoice,
+    room: f64,
+    rule: &str,
+) -> Result<()> {
+    let LineChoice {
+        diodes,
+        ohms,
+        current_ratio,
+    } = choice;
+    let resistor = resistor_for(cx.library, cx.design, Material::Rppd, ohms)?;
+    let stack = sizes.stacks.iter_mut().find(|s| s.line == line).unwrap();
+    stack.diodes = diodes;
+    stack.resistor = resistor;
+    let feeder = stack.feeder;
+    stack.feeder = MosSize::new(
+        feeder.kind,
+        feeder.w * current_ratio / stack.current_ratio,
+        feeder.l,
+    );
+    stack.current_ratio = current_ratio;
+    sizes.laws.insert(
+        format!("stack {line}"),
+        format!(
+            "{diodes} diodes and {:.2} kOhm at {current_ratio} of the core current, the count, value and current that leave the most room over the nine points to {rule} (least room {:.0} mV)",
+            ohms / 1e3,
+            room * 1e3
+        ),
+    );
+    Ok(())
+}
+
+// Choose every stack so that its rules hold with the most room at every point
+fn set_stacks(
+    cx: &Context,
+    sizes: &mut Sizes,
+    ops: &[Operating],
+    swings: &[BTreeMap<String, f64>],
+) -> Result<()> {
+    let ln3 = 3f64.ln();
+    let vdd: Vec<f64> = cx.points.iter().map(|p| p.corner.vdd).collect();
+    let vt: Vec<f64> = cx.points.iter().map(|p| 8.617333e-5 * p.temp_k()).collect();
+    let sw = |k: usize, name: &str| swings[k].get(name).copied().unwrap_or(0.0);
+
+    // Main cascodes: Q1 and Q1C inside the tables, M1C saturated, rule 9
+    let vb1 = line_points(cx, sizes, ops, "VB1")?;
+    let vg1 = line_points(cx, sizes, ops, "VG1")?;
+    let main = |k: usize, b: f64, g: f64| -> f64 {
+        let op = &ops[k];
+        let c1 = b - op.npn["Q1C"].vbe;
+        let m1c = &op.mos["M1C"];
+        let n1 = g - m1c.vgs;
+        let q1 = c1 - op.v("E1");
+        let q1c = n1 - c1;
+        [
+            q1 - 0.65,
+            1.15 - q1,
+            q1c - 0.65,
+            1.15 - q1c,
+            1.4 - (g - m1c.vth - (c1 - vt[k] * ln3)),
+            (op.v("Y") - n1) - sw(k, "Y-N1") - m1c.vdsat - SATURATION_MARGIN,
+            vdd[k] - b - vb1[k].feeder_vdsat - SATURATION_MARGIN,
+            vdd[k] - g - vg1[k].feeder_vdsat - SATURATION_MARGIN,
+        ]
+        .into_iter()
+        .fold(f64::INFINITY, f64::min)
+    };
+    let (room, b, g) = best_pair(&vb1, &vg1, &main);
+    set_line(
+        cx,
+        sizes,
+        "VB1",
+        b,
+        room,
+        "Q1 and Q1C within the tables, M1C's saturation and rule 9",
+    )?;
+    set_line(
+        cx,
+        sizes,
+        "VG1",
+        g,
+        room,
+        "Q1 and Q1C within the tables, M1C's saturation and rule 9",
+    )?;
+
+    // Auxiliary cascodes: Q2 and Q2C inside the tables, rule 8 at the bottom of the swing, rule 9
+    let vb2 = line_points(cx, sizes, ops, "VB2")?;
+    let vg2 = line_points(cx, sizes, ops, "VG2")?;
+    let aux = |k: usize, b: f64, g: f64| -> f64 {
+        let op = &ops[k];
+        let c2 = b - op.npn["Q2C_1"].vbe;
+        let m2c = &op.mos["M2C"];
+        let zc = g - m2c.vgs;
+        let q2 = c2 - op.v("E2");
+        let q2c = zc - c2;
+        [
+            q2 - 0.62,
+            1.15 - q2,
+            q2c - 0.6,
+            q2c - sw(k, "ZC-C2") - 0.45,
+            1.15 - q2c,
+            (op.v("Z") - zc) - sw(k, "Z-ZC") - m2c.vdsat - SATURATION_MARGIN,
+            1.4 - (g - m2c.vth - (c2 - vt[k] * ln3)),
+            vdd[k] - b - vb2[k].feeder_vdsat - SATURATION_MARGIN,
+            vdd[k] - g - vg2[k].feeder_vdsat - SATURATION_MARGIN,
+        ]
+        .into_iter()
+        .fold(f64::INFINITY, f64::min)
+    };
+    let (room, b, g) = best_pair(&vb2, &vg2, &aux);
+    set_line(
+        cx,
+        sizes,
+        "VB2",
+        b,
+        room,
+        "Q2 and Q2C within the tables, rule 8 at the bottom of the swing and rule 9",
+    )?;
+    set_line(
+        cx,
+        sizes,
+        "VG2",
+        g,
+        room,
+        "Q2 and Q2C within the tables, rule 8 at the bottom of the swing and rule 9",
+    )?;
+
+    // Core cascode: QB inside the tables and MCB saturated
+    let vcas = line_points(cx, sizes, ops, "VCAS")?;
+    let core = |k: usize, v: f64, _: f64| -> f64 {
+        let op = &ops[k];
+        let mcb = &op.mos["MCB"];
+        let cb = v - mcb.vgs;
+        let qb = cb - op.v("EB");
+        [
+            qb - 0.65,
+            1.15 - qb,
+            (op.v("PG") - cb) - mcb.vdsat - SATURATION_MARGIN,
+            vdd[k] - v - vcas[k].feeder_vdsat - SATURATION_MARGIN,
+        ]
+        .into_iter()
+        .fold(f64::INFINITY, f64::min)
+    };
+    let (room, v) = best_single(&vcas, &|k, v| core(k, v, 0.0));
+    set_line(
+        cx,
+        sizes,
+        "VCAS",
+        v,
+        room,
+        "QB within the tables and MCB's saturation",
+    )?;
     Ok(())
 }
 

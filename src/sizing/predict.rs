@@ -353,6 +353,27 @@ pub fn figures(
 
 type Injection = (String, String, Complex);
 
+// Amplitude of each node and node pair at f_hd for the bench's swing at OUT
+pub fn swing(net: &Network, bench: &Bench) -> Result<BTreeMap<String, f64>> {
+    let fundamental = net.solve(bench.f_hd, &emf(bench))?;
+    let k = 0.5 * bench.vout_pp / fundamental.v("Z")?.abs();
+    let mut swing = BTreeMap::new();
+    for node in ["X", "Y", "Z", "ZP", "ZC", "C1", "N1", "C2", "S", "A", "B"] {
+        swing.insert(node.to_string(), fundamental.v(node)?.abs() * k);
+    }
+    for (name, p, n) in [
+        ("Y-N1", "Y", "N1"),
+        ("Z-ZC", "Z", "ZC"),
+        ("N1-C1", "N1", "C1"),
+        ("ZC-C2", "ZC", "C2"),
+        ("C2-E2_1", "C2", "E2_1"),
+        ("C1-0", "C1", "0"),
+    ] {
+        swing.insert(name.to_string(), fundamental.between(p, n)?.abs() * k);
+    }
+    Ok(swing)
+}
+
 // HD2 at OUT for the bench's swing, with the term of each contributor
 fn second_harmonic(
     net: &Network,
@@ -366,21 +387,7 @@ fn second_harmonic(
     let k = amplitude / fundamental.v("Z")?.abs();
     let v = |a: &str, b: &str| -> Result<Complex> { Ok(fundamental.between(a, b)?.scale(k)) };
 
-    // Node swings, for the headroom rules
-    let mut swing = BTreeMap::new();
-    for node in ["X", "Y", "Z", "ZP", "ZC", "C1", "N1", "C2", "S", "A", "B"] {
-        swing.insert(node.to_string(), fundamental.v(node)?.abs() * k);
-    }
-    for (name, p, n) in [
-        ("Y-N1", "Y", "N1"),
-        ("Z-ZC", "Z", "ZC"),
-        ("N1-C1", "N1", "C1"),
-        ("ZC-C2", "ZC", "C2"),
-        ("C2-E2_1", "C2", "E2_1"),
-        ("C1-0", "C1", "0"),
-    ] {
-        swing.insert(name.to_string(), v(p, n)?.abs());
-    }
+    let swing = swing(net, bench)?;
 
     let omega2 = 2.0 * 2.0 * std::f64::consts::PI * f;
     let mut groups: BTreeMap<String, Vec<Injection>> = BTreeMap::new();
