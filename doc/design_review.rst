@@ -75,7 +75,8 @@ ideal bias sources, so their figures hold for that stand-in only.
        the current row at all nine points, so a design that passes at
        typical 27 C and fails at the fast corner and 85 C is refused
        (``supply_current_is_held_at_fast_85_c``, tests/size_findings.rs).
-       The committed design draws 8.33 mA there. The op bench comes with
+       The committed design draws 11.31 mA there and misses the row
+       (pending row hfus_lna:spec:supply_current). The op bench comes with
        the benches.
    * - 5
      - Q2C overstressed while Q2 is off
@@ -146,8 +147,8 @@ ideal bias sources, so their figures hold for that stand-in only.
        ``s11_follows_ic1_on_its_side_of_the_match`` (tests/size_findings.rs)
        moves IC1 by 2 % either way and sees S11 follow the side of the
        match. ``s11_moves_about_1_5_db_for_2_percent_of_ic1`` is a listed
-       miss: the committed design sits at a Zin of 57.8 + 9.7j ohm, where
-       2 % of IC1 moves S11 by about 0.23 dB. ``limen-sizer check predict``
+       miss: the committed design sits at a Zin of 41.5 + 15.4j ohm, where
+       2 % of IC1 moves S11 by about 0.03 dB. ``limen-sizer check predict``
        comes with the benches.
    * - 11
      - The hv tables stop short of the body bias in use
@@ -176,9 +177,9 @@ ideal bias sources, so their figures hold for that stand-in only.
        at all nine points, and
        ``p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin``
        (tests/size_findings.rs) shows a P1 pushed into triode there as a
-       negative ``headroom:P1_saturation``. The committed design misses it
-       by 0.021 V at slow -20 C (pending row limen:check:headroom). op and
-       ac at that point come with the benches.
+       negative ``headroom:P1_saturation``. The committed design holds it,
+       with 0.007 V of room at slow -20 C. op and ac at that point come with
+       the benches.
    * - 13
      - Little phase margin with the input open
      - The loop has about 80 degrees with a 50 ohm source, but an unplugged
@@ -298,7 +299,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        margin at the bottom of the swing at all nine points
        (``m2c_stack_margin_is_predicted_at_all_nine_points``,
        tests/size_findings.rs). The committed design misses it by up to
-       0.144 V at 85 C. The headroom check at the bottom of the HD2 swing
+       0.036 V at slow 27 C. The headroom check at the bottom of the HD2 swing
        comes with the benches. Pending row limen:check:headroom.
    * - 21
      - Second revision. The cascode fault cannot be planted through M2C

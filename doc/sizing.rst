@@ -52,16 +52,19 @@ Every value is traced to a law or a rule in sizing.json (``laws``).
      - Law
    * - IC1
      - 1/gm1 + re1 + the emitter budget + rb1/beta1 = RS, from the npn13G2
-       table; P1 is then searched within -15 % and +20 % of IC1 plus the
-       tap and base currents for the least S11 over the band
+       table, to start with; P1 is then searched between 0.8 and 1.8 times
+       that IC1 plus the tap and base currents, first for the least S11 at
+       the typical point and then for the least current that keeps S11 at
+       -13 dB or below at every corner at -20 and 85 C (or the least S11
+       where none does)
    * - RE of each Q2 unit
      - gm2 RE = 1 at the unit's own current, which the emitter ratio to Q1
        sets through X
    * - RF = RSH + RF2 + 2 rd
      - the gain target from the EMF, corrected with the predictor's gain
    * - RSH
-     - puts Y at the lowest supply less P1's VDSAT, the 0.1 V saturation
-       margin, the swing and Y's cold rise
+     - leaves P1 0.02 V over its saturation margin at the top of Y's swing
+       at its worst point
    * - R4
      - gm2,eff (R4 + 1/gm4) = a4 (1 + RF/RS), in rppd or rsil, whichever
        holds the condition better over the nine points
@@ -69,16 +72,20 @@ Every value is traced to a law or a rule in sizing.json (``laws``).
      - PZ supplies ``pz_share`` of IC2 and N4 sets M4's current to
        ``follower_current_ma``, both read from the DC model
    * - Mirrors
-     - hv pmos at L = 0.45 um for a VDSAT of 0.19 V, hv nmos at L = 1 um for
-       0.2 V; PZ has its own degenerated reference with 0.4 V across each
-       source resistor
-   * - M1C, M2C, M4, MCB
+     - hv pmos at L = 0.45 um for a VDSAT of 0.185 V at the typical corner
+       and 85 C, hv nmos at L = 1 um for 0.2 V; PZ has its own degenerated
+       reference with 0.4 V across each source resistor
+   * - M1C, MCB
      - L = 0.45 um at a gm/ID of 12 /V
+   * - M2C, M4
+     - L = 0.45 um at a gm/ID of 16 /V and 20 /V, for room under Z
    * - Bias stacks (VCAS, VB1, VG1, VB2, VG2)
-     - one to four diodes and an rppd, fed from the PTAT line; the diode
-       count is the one that follows the line's target best over the nine
-       points, and M2C's gate is centred between Q2C's floor and M2C's
-       margin at the bottom of the swing
+     - one to four diodes and an rppd, fed from the PTAT line at a quarter,
+       half or all of the core current; the count, resistor and current are
+       those that leave the most room to the lines' rules over the nine
+       points (Q1, Q1C, Q2, Q2C and QB inside the tables, M1C and MCB
+       saturated, rule 8 at the bottom of the swing, rule 9 and the
+       feeders' saturation), VB1 with VG1 and VB2 with VG2 chosen together
    * - RREF
      - the VBE difference of QA and the QB units over the core current
    * - Gate-line filters
@@ -170,8 +177,8 @@ on the list. CI runs ``make size`` before ``write``.
 Figures of the committed design
 -------------------------------
 
-``make size`` on 2026-12-21 (the commit that carries this guide) kept the
-18 dB design, with 25 misses.
+``make size`` on 2026-12-22 (the commit that carries this guide) kept the
+18 dB design, with 12 misses at the nine points.
 
 .. list-table:: Predicted rows
    :header-rows: 1
@@ -181,44 +188,47 @@ Figures of the committed design
      - Worst point
      - Limit
    * - Gain from the EMF
-     - 18.3 dB
-     - 17.95 dB, fast 85 C
+     - 18.4 dB
+     - 18.06 dB, fast 85 C
      - at least 14 dB
    * - Upper -3 dB frequency
-     - 404 MHz
-     - 340 MHz, slow 85 C
+     - 281 MHz
+     - 246 MHz, slow -20 C
      - at least 200 MHz
    * - S11
-     - -17.5 dB
-     - -12.7 dB, slow -20 C
+     - -12.9 dB
+     - -12.09 dB, slow -20 C
      - at most -12 dB
    * - Noise figure at 80 MHz
-     - 2.57 dB
-     - 3.03 dB, slow 85 C
+     - 2.30 dB
+     - 2.75 dB, slow 85 C
      - at most 3.5 dB
    * - HD2 at 80 MHz
-     - -41.6 dBc
-     - -38.9 dBc, slow -20 C (miss)
+     - -46.7 dBc
+     - -44.4 dBc, slow -20 C (miss, and -45.0 dBc at typical -20 C)
      - at most -45 dBc
    * - Supply current
-     - 6.30 mA
-     - 8.33 mA, fast 85 C
+     - 8.60 mA
+     - 11.31 mA, fast 85 C (miss, and 10.33 mA at typical 85 C)
      - at most 10 mA
    * - Largest VCE
-     - 0.89 V
-     - 0.93 V, fast -20 C
+     - 0.90 V
+     - 1.00 V, fast -20 C
      - at most 1.5 V
    * - PSRR at 1 MHz
-     - 40.2 dB
-     - 38.1 dB, slow 85 C
+     - 39.5 dB
+     - 38.0 dB, slow 85 C
      - above 30 dB
 
-The headroom misses of this design are P1's saturation margin at slow
--20 C (0.079 V against 0.1 V), P1's VDSAT at 85 C (up to 0.226 V), M2C's
-margin at the bottom of the swing at 85 C (down to -0.044 V), Q2C's VCE at
-the bottom of the swing at slow 85 C (0.41 V), and the four Q2C units below
-the tables' 0.6 V of VCE at rest at eight points. They and the HD2 row stay
-on signoff/pending.
+S11 sets the main current. The input impedance is 41.5 + 15.4j ohm at
+80 MHz at the typical point, and its reactance, from the capacitance at Y,
+holds S11 near -13 dB, so P1's search raises IC1 to 1.96 mA (3.08 mA in P1)
+to keep the slow corner at -20 C inside the row. That current also raises
+IC2 through the emitter ratio, which helps HD2 and costs the supply-current
+row at 85 C. The headroom misses are M2C's margin at the bottom of the swing
+at six points (down to 0.064 V against 0.1 V at slow 27 C), P1's VDSAT of
+0.2013 V at fast 85 C, and the four Q2C units at 0.588 V of VCE at slow
+85 C, below the tables. These rows stay on signoff/pending.
 
 Tests and benchmark
 -------------------
@@ -250,7 +260,8 @@ Tests and benchmark
 
 ``cargo bench --bench size`` times one whole ``size`` search and one
 evaluation of a sized design at the nine points. On this machine
-(2026-12-21) the search took 11.6 s at best over 3 runs (four gain targets,
-each sized and evaluated), and one evaluation at the nine points took
-0.48 s at best and 0.52 s on average over 10 runs. The goal of one second
+(2026-12-22, the machine shared with other runs) the search took 34.2 s at
+best and 37.4 s on average over 3 runs (four gain targets, each sized and
+evaluated, with P1's search over six points), and one evaluation at the
+nine points took 0.52 s at best and 0.66 s on average over 10 runs. The goal of one second
 holds for an evaluation at the nine points, not for the whole search.

@@ -218,7 +218,7 @@ fn s11_follows_ic1_on_its_side_of_the_match() {
 }
 
 #[test]
-#[ignore = "listed miss: S11 was expected to move 0.5 to 4 dB for 2 % of IC1 near the match; the sized design sits at Zin 57.8 + 9.7j ohm (S11 -18.8 dB at 80 MHz), where the reactance holds S11 and 2 % of IC1 moves it about 0.23 dB"]
+#[ignore = "listed miss: S11 was expected to move 0.5 to 4 dB for 2 % of IC1 near the match; the sized design sits at Zin 41.5 + 15.4j ohm (S11 -14.5 dB at 80 MHz), where the reactance holds S11 and 2 % of IC1 moves it about 0.03 dB"]
 fn s11_moves_about_1_5_db_for_2_percent_of_ic1() {
     let (sized, up, down) = ic1_moves();
     for (name, moved) in [("+2 %", &up), ("-2 %", &down)] {

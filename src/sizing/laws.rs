@@ -182,7 +182,7 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
     laws.insert(
         "IC1".into(),
         format!(
-            "{:.4} mA, so that 1/gm1 + re1 + the emitter budget + rb1/beta1 = RS at {}",
+            "{:.4} mA to start with, so that 1/gm1 + re1 + the emitter budget + rb1/beta1 = RS at {}; P1's search then sets IC1 for S11 over the corners (see P1 and the DC point)",
             ic1 * 1e3,
             p.label()
         ),
@@ -496,6 +496,11 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
     set_filters(cx, &mut sizes, &op)?;
     let op = dc::solve(lib, p, &sizes, &cx.conditions)?;
     let rf2_value = lib.resistor(p, sizes.rf2.material, sizes.rf2.w, sizes.rf2.l)?;
+    let rsh_value = lib.resistor(p, sizes.rsh.material, sizes.rsh.w, sizes.rsh.l)?;
+    sizes.laws.insert(
+        "RSH".into(),
+        format!("{rsh_value:.1} ohm, the value that leaves P1 {P1_MARGIN_ROOM} V over its saturation margin at the top of Y's swing at its worst point, since Y sets both P1's room and Z's"),
+    );
     sizes.laws.insert(
         "RF2".into(),
         format!(

@@ -78,9 +78,9 @@ CELL is main_stage or aux_stage. After a layout change, run `make lef` to regene
 | 3 | no design holds every row; the best one is written, and every miss is listed in signoff/pending |
 | 1 | an error: a missing or garbled limits file, design file or table, a lookup outside a table, or a miss whose row signoff/pending does not list |
 
-The tests of the review's findings are `supply_current_is_held_at_fast_85_c` (finding 4), `s11_follows_ic1_on_its_side_of_the_match` and the listed miss `s11_moves_about_1_5_db_for_2_percent_of_ic1` (finding 10), `lookups_past_the_tables_fail` and `size_with_a_table_missing_fails_and_names_it` (finding 11), `p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin` (finding 12) and `m2c_stack_margin_is_predicted_at_all_nine_points` (finding 20), all in tests/size_findings.rs, and `shunt_feedback_stage_against_ngspice` in tests/predictor_ngspice.rs (finding 14, the predicted operating point against ngspice on one stage). `cargo bench --bench size` reports the time of one size run (11.6 s at best on this machine on 2026-12-21, four gain targets) and of one evaluation at the nine points (0.48 s at best).
+The tests of the review's findings are `supply_current_is_held_at_fast_85_c` (finding 4), `s11_follows_ic1_on_its_side_of_the_match` and the listed miss `s11_moves_about_1_5_db_for_2_percent_of_ic1` (finding 10), `lookups_past_the_tables_fail` and `size_with_a_table_missing_fails_and_names_it` (finding 11), `p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin` (finding 12) and `m2c_stack_margin_is_predicted_at_all_nine_points` (finding 20), all in tests/size_findings.rs, and `shunt_feedback_stage_against_ngspice` in tests/predictor_ngspice.rs (finding 14, the predicted operating point against ngspice on one stage). `cargo bench --bench size` reports the time of one size run (34.2 s at best on this machine on 2026-12-22, four gain targets) and of one evaluation at the nine points (0.52 s at best).
 
-The committed design misses the HD2 row at every point (-38.9 dBc at slow and -20 C, against -45 dBc) and five headroom rules, all listed in signoff/pending (run of `make size` on 2026-12-21). The other rows hold at all nine points.
+The committed design misses the HD2 row at two points (-44.4 dBc at slow and -20 C, against -45 dBc), the supply-current row at 85 C (11.31 mA at the fast corner), and three headroom rules (M2C's margin at the bottom of the swing, P1's VDSAT at fast 85 C by 1.3 mV, and Q2C at 0.588 V of VCE at slow 85 C, below the tables), all listed in signoff/pending (run of `make size` on 2026-12-22). The other rows hold at all nine points. doc/sizing.rst explains why S11 sets the main current.
 
 ## The design file
 
@@ -93,7 +93,7 @@ designs/hfus_lna.toml holds the sizer's choices, the cells, their ports, the dev
 | main_stage | X, Y, VB1, VG1, VSS | Q1 (npn13G2, Nx = 4), Q1C (npn13G2, Nx = 1), M1C (sg13_hv_nmos, L = 0.45 um, 2 fingers, W from the sizer, 208.8 um today) | 28.91 um x 116.44 um |
 | aux_stage | X, Z, VB2, VSS | Q2_1 to Q2_4 (npn13G2, Nx = 9), Q2C_1 to Q2C_4 (npn13G2, Nx = 9, cascode), RE_1 to RE_4 (rppd at each Q2 unit's emitter, W and L from the sizer, 12.66 um by 2 um today, about 47 ohm) | 151.60 um x 35.50 um |
 
-Every device cell carries its own substrate tie, and every npn13G2 substrate terminal and hv MOS body is VSS. In aux_stage, each RE_n sits beside its Q2_n in the bottom row and the four Q2C units sit in the row above, all facing the same way so that the emitter paths match. The cell sizes are the ones `limen-sizer layout` printed on 2026-12-21 from the sizer's sizing.json, and the same run of `signoff run signoff/hfus_lna.toml` gave areas of 3343 um2 and 5374.7 um2, with drc, lvs, pex, lef and rebuilt passing for both cells. The whole-block layout of the plan (Q1 between the Q2 units) comes later.
+Every device cell carries its own substrate tie, and every npn13G2 substrate terminal and hv MOS body is VSS. In aux_stage, each RE_n sits beside its Q2_n in the bottom row and the four Q2C units sit in the row above, all facing the same way so that the emitter paths match. The cell sizes are the ones `limen-sizer layout` printed on 2026-12-21 from the sizer's sizing.json, and the same run of `signoff run signoff/hfus_lna.toml` gave areas of 3343 um2 and 5374.7 um2 (and again on 2026-12-22 with the sizes of the committed design), with drc, lvs, pex, lef and rebuilt passing for both cells. The whole-block layout of the plan (Q1 between the Q2 units) comes later.
 
 ## Commands
 
