@@ -171,8 +171,11 @@ byte-identical from run to run.
 The command exits with 0 when a design holds every row, with 3 when the best
 design misses rows that signoff/pending lists (``hfus_lna:spec:ROW``, or
 ``limen:check:headroom`` for a headroom rule), and with 1 on an error: a
-missing or garbled input, a lookup out of range, or a miss whose row is not
-on the list. CI runs ``make size`` before ``write``.
+missing or garbled input, no gain target that gives a design, or a miss
+whose row is not on the list. A gain target whose sizing needs a lookup
+outside a table is printed with that lookup and skipped, and the command
+fails when every gain target fails. CI runs ``make size`` before
+``write``.
 
 Figures of the committed design
 -------------------------------

@@ -306,7 +306,7 @@ impl Table {
     }
 }
 
-// Curves of one table interpolated to a point of the grid axes
+// Curves of one table interpolated to a point of the grid axes (see sizing::lookup)
 #[derive(Debug, Clone, PartialEq)]
 pub struct Curve {
     pub title: String,
@@ -315,85 +315,6 @@ pub struct Curve {
     // Curve values, ascending, and every column at each
     pub x: Vec<f64>,
     pub rows: Vec<Vec<f64>>,
-}
-
-impl Table {
-    // Every column along the curve at a point on the grid axes; the curve keeps only
-    // the values that every neighbouring curve holds
-    pub fn curve(&self, at: &[(&str, f64)]) -> Result<Curve> {
-        let curve_index = self.column(&self.curve).unwrap();
-        let axis_index: Vec<usize> = self.axes.iter().map(|a| self.column(a).unwrap()).collect();
-        let mut brackets: Vec<Vec<(f64, f64)>> = Vec::new();
-        for axis in &self.axes {
-            let x = at
-                .iter()
-                .find(|(n, _)| n == axis)
-                .map(|(_, v)| *v)
-                .ok_or_else(|| {
-                    Error::Lookup(format!(
-                        "lookup in '{}' gives no value for '{axis}'",
-                        self.title
-                    ))
-                })?;
-            brackets.push(bracket(&self.values(axis)?, x, false).map_err(|range| {
-                Error::Lookup(format!(
-                    "{axis} = {x} is outside the range {range} of table '{}'",
-                    self.title
-                ))
-            })?);
-        }
-        let mut xs: Option<Vec<f64>> = None;
-        let mut parts: Vec<(f64, Vec<&Vec<f64>>)> = Vec::new();
-        for corner in corners(&brackets) {
-            let weight: f64 = corner.iter().map(|(_, w)| w).product();
-            if weight == 0.0 {
-                continue;
-            }
-            let mut rows: Vec<&Vec<f64>> = self
-                .rows
-                .iter()
-                .filter(|row| {
-                    axis_index
-                        .iter()
-                        .zip(&corner)
-                        .all(|(&i, (v, _))| row[i] == *v)
-                })
-                .collect();
-            rows.sort_by(|a, b| a[curve_index].total_cmp(&b[curve_index]));
-            let these: Vec<f64> = rows.iter().map(|row| row[curve_index]).collect();
-            xs = Some(match xs {
-                None => these,
-                Some(previous) => previous.into_iter().filter(|x| these.contains(x)).collect(),
-            });
-            parts.push((weight, rows));
-        }
-        let x = xs.unwrap_or_default();
-        if x.len() < 2 {
-            return Err(Error::Lookup(format!(
-                "table '{}' has no {} curve at this point",
-                self.title, self.curve
-            )));
-        }
-        let mut rows = vec![vec![0.0; self.columns.len()]; x.len()];
-        for (weight, part) in &parts {
-            let mut k = 0;
-            for row in part {
-                if k < x.len() && row[curve_index] == x[k] {
-                    for (total, value) in rows[k].iter_mut().zip(row.iter()) {
-                        *total += weight * value;
-                    }
-                    k += 1;
-                }
-            }
-        }
-        Ok(Curve {
-            title: self.title.clone(),
-            name: self.curve.clone(),
-            columns: self.columns.clone(),
-            x,
-            rows,
-        })
-    }
 }
 
 impl Curve {

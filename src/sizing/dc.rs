@@ -409,7 +409,7 @@ pub fn solve(
     nodes.insert("SU".into(), 0.0);
 
     // Signal path, iterated with the bias stacks
-    let choices_tap = sizes.q1_emitter_ohm;
+    let q1_emitter = sizes.q1_emitter_ohm;
     let rsh = library.resistor(point, sizes.rsh.material, sizes.rsh.w, sizes.rsh.l)?;
     let rf2 = library.resistor(point, sizes.rf2.material, sizes.rf2.w, sizes.rf2.l)?;
     let re = library.resistor(point, sizes.re.material, sizes.re.w, sizes.re.l)?;
@@ -442,7 +442,7 @@ pub fn solve(
             )));
         }
         let ic1 = i_m1c * (1.0 + 1.0 / q1c_beta);
-        let q1 = m.npn_at("Q1", sizes.q1_nx, c1 - ic1 * choices_tap, ic1)?;
+        let q1 = m.npn_at("Q1", sizes.q1_nx, c1 - ic1 * q1_emitter, ic1)?;
         let x_new = q1.vbe + (q1.ic + q1.ib) * sizes.q1_emitter_ohm;
 
         // Auxiliary units at their emitter resistors

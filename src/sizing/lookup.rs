@@ -148,7 +148,8 @@ impl Indexed {
         })
     }
 
-    // Every column along the curve at a point of the grid axes, as Table::curve gives it
+    // Every column along the curve at a point of the grid axes; the curve keeps only
+    // the values that every neighbouring curve holds
     fn curve(&self, at: &[(&str, f64)]) -> Result<Curve> {
         let table = &self.table;
         let mut brackets: Vec<Vec<(f64, f64)>> = vec![Vec::new()];
