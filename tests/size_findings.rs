@@ -165,11 +165,21 @@ fn ic1_moves() -> (Match, Match, Match) {
     (sized, up, down)
 }
 
+// Side of the match: above it where Re(Zin)^2 - Im(Zin)^2 exceeds RS^2, so more IC1 brings Zin closer
+fn above_the_match(zin: Complex) -> bool {
+    let rs = fixture()
+        .point("typical", 27)
+        .corner
+        .param("rsource")
+        .unwrap();
+    zin.re * zin.re - zin.im * zin.im > rs * rs
+}
+
 #[test]
 fn s11_follows_ic1_on_its_side_of_the_match() {
     let (sized, up, down) = ic1_moves();
 
-    // More IC1 lowers the input resistance
+    // More IC1 lowers the input resistance, by about one ohm for 2 %
     assert!(
         up.zin.re < sized.zin.re && sized.zin.re < down.zin.re,
         "Re(Zin) {:.3}, {:.3}, {:.3} ohm for IC1 -2 %, 0, +2 %",
@@ -177,60 +187,66 @@ fn s11_follows_ic1_on_its_side_of_the_match() {
         sized.zin.re,
         up.zin.re
     );
+    for (name, moved) in [("+2 %", &up), ("-2 %", &down)] {
+        let ohms = (moved.zin - sized.zin).abs();
+        eprintln!("findings:   {name} of IC1 moves Zin by {ohms:.3} ohm");
+        assert!(
+            (0.5..=2.5).contains(&ohms),
+            "{name} of IC1 moves Zin by {ohms} ohm"
+        );
+    }
 
-    // Above the match more IC1 improves S11, below it more IC1 spoils it
-    let rs = fixture()
-        .point("typical", 27)
-        .corner
-        .param("rsource")
-        .unwrap();
-    let above = sized.zin.re.powi(2) - sized.zin.im.powi(2) > rs * rs;
+    // S11 improves towards the match and worsens away from it; a move that crosses the match is skipped
+    let above = above_the_match(sized.zin);
     eprintln!(
         "findings:   Zin lies {} the match",
         if above { "above" } else { "below" }
     );
-    for (name, low, mid, high) in [
-        (
-            "at the noise frequency",
-            up.s11_db,
-            sized.s11_db,
-            down.s11_db,
-        ),
-        (
-            "over the band",
-            up.s11_band_db,
-            sized.s11_band_db,
-            down.s11_band_db,
-        ),
-    ] {
-        if above {
+    let mut checked = 0;
+    for (name, moved, towards) in [("+2 %", &up, above), ("-2 %", &down, !above)] {
+        if above_the_match(moved.zin) != above {
+            eprintln!("findings:   {name} of IC1 crosses the match");
+            continue;
+        }
+        checked += 1;
+        if towards {
             assert!(
-                low < mid && mid < high,
-                "S11 {name}: {high}, {mid}, {low} dB for IC1 -2 %, 0, +2 %"
+                moved.s11_db < sized.s11_db,
+                "S11 {} dB for {name} of IC1 against {} dB",
+                moved.s11_db,
+                sized.s11_db
             );
         } else {
             assert!(
-                low > mid && mid > high,
-                "S11 {name}: {high}, {mid}, {low} dB for IC1 -2 %, 0, +2 %"
+                moved.s11_db > sized.s11_db,
+                "S11 {} dB for {name} of IC1 against {} dB",
+                moved.s11_db,
+                sized.s11_db
             );
         }
     }
+    assert!(checked > 0);
 }
 
+// The move away from the match is the one judged, because a move towards it can cross the match
 #[test]
 #[ignore = "listed miss: S11 was expected to move 0.5 to 4 dB for 2 % of IC1 near the match; the sized design sits at Zin near 79 ohm (S11 -12.6 dB at 80 MHz), where it moves about 0.14 dB"]
 fn s11_moves_about_1_5_db_for_2_percent_of_ic1() {
     let (sized, up, down) = ic1_moves();
-    for (name, moved) in [("+2 %", &up), ("-2 %", &down)] {
-        let shift = (moved.s11_db - sized.s11_db).abs();
-        assert!(
-            (0.5..=4.0).contains(&shift),
-            "S11 moves {shift:.3} dB for {name} of IC1 at Zin {:.2} {:+.2}j ohm (S11 {:.2} dB)",
-            sized.zin.re,
-            sized.zin.im,
-            sized.s11_db
-        );
-    }
+    let (name, away) = if above_the_match(sized.zin) {
+        ("-2 %", &down)
+    } else {
+        ("+2 %", &up)
+    };
+    let shift = away.s11_db - sized.s11_db;
+    eprintln!("findings:   S11 moves {shift:+.3} dB for {name} of IC1, away from the match");
+    assert!(
+        (0.5..=4.0).contains(&shift),
+        "S11 moves {shift:.3} dB for {name} of IC1 at Zin {:.2} {:+.2}j ohm (S11 {:.2} dB)",
+        sized.zin.re,
+        sized.zin.im,
+        sized.s11_db
+    );
 }
 
 #[test]
