@@ -76,6 +76,7 @@ fn fixture() -> &'static Fixture {
 // Input match at typical 27 C: IC1, Zin and S11 at the noise frequency, and the band's worst S11
 struct Match {
     ic1: f64,
+    gm1: f64,
     zin: Complex,
     s11_db: f64,
     s11_band_db: f64,
@@ -90,6 +91,7 @@ fn input_match(f: &Fixture, sizes: &Sizes) -> Match {
     let zin = (Complex::ONE + s11) / (Complex::ONE - s11);
     let m = Match {
         ic1: op.npn["Q1"].ic,
+        gm1: op.npn["Q1"].gm,
         zin: zin.scale(bench.rsource),
         s11_db: s11.db(),
         s11_band_db: figures.s11_max_db,
@@ -179,7 +181,7 @@ fn above_the_match(zin: Complex) -> bool {
 fn s11_follows_ic1_on_its_side_of_the_match() {
     let (sized, up, down) = ic1_moves();
 
-    // More IC1 lowers the input resistance, by about one ohm for 2 %
+    // More IC1 lowers the input resistance, by about 2 % of 1/gm1
     assert!(
         up.zin.re < sized.zin.re && sized.zin.re < down.zin.re,
         "Re(Zin) {:.3}, {:.3}, {:.3} ohm for IC1 -2 %, 0, +2 %",
@@ -187,12 +189,13 @@ fn s11_follows_ic1_on_its_side_of_the_match() {
         sized.zin.re,
         up.zin.re
     );
+    let expected = 0.02 / sized.gm1;
     for (name, moved) in [("+2 %", &up), ("-2 %", &down)] {
         let ohms = (moved.zin - sized.zin).abs();
-        eprintln!("findings:   {name} of IC1 moves Zin by {ohms:.3} ohm");
+        eprintln!("findings:   {name} of IC1 moves Zin by {ohms:.3} ohm, against {expected:.3} ohm for 2 % of 1/gm1");
         assert!(
-            (0.5..=2.5).contains(&ohms),
-            "{name} of IC1 moves Zin by {ohms} ohm"
+            (0.5..=2.0).contains(&(ohms / expected)),
+            "{name} of IC1 moves Zin by {ohms} ohm, against {expected} ohm"
         );
     }
 
@@ -230,7 +233,7 @@ fn s11_follows_ic1_on_its_side_of_the_match() {
 
 // The move away from the match is the one judged, because a move towards it can cross the match
 #[test]
-#[ignore = "listed miss: S11 was expected to move 0.5 to 4 dB for 2 % of IC1 near the match; the sized design sits at Zin 57.8 + 9.7j ohm (S11 -18.8 dB at 80 MHz), where the reactance holds S11 and 2 % of IC1 moves it about 0.23 dB"]
+#[ignore = "listed miss: S11 was expected to move 0.5 to 4 dB for 2 % of IC1 near the match; the sized design sits at Zin 57.8 + 9.7j ohm (S11 -18.8 dB at 80 MHz), where the reactance holds S11 and 2 % of IC1 moves it about 0.24 dB away from the match"]
 fn s11_moves_about_1_5_db_for_2_percent_of_ic1() {
     let (sized, up, down) = ic1_moves();
     let (name, away) = if above_the_match(sized.zin) {
