@@ -207,6 +207,19 @@ fn size_refuses_a_miss_that_the_pending_list_lacks() {
                 && l.contains(&format!("{key} is not in"))),
         "{stdout}"
     );
+
+    // The best design is still written, and predictions.csv names the inputs it came from
+    let text = std::fs::read_to_string(build.join("hfus_lna/predictions.csv")).unwrap();
+    let first = text.lines().next().unwrap();
+    eprintln!("size:   {first}");
+    assert!(
+        first.contains(&design_path.display().to_string()),
+        "{first}"
+    );
+    assert!(
+        first.contains(&limits_path.display().to_string()),
+        "{first}"
+    );
 }
 
 // A refusal before sizing: status 1, one error line that names every word, and no files

@@ -327,11 +327,19 @@ pub fn run(options: &Options) -> Result<Outcome> {
     write_text(&folder.join("sizing.json"), &(json + "\n"))?;
     write_text(
         &folder.join("predictions.csv"),
-        &accept::csv(&sized.evaluation.predictions),
+        &accept::csv_from(
+            &sized.evaluation.predictions,
+            &format!(
+                "{}, {} and {}",
+                options.design.display(),
+                choices.limits,
+                options.tables.display()
+            ),
+        ),
     )?;
 
     // Print the worst margin of each row and the misses
-    print_table(&limits, &sized.evaluation.predictions, &points);
+    print_table(&sized.evaluation.predictions, &points);
     for row in &limits.rows {
         if let Some(reason) = accept::not_predicted(row) {
             println!("not predicted: {} ({reason})", row.name);
@@ -385,14 +393,13 @@ pub fn run(options: &Options) -> Result<Outcome> {
     Ok(Outcome::Missed)
 }
 
-fn print_table(limits: &Limits, predictions: &[Prediction], points: &[Point]) {
+fn print_table(predictions: &[Prediction], points: &[Point]) {
     let mut names: Vec<String> = Vec::new();
     for p in predictions {
         if !names.contains(&p.row) {
             names.push(p.row.clone());
         }
     }
-    let _ = limits;
     let mut header = format!("{:<36}", "margin");
     for point in points {
         header += &format!(
