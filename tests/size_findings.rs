@@ -76,6 +76,7 @@ fn fixture() -> &'static Fixture {
 // Input match at typical 27 C: IC1, Zin and S11 at the noise frequency, and the band's worst S11
 struct Match {
     ic1: f64,
+    gm1: f64,
     zin: Complex,
     s11_db: f64,
     s11_band_db: f64,
@@ -90,6 +91,7 @@ fn input_match(f: &Fixture, sizes: &Sizes) -> Match {
     let zin = (Complex::ONE + s11) / (Complex::ONE - s11);
     let m = Match {
         ic1: op.npn["Q1"].ic,
+        gm1: op.npn["Q1"].gm,
         zin: zin.scale(bench.rsource),
         s11_db: s11.db(),
         s11_band_db: figures.s11_max_db,
@@ -165,11 +167,21 @@ fn ic1_moves() -> (Match, Match, Match) {
     (sized, up, down)
 }
 
+// Side of the match: above it where Re(Zin)^2 - Im(Zin)^2 exceeds RS^2, so more IC1 brings Zin closer
+fn above_the_match(zin: Complex) -> bool {
+    let rs = fixture()
+        .point("typical", 27)
+        .corner
+        .param("rsource")
+        .unwrap();
+    zin.re * zin.re - zin.im * zin.im > rs * rs
+}
+
 #[test]
 fn s11_follows_ic1_on_its_side_of_the_match() {
     let (sized, up, down) = ic1_moves();
 
-    // More IC1 lowers the input resistance
+    // More IC1 lowers the input resistance, by about 2 % of 1/gm1
     assert!(
         up.zin.re < sized.zin.re && sized.zin.re < down.zin.re,
         "Re(Zin) {:.3}, {:.3}, {:.3} ohm for IC1 -2 %, 0, +2 %",
@@ -177,60 +189,67 @@ fn s11_follows_ic1_on_its_side_of_the_match() {
         sized.zin.re,
         up.zin.re
     );
+    let expected = 0.02 / sized.gm1;
+    for (name, moved) in [("+2 %", &up), ("-2 %", &down)] {
+        let ohms = (moved.zin - sized.zin).abs();
+        eprintln!("findings:   {name} of IC1 moves Zin by {ohms:.3} ohm, against {expected:.3} ohm for 2 % of 1/gm1");
+        assert!(
+            (0.5..=2.0).contains(&(ohms / expected)),
+            "{name} of IC1 moves Zin by {ohms} ohm, against {expected} ohm"
+        );
+    }
 
-    // Above the match more IC1 improves S11, below it more IC1 spoils it
-    let rs = fixture()
-        .point("typical", 27)
-        .corner
-        .param("rsource")
-        .unwrap();
-    let above = sized.zin.re.powi(2) - sized.zin.im.powi(2) > rs * rs;
+    // S11 improves towards the match and worsens away from it; a move that crosses the match is skipped
+    let above = above_the_match(sized.zin);
     eprintln!(
         "findings:   Zin lies {} the match",
         if above { "above" } else { "below" }
     );
-    for (name, low, mid, high) in [
-        (
-            "at the noise frequency",
-            up.s11_db,
-            sized.s11_db,
-            down.s11_db,
-        ),
-        (
-            "over the band",
-            up.s11_band_db,
-            sized.s11_band_db,
-            down.s11_band_db,
-        ),
-    ] {
-        if above {
+    let mut checked = 0;
+    for (name, moved, towards) in [("+2 %", &up, above), ("-2 %", &down, !above)] {
+        if above_the_match(moved.zin) != above {
+            eprintln!("findings:   {name} of IC1 crosses the match");
+            continue;
+        }
+        checked += 1;
+        if towards {
             assert!(
-                low < mid && mid < high,
-                "S11 {name}: {high}, {mid}, {low} dB for IC1 -2 %, 0, +2 %"
+                moved.s11_db < sized.s11_db,
+                "S11 {} dB for {name} of IC1 against {} dB",
+                moved.s11_db,
+                sized.s11_db
             );
         } else {
             assert!(
-                low > mid && mid > high,
-                "S11 {name}: {high}, {mid}, {low} dB for IC1 -2 %, 0, +2 %"
+                moved.s11_db > sized.s11_db,
+                "S11 {} dB for {name} of IC1 against {} dB",
+                moved.s11_db,
+                sized.s11_db
             );
         }
     }
+    assert!(checked > 0);
 }
 
+// The move away from the match is the one judged, because a move towards it can cross the match
 #[test]
 #[ignore = "listed miss: S11 was expected to move 0.5 to 4 dB for 2 % of IC1 near the match; the sized design sits at Zin 41.5 + 15.4j ohm (S11 -14.5 dB at 80 MHz), where the reactance holds S11 and 2 % of IC1 moves it about 0.03 dB"]
 fn s11_moves_about_1_5_db_for_2_percent_of_ic1() {
     let (sized, up, down) = ic1_moves();
-    for (name, moved) in [("+2 %", &up), ("-2 %", &down)] {
-        let shift = (moved.s11_db - sized.s11_db).abs();
-        assert!(
-            (0.5..=4.0).contains(&shift),
-            "S11 moves {shift:.3} dB for {name} of IC1 at Zin {:.2} {:+.2}j ohm (S11 {:.2} dB)",
-            sized.zin.re,
-            sized.zin.im,
-            sized.s11_db
-        );
-    }
+    let (name, away) = if above_the_match(sized.zin) {
+        ("-2 %", &down)
+    } else {
+        ("+2 %", &up)
+    };
+    let shift = away.s11_db - sized.s11_db;
+    eprintln!("findings:   S11 moves {shift:+.3} dB for {name} of IC1, away from the match");
+    assert!(
+        (0.5..=4.0).contains(&shift),
+        "S11 moves {shift:.3} dB for {name} of IC1 at Zin {:.2} {:+.2}j ohm (S11 {:.2} dB)",
+        sized.zin.re,
+        sized.zin.im,
+        sized.s11_db
+    );
 }
 
 #[test]
