@@ -144,11 +144,13 @@ ideal bias sources, so their figures hold for that stand-in only.
        tables get a VDS axis. P1 and NT come from one reference branch. The
        Monte Carlo reports the spread of IC1 and S11.
      - In part. The DC model reads every mirror at its own VDS.
-       ``s11_follows_ic1_on_its_side_of_the_match`` (tests/size_findings.rs)
-       moves IC1 by 2 % either way and sees S11 follow the side of the
-       match. ``s11_moves_about_1_5_db_for_2_percent_of_ic1`` is a listed
-       miss: the committed design sits at a Zin of 41.5 + 15.4j ohm, where
-       2 % of IC1 moves S11 by about 0.03 dB. ``limen-sizer check predict``
+       ``s11_follows_ic1_on_its_side_of_the_match`` and
+       ``s11_moves_about_1_5_db_for_2_percent_of_ic1``
+       (tests/size_findings.rs) move IC1 by 2 % either way. Both are
+       listed misses on the committed design, which runs IC1 at 1.96 mA
+       (1/gm1 of 15.9 ohm) with a Zin of 41.5 + 15.4j ohm set mostly by the
+       load at Y, so 2 % of IC1 moves Zin by 0.13 ohm and S11 by about
+       0.03 dB. ``limen-sizer check predict``
        comes with the benches.
    * - 11
      - The hv tables stop short of the body bias in use
