@@ -75,7 +75,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        the current row at all nine points, so a design that passes at
        typical 27 C and fails at the fast corner and 85 C is refused
        (``supply_current_is_held_at_fast_85_c``, tests/size_findings.rs).
-       The committed design draws 11.31 mA there and misses the row
+       The committed design draws 11.32 mA there and misses the row
        (pending row hfus_lna:spec:supply_current). The op bench comes with
        the benches.
    * - 5
@@ -301,7 +301,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        margin at the bottom of the swing at all nine points
        (``m2c_stack_margin_is_predicted_at_all_nine_points``,
        tests/size_findings.rs). The committed design misses it by up to
-       0.036 V at slow 27 C. The headroom check at the bottom of the HD2 swing
+       0.044 V at slow 27 C. The headroom check at the bottom of the HD2 swing
        comes with the benches. Pending row limen:check:headroom.
    * - 21
      - Second revision. The cascode fault cannot be planted through M2C

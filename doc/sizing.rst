@@ -181,7 +181,7 @@ Figures of the committed design
 -------------------------------
 
 ``make size`` on 2026-12-22 (the commit that carries this guide) kept the
-18 dB design, with 12 misses at the nine points.
+18 dB design, with 13 misses at the nine points.
 
 .. list-table:: Predicted rows
    :header-rows: 1
@@ -196,7 +196,7 @@ Figures of the committed design
      - at least 14 dB
    * - Upper -3 dB frequency
      - 281 MHz
-     - 246 MHz, slow -20 C
+     - 245 MHz, slow -20 C
      - at least 200 MHz
    * - S11
      - -12.9 dB
@@ -208,15 +208,15 @@ Figures of the committed design
      - at most 3.5 dB
    * - HD2 at 80 MHz
      - -46.7 dBc
-     - -44.4 dBc, slow -20 C (miss, and -45.0 dBc at typical -20 C)
+     - -44.4 dBc, slow -20 C (miss)
      - at most -45 dBc
    * - Supply current
      - 8.60 mA
-     - 11.31 mA, fast 85 C (miss, and 10.33 mA at typical 85 C)
+     - 11.32 mA, fast 85 C (miss, and 10.33 mA at typical 85 C)
      - at most 10 mA
    * - Largest VCE
-     - 0.90 V
-     - 1.00 V, fast -20 C
+     - 0.89 V
+     - 0.98 V, fast -20 C
      - at most 1.5 V
    * - PSRR at 1 MHz
      - 39.5 dB
@@ -229,8 +229,8 @@ holds S11 near -13 dB, so P1's search raises IC1 to 1.96 mA (3.08 mA in P1)
 to keep the slow corner at -20 C inside the row. That current also raises
 IC2 through the emitter ratio, which helps HD2 and costs the supply-current
 row at 85 C. The headroom misses are M2C's margin at the bottom of the swing
-at six points (down to 0.064 V against 0.1 V at slow 27 C), P1's VDSAT of
-0.2013 V at fast 85 C, and the four Q2C units at 0.588 V of VCE at slow
+at eight points (down to 0.056 V against 0.1 V at slow 27 C), P1's VDSAT
+of 0.2013 V at fast 85 C, and the four Q2C units at 0.576 V of VCE at slow
 85 C, below the tables. These rows stay on signoff/pending.
 
 Tests and benchmark

@@ -1,10 +1,12 @@
 // MOS tables against hand calculations and ngspice
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::PathBuf;
 
 use limen_sizer::characterise::mos::{self, Mos};
 use limen_sizer::characterise::{Family, Job, Run, DECK_END};
 use limen_sizer::tables::{self, Table};
+
+mod spice_runs;
+use spice_runs::{ngspice_folder, run_ngspice};
 
 // Thermal voltage kT/q at 27 C
 const THERMAL_V: f64 = 1.380649e-23 * 300.15 / 1.602176634e-19;
@@ -182,38 +184,6 @@ fn gm_matches_the_slope_of_the_current() {
     );
 }
 
-// The kit's start-up file, PDK_ROOT and ngspice, or a failure saying which is missing
-fn ngspice_folder() -> (tempfile::TempDir, PathBuf) {
-    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so no kit models");
-    let folder = tempfile::tempdir().unwrap();
-    let init = limen_sizer::characterise::spiceinit(Path::new(&pdk_root));
-    std::fs::copy(&init, folder.path().join(".spiceinit"))
-        .unwrap_or_else(|error| panic!("cannot copy {}: {error}", init.display()));
-    (folder, PathBuf::from(pdk_root))
-}
-
-fn run_ngspice(folder: &Path, pdk_root: &Path, deck: &str) -> String {
-    std::fs::write(folder.join("deck.cir"), deck).unwrap();
-    eprintln!("mos tables: running ngspice in {}", folder.display());
-    let output = Command::new("ngspice")
-        .args(["-b", "deck.cir"])
-        .current_dir(folder)
-        .env("PDK", "ihp-sg13g2")
-        .env("PDK_ROOT", pdk_root)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .unwrap_or_else(|error| panic!("cannot start ngspice: {error}"));
-    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    let status = output
-        .status
-        .code()
-        .map_or("signal".into(), |c| c.to_string());
-    limen_sizer::characterise::output::check_run(&status, &stdout, &stderr)
-        .unwrap_or_else(|error| panic!("{error}\n{stdout}\n{stderr}"));
-    stdout
-}
-
 // Sum of the named noise sources of one device in a noise1-style wrdata file, in A^2/Hz
 fn noise_sources(text: &str, instance: &str, sources: &[&str]) -> (f64, f64) {
     let (names, rows) = limen_sizer::characterise::output::wrdata(text).unwrap();
@@ -290,7 +260,7 @@ wrdata noise_pmos.txt all
         w = mos::WIDTH_UM
     );
     let (folder, pdk_root) = ngspice_folder();
-    let stdout = run_ngspice(folder.path(), &pdk_root, &deck);
+    let stdout = run_ngspice(folder.path(), &pdk_root, &deck, "mos tables");
 
     // Same bias: the drain current at the table's VGS
     let records = limen_sizer::characterise::output::records(&stdout, "op").unwrap();
@@ -376,7 +346,7 @@ echo \"limen ac nmos_cgd=$&nmos_cgd pmos_cgd=$&pmos_cgd nmos_cdd=$&nmos_cdd pmos
         w = mos::WIDTH_UM
     );
     let (folder, pdk_root) = ngspice_folder();
-    let stdout = run_ngspice(folder.path(), &pdk_root, &deck);
+    let stdout = run_ngspice(folder.path(), &pdk_root, &deck, "mos tables");
     let records = limen_sizer::characterise::output::records(&stdout, "ac").unwrap();
     let field = |name: &str| {
         records

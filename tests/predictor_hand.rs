@@ -1,33 +1,21 @@
 // Predictor against hand calculations
-use std::path::{Path, PathBuf};
-use std::process::Command;
 
-use limen_sizer::characterise::output::{check_run, field, records, wrdata};
-use limen_sizer::characterise::{spiceinit, DECK_END};
+use limen_sizer::characterise::output::{field, records, wrdata};
+use limen_sizer::characterise::DECK_END;
 use limen_sizer::error::Error;
-use limen_sizer::limits::{Limits, Point};
+
 use limen_sizer::sizing::devices::{self, NpnNodes};
 use limen_sizer::sizing::lookup::{Library, MosKind, Npn};
 use limen_sizer::sizing::nodal::{Complex, Network, BOLTZMANN};
 
+mod spice_runs;
+use spice_runs::{ngspice_folder, root, run_ngspice, typical};
+
 // Reference temperature of the noise figure
 const T0: f64 = 290.0;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
 fn library() -> Library {
     Library::open(&root().join("tables"))
-}
-
-fn typical() -> Point {
-    let limits = Limits::load(&root().join("signoff/hfus_lna.limits.toml")).unwrap();
-    limits
-        .points()
-        .into_iter()
-        .find(|p| p.corner.name == "typical" && p.temp == 27)
-        .expect("the limits file has no typical point at 27 C")
 }
 
 fn assert_near(what: &str, got: f64, expected: f64, tolerance: f64) {
@@ -235,37 +223,6 @@ impl Degenerated {
     }
 }
 
-fn ngspice_folder() -> (tempfile::TempDir, PathBuf) {
-    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so no kit models");
-    let folder = tempfile::tempdir().unwrap();
-    let init = spiceinit(Path::new(&pdk_root));
-    std::fs::copy(&init, folder.path().join(".spiceinit"))
-        .unwrap_or_else(|error| panic!("cannot copy {}: {error}", init.display()));
-    (folder, PathBuf::from(pdk_root))
-}
-
-fn run_ngspice(folder: &Path, pdk_root: &Path, deck: &str) -> String {
-    std::fs::write(folder.join("deck.cir"), deck).unwrap();
-    eprintln!("predictor hand: running ngspice in {}", folder.display());
-    let output = Command::new("ngspice")
-        .args(["-b", "deck.cir"])
-        .current_dir(folder)
-        .env("PDK", "ihp-sg13g2")
-        .env("PDK_ROOT", pdk_root)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .unwrap_or_else(|error| panic!("cannot start ngspice: {error}"));
-    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    let status = output
-        .status
-        .code()
-        .map_or("signal".into(), |c| c.to_string());
-    check_run(&status, &stdout, &stderr)
-        .unwrap_or_else(|error| panic!("{error}\n{stdout}\n{stderr}"));
-    stdout
-}
-
 // Phasor of one harmonic over whole periods of a uniformly sampled waveform
 fn harmonic(times: &[f64], values: &[f64], f: f64) -> Complex {
     let mut sum = Complex::ZERO;
@@ -313,7 +270,7 @@ wrdata hd2.txt i(vc)
         keep = 32.0 * period,
     );
     let (folder, pdk_root) = ngspice_folder();
-    let stdout = run_ngspice(folder.path(), &pdk_root, &deck);
+    let stdout = run_ngspice(folder.path(), &pdk_root, &deck, "predictor hand");
     let op = &records(&stdout, "op").unwrap()[0];
     let ic = -field(op, "ie").unwrap();
     let vce = field(op, "vc").unwrap() - field(op, "ve").unwrap();

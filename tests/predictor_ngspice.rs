@@ -1,13 +1,14 @@
 // Predictor against ngspice on a shunt-feedback npn13G2 stage
-use std::path::{Path, PathBuf};
-use std::process::Command;
 
-use limen_sizer::characterise::output::{check_run, field, records, wrdata, Record};
-use limen_sizer::characterise::{spiceinit, DECK_END};
-use limen_sizer::limits::{Limits, Point};
+use limen_sizer::characterise::output::{field, records, wrdata, Record};
+use limen_sizer::characterise::DECK_END;
+use limen_sizer::limits::Point;
 use limen_sizer::sizing::devices;
 use limen_sizer::sizing::lookup::{Library, Npn};
 use limen_sizer::sizing::nodal::{Complex, Network, BOLTZMANN};
+
+mod spice_runs;
+use spice_runs::{ngspice_folder, root, run_ngspice, typical};
 
 const T0: f64 = 290.0;
 const F: f64 = 80e6;
@@ -40,19 +41,6 @@ struct Figures {
     nf_db: f64,
     // Output noise of the source resistor alone
     source_v2_hz: f64,
-}
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn typical() -> Point {
-    let limits = Limits::load(&root().join("signoff/hfus_lna.limits.toml")).unwrap();
-    limits
-        .points()
-        .into_iter()
-        .find(|p| p.corner.name == "typical" && p.temp == 27)
-        .expect("the limits file has no typical point at 27 C")
 }
 
 // DC point from the tables: IC sets VBE and IB, and VCE = VBE + IB RF
@@ -107,33 +95,9 @@ fn network_figures(device: &Npn, stage: &Stage, temp_k: f64) -> Figures {
 }
 
 // Standard output and the noise contributions that the deck wrote
-fn run_ngspice(deck: &str) -> (String, String) {
-    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so no kit models");
-    let folder = tempfile::tempdir().unwrap();
-    let init = spiceinit(Path::new(&pdk_root));
-    std::fs::copy(&init, folder.path().join(".spiceinit"))
-        .unwrap_or_else(|error| panic!("cannot copy {}: {error}", init.display()));
-    std::fs::write(folder.path().join("deck.cir"), deck).unwrap();
-    eprintln!(
-        "predictor ngspice: running ngspice in {}",
-        folder.path().display()
-    );
-    let output = Command::new("ngspice")
-        .args(["-b", "deck.cir"])
-        .current_dir(folder.path())
-        .env("PDK", "ihp-sg13g2")
-        .env("PDK_ROOT", &pdk_root)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .unwrap_or_else(|error| panic!("cannot start ngspice: {error}"));
-    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    let status = output
-        .status
-        .code()
-        .map_or("signal".into(), |c| c.to_string());
-    check_run(&status, &stdout, &stderr)
-        .unwrap_or_else(|error| panic!("{error}\n{stdout}\n{stderr}"));
+fn run_ngspice_noise(deck: &str) -> (String, String) {
+    let (folder, pdk_root) = ngspice_folder();
+    let stdout = run_ngspice(folder.path(), &pdk_root, deck, "predictor ngspice");
     let contributions = std::fs::read_to_string(folder.path().join("noise.txt"))
         .unwrap_or_else(|error| panic!("ngspice wrote no noise contributions: {error}"));
     (stdout, contributions)
@@ -215,7 +179,7 @@ wrdata noise.txt all
         rf = stage.rf,
         rl = stage.rl,
     );
-    let (stdout, contributions) = run_ngspice(&deck);
+    let (stdout, contributions) = run_ngspice_noise(&deck);
     let source_v2_hz = print_contributions(&contributions);
     let one = |kind: &str| -> Record {
         let all = records(&stdout, kind).unwrap();

@@ -294,6 +294,7 @@ pub fn solve(
     let mut vcas = 0.0;
     let mut cb = 0.0;
     let mut ca = 0.0;
+    let mut cb_guess = 0.8;
     for _ in 0..8 {
         let (mut low, mut high) = (1.01e-6 * ratio, 400e-6);
         // The ΔVBE error falls as the current rises; find where it crosses zero
@@ -304,7 +305,7 @@ pub fn solve(
             let qa = m.npn_at("QA", 1, 0.75, mpa.id)?;
             let qa = m.npn_at("QA", 1, qa.vbe, mpa.id)?;
             let mpa = m.mirror("MPA", sizes.core_pmos, vdd - qa.vbe, pmos.vgs)?;
-            let cascode = m.mos_at("MCB", sizes.core_cascode, 1.0, 0.8, ib_branch)?;
+            let cascode = m.mos_at("MCB", sizes.core_cascode, 1.0, cb_guess, ib_branch)?;
             let cb_node = vcas_guess - cascode.vgs;
             let eb = ib_branch * rref;
             let qb = m.npn_at("QB_1", 1, cb_node - eb, ib_branch / ratio)?;
@@ -341,14 +342,15 @@ pub fn solve(
         let (v, stack_current) = m.stack(sizes.stack("VCAS"), vsg, vdd, vcas_guess)?;
         vcas = v;
         supply.insert("stack VCAS".into(), stack_current);
-        let cascode = m.mos_at(
+        // Record MCB at its own VDS, and its source CB as its body bias
+        m.mos_at(
             "MCB",
             sizes.core_cascode,
             (vdd - vsg) - cb,
-            cb - core_current * rref,
+            cb,
             core_current,
         )?;
-        let _ = cascode;
+        cb_guess = cb;
         supply.insert("core".into(), core_current + ia);
         if (vcas - vcas_guess).abs() < 1e-6 {
             break;

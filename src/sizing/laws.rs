@@ -3,6 +3,7 @@ use std::collections::BTreeMap;
 
 use crate::error::{Error, Result};
 use crate::limits::Point;
+use crate::sizing::accept::{Q2C_VCE_FLOOR, SATURATION_MARGIN, TRANSIENT_VCE_MAX};
 use crate::sizing::block::{Capacitor, Choices, Filter, MosSize, Resistor, Sizes, Stack};
 use crate::sizing::dc::{self, Conditions, Operating};
 use crate::sizing::lookup::{Library, Material, MosKind};
@@ -32,12 +33,11 @@ pub const FILTER_CORNER_HZ: f64 = 1.6e6;
 pub const FILTER_CGD_RATIO: f64 = 25.0;
 pub const DECOUPLING_F: f64 = 2.0e-12;
 pub const STARTUP_OHM: f64 = 250.0e3;
-pub const SATURATION_MARGIN: f64 = 0.1;
 pub const Q1_VCE: f64 = 0.8;
-pub const Q1C_VCE: f64 = 0.85;
 pub const Q2_VCE: f64 = 0.7;
 pub const CORE_VCE: f64 = 0.8;
-pub const Q2C_VCE_MIN: f64 = 0.6;
+// Room that the bias stacks keep inside the npn13G2 tables' VCE range
+pub const TABLE_ROOM: f64 = 0.05;
 
 // Drawn geometry of a resistor of a value: at least 2 um long, 0.5 to 20 um wide
 pub fn resistor_for(
@@ -234,7 +234,6 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
         .fold(f64::INFINITY, f64::min);
     let y_target = vdd_min - MIRROR_VDSAT - SATURATION_MARGIN - 0.05 - 0.12;
     let rsh_value = ((y_target - x - 2.0 * d.vbe) / tap).max(50.0);
-    let _ = y_target;
 
     // Mirror densities
     let hottest = cx
@@ -531,7 +530,7 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
     sizes.laws.insert(
         "M1C, M2C".into(),
         format!(
-            "L = 0.45 um, gm/ID = {CASCODE_GM_ID} /V; the gate voltages come from their stacks"
+            "L = 0.45 um, gm/ID = {CASCODE_GM_ID} /V for M1C and {AUX_CASCODE_GM_ID} /V for M2C, whose lower VDSAT leaves room under Z; the gate voltages come from their stacks"
         ),
     );
     sizes.laws.insert(
@@ -884,6 +883,7 @@ fn set_stacks(
     swings: &[BTreeMap<String, f64>],
 ) -> Result<()> {
     let ln3 = 3f64.ln();
+    let (low, high) = dc::VCE_RANGE;
     let vdd: Vec<f64> = cx.points.iter().map(|p| p.corner.vdd).collect();
     let vt: Vec<f64> = cx.points.iter().map(|p| 8.617333e-5 * p.temp_k()).collect();
     let sw = |k: usize, name: &str| swings[k].get(name).copied().unwrap_or(0.0);
@@ -899,11 +899,11 @@ fn set_stacks(
         let q1 = c1 - op.v("E1");
         let q1c = n1 - c1;
         [
-            q1 - 0.65,
-            1.15 - q1,
-            q1c - 0.65,
-            1.15 - q1c,
-            1.4 - (g - m1c.vth - (c1 - vt[k] * ln3)),
+            q1 - (low + TABLE_ROOM),
+            (high - TABLE_ROOM) - q1,
+            q1c - (low + TABLE_ROOM),
+            (high - TABLE_ROOM) - q1c,
+            TRANSIENT_VCE_MAX - (g - m1c.vth - (c1 - vt[k] * ln3)),
             (op.v("Y") - n1) - sw(k, "Y-N1") - m1c.vdsat - SATURATION_MARGIN,
             vdd[k] - b - vb1[k].feeder_vdsat - SATURATION_MARGIN,
             vdd[k] - g - vg1[k].feeder_vdsat - SATURATION_MARGIN,
@@ -940,13 +940,13 @@ fn set_stacks(
         let q2 = c2 - op.v("E2");
         let q2c = zc - c2;
         [
-            q2 - 0.62,
-            1.15 - q2,
-            q2c - 0.6,
-            q2c - sw(k, "ZC-C2") - 0.45,
-            1.15 - q2c,
+            q2 - (low + TABLE_ROOM),
+            (high - TABLE_ROOM) - q2,
+            q2c - low,
+            q2c - sw(k, "ZC-C2") - Q2C_VCE_FLOOR,
+            (high - TABLE_ROOM) - q2c,
             (op.v("Z") - zc) - sw(k, "Z-ZC") - m2c.vdsat - SATURATION_MARGIN,
-            1.4 - (g - m2c.vth - (c2 - vt[k] * ln3)),
+            TRANSIENT_VCE_MAX - (g - m2c.vth - (c2 - vt[k] * ln3)),
             vdd[k] - b - vb2[k].feeder_vdsat - SATURATION_MARGIN,
             vdd[k] - g - vg2[k].feeder_vdsat - SATURATION_MARGIN,
         ]
@@ -979,8 +979,8 @@ fn set_stacks(
         let cb = v - mcb.vgs;
         let qb = cb - op.v("EB");
         [
-            qb - 0.65,
-            1.15 - qb,
+            qb - (low + TABLE_ROOM),
+            (high - TABLE_ROOM) - qb,
             (op.v("PG") - cb) - mcb.vdsat - SATURATION_MARGIN,
             vdd[k] - v - vcas[k].feeder_vdsat - SATURATION_MARGIN,
         ]

@@ -254,9 +254,6 @@ pub struct Library {
     curves: Mutex<HashMap<CurveKey, Arc<Curve>>>,
 }
 
-// Lowest grid VCE, which bounds every npn13G2 lookup
-pub const NPN_VCE_MIN: f64 = 0.6;
-
 // Micrometres from metres, rounded to the picometre. The product alone can fall just
 // below a grid value (0.45e-6 * 1e6 is 0.44999999999999996), which a lookup refuses.
 fn micrometres(metres: f64) -> f64 {

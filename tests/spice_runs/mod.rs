@@ -1,0 +1,55 @@
+// ngspice runs and points shared by the tests that compare with it
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use limen_sizer::characterise::output::check_run;
+use limen_sizer::characterise::spiceinit;
+use limen_sizer::limits::{Limits, Point};
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+// The typical corner at 27 C from the committed limits file
+#[allow(dead_code)]
+pub fn typical() -> Point {
+    let limits = Limits::load(&root().join("signoff/hfus_lna.limits.toml")).unwrap();
+    limits
+        .points()
+        .into_iter()
+        .find(|p| p.corner.name == "typical" && p.temp == 27)
+        .expect("the limits file has no typical point at 27 C")
+}
+
+// A temporary folder holding the kit's start-up file, and PDK_ROOT
+pub fn ngspice_folder() -> (tempfile::TempDir, PathBuf) {
+    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so no kit models");
+    let folder = tempfile::tempdir().unwrap();
+    let init = spiceinit(Path::new(&pdk_root));
+    std::fs::copy(&init, folder.path().join(".spiceinit"))
+        .unwrap_or_else(|error| panic!("cannot copy {}: {error}", init.display()));
+    (folder, PathBuf::from(pdk_root))
+}
+
+// Run one deck with one thread and fail on any sign of a failed run
+pub fn run_ngspice(folder: &Path, pdk_root: &Path, deck: &str, label: &str) -> String {
+    std::fs::write(folder.join("deck.cir"), deck).unwrap();
+    eprintln!("{label}: running ngspice in {}", folder.display());
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.cir"])
+        .current_dir(folder)
+        .env("PDK", "ihp-sg13g2")
+        .env("PDK_ROOT", pdk_root)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .unwrap_or_else(|error| panic!("cannot start ngspice: {error}"));
+    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
+    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+    let status = output
+        .status
+        .code()
+        .map_or("signal".into(), |c| c.to_string());
+    check_run(&status, &stdout, &stderr)
+        .unwrap_or_else(|error| panic!("{error}\n{stdout}\n{stderr}"));
+    stdout
+}
