@@ -9,7 +9,7 @@ BUILD := build
 TOOL := target/release/limen-sizer
 KLAYOUT := klayout -zz
 
-.PHONY: all tool size write cells layout merge lef layout-cases check-resistors device-tables tables test misses signoff clean
+.PHONY: all tool size write cells layout merge lef layout-cases block-cases check-resistors device-tables tables test misses signoff clean
 
 all: merge
 
@@ -56,6 +56,12 @@ layout-cases: write
 	  $(KLAYOUT) -rd request=$(BUILD)/$$cell/devices.request.json -rd command="make layout-cases" -r klayout/device_cells.py || exit 1; \
 	  cp $(BUILD)/$$cell/devices.json tests/cases/layout_$$cell.json || exit 1; \
 	done
+
+# Regenerate the sized device list that the whole-block tests read
+block-cases: size
+	python3 -c 'import json; devices = json.load(open("$(BUILD)/hfus_lna/sizing.json"))["devices"]; \
+	  print(json.dumps({"generator": "make block-cases, the device list of limen-sizer size; do not edit", "devices": devices}, indent=2))' \
+	  > tests/cases/block_sizing.json
 
 # Device tables from ngspice sweeps, one worker a core
 device-tables: tool

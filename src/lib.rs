@@ -8,6 +8,7 @@ pub mod kit;
 pub mod layout;
 pub mod limits;
 pub mod plot;
+pub mod schematic;
 pub mod sizing;
 pub mod spice;
 pub mod tables;

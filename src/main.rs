@@ -8,7 +8,8 @@ use limen_sizer::circuit::{cell_request, Subcircuit};
 use limen_sizer::design::{Design, DEFAULT_DESIGN_NAME};
 use limen_sizer::error::{Error, Result};
 use limen_sizer::files::write_text;
-use limen_sizer::sizing::sizes::{default_path, sized_design};
+use limen_sizer::schematic::Block;
+use limen_sizer::sizing::sizes::{default_path, sized_design, Sizes};
 
 #[derive(Parser)]
 #[command(
@@ -206,6 +207,19 @@ fn run(command: Command) -> Result<()> {
             if sizing.exists() {
                 source = format!("{source} with sizes from {}", sizing.display());
             }
+            // Build the whole block first, so that a bad sizing file leaves nothing half written
+            let block = if sizing.exists() {
+                let sizes = Sizes::load(&sizing)?;
+                Some(Block::from_sizes(&design, &sizes)?)
+            } else {
+                eprintln!(
+                    "limen-sizer: note: no {}, so only the cells are written, not the whole block {}",
+                    sizing.display(),
+                    design.block
+                );
+                None
+            };
+
             for cell in &design.cells {
                 let folder = build.join(&cell.name);
                 let netlist = Subcircuit::from_cell(cell).to_spice(&source);
@@ -215,6 +229,19 @@ fn run(command: Command) -> Result<()> {
                     .map_err(|e| Error::Invalid(e.to_string()))?;
                 write_text(&folder.join("devices.request.json"), &(json + "\n"))?;
                 println!("write: {} -> {}", cell.name, folder.display());
+            }
+            if let Some(block) = block {
+                let folder = build.join(&design.block);
+                write_text(
+                    &folder.join(format!("{}.spice", design.block)),
+                    &block.to_spice(&source),
+                )?;
+                println!(
+                    "write: {} -> {} ({} groups)",
+                    design.block,
+                    folder.display(),
+                    block.groups.len()
+                );
             }
             Ok(())
         }

@@ -95,13 +95,13 @@ fn missing_design_fails() {
 
 #[test]
 fn write_gives_netlist_and_request() {
-    eprintln!("design: write on the embedded design with the first-pass sizes");
+    eprintln!("design: write on the embedded design with the sizes of the committed design");
     let build = tempfile::tempdir().unwrap();
     let status = binary()
         .args(["write", "--build"])
         .arg(build.path())
         .arg("--sizing")
-        .arg(case("sizing_first_pass.json"))
+        .arg(case("block_sizing.json"))
         .status()
         .unwrap();
     assert!(status.success());
@@ -115,6 +115,8 @@ fn write_gives_netlist_and_request() {
         let value: serde_json::Value = serde_json::from_str(&request).unwrap();
         assert_eq!(value["kit"], "ihp-sg13g2");
     }
+    let block = std::fs::read_to_string(build.path().join("hfus_lna/hfus_lna.spice")).unwrap();
+    assert!(block.contains(".subckt hfus_lna IN OUT VDD VSS"));
 }
 
 #[test]

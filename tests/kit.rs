@@ -302,7 +302,7 @@ fn request_carries_kit_facts() {
         .args(["write", "--build"])
         .arg(build.path())
         .arg("--sizing")
-        .arg(case("sizing_first_pass.json"))
+        .arg(case("block_sizing.json"))
         .output()
         .unwrap();
     assert!(output.status.success());

@@ -326,15 +326,20 @@ fn commands_need_sizes() {
 
     eprintln!("sizes: write and layout read BUILD/hfus_lna/sizing.json");
     std::fs::create_dir_all(default.parent().unwrap()).unwrap();
-    std::fs::copy(case("sizing_first_pass.json"), &default).unwrap();
+    std::fs::copy(case("block_sizing.json"), &default).unwrap();
     let output = limen(&["write", "--build", &build]);
     assert!(output.status.success());
     let netlist = std::fs::read_to_string(folder.path().join("aux_stage/aux_stage.spice")).unwrap();
-    assert!(netlist.contains("XRE_3 E2_3 VSS VSS rppd b=0 l=2u w=14u"));
+    assert!(netlist.contains("XRE_3 E2_3 VSS VSS rppd b=0 l=2u w=12.66u"));
     assert!(netlist.contains(&format!("with sizes from {}", text(&default))));
     let netlist =
         std::fs::read_to_string(folder.path().join("main_stage/main_stage.spice")).unwrap();
-    assert!(netlist.contains("XM1C Y VG1 N1 VSS sg13_hv_nmos l=0.45u ng=2 w=20u"));
+    assert!(netlist.contains("XM1C Y VG1 N1 VSS sg13_hv_nmos l=0.45u ng=2 w=208.8u"));
+    let netlist = std::fs::read_to_string(folder.path().join("hfus_lna/hfus_lna.spice")).unwrap();
+    assert!(netlist.contains("XRE_3 E2_3 VSS VSS rppd b=0 l=2u w=12.66u"));
+
+    // Route with the first-pass sizes, for which the copied device cells were drawn
+    std::fs::copy(case("sizing_first_pass.json"), &default).unwrap();
     std::fs::copy(
         case("layout_aux_stage.json"),
         folder.path().join("aux_stage/devices.json"),

@@ -11,6 +11,8 @@ pub struct DeviceEntry {
     pub cell: String,
     pub model: String,
     pub params: BTreeMap<String, String>,
+    // Block net of each pin, VSS for ground
+    pub pins: BTreeMap<String, String>,
     pub law: String,
 }
 
@@ -24,6 +26,7 @@ fn npn(name: &str, cell: &str, nx: u32, law: &str) -> DeviceEntry {
         cell: cell.into(),
         model: "npn13G2".into(),
         params,
+        pins: BTreeMap::new(),
         law: law.into(),
     }
 }
@@ -38,6 +41,7 @@ fn mos(name: &str, cell: &str, size: &MosSize, law: &str) -> DeviceEntry {
         cell: cell.into(),
         model: size.kind.model().into(),
         params,
+        pins: BTreeMap::new(),
         law: law.into(),
     }
 }
@@ -52,6 +56,7 @@ fn resistor(name: &str, cell: &str, r: &Resistor, law: &str) -> DeviceEntry {
         cell: cell.into(),
         model: r.material.model().into(),
         params,
+        pins: BTreeMap::new(),
         law: law.into(),
     }
 }
@@ -65,6 +70,7 @@ fn capacitor(name: &str, cell: &str, c: &Capacitor, law: &str) -> DeviceEntry {
         cell: cell.into(),
         model: "cap_cmim".into(),
         params,
+        pins: BTreeMap::new(),
         law: law.into(),
     }
 }
@@ -204,5 +210,153 @@ pub fn devices(sizes: &Sizes) -> Vec<DeviceEntry> {
             &law("filters"),
         ));
     }
+    for entry in &mut out {
+        let pins = connections(sizes, &entry.name)
+            .unwrap_or_else(|| panic!("no block nets for device {}", entry.name));
+        entry.pins = pins.into_iter().map(|(pin, net)| (pin.to_string(), net)).collect();
+    }
     out
+}
+
+// Block net of every pin, in the kit's pin order, for a device of the block
+//
+// The nets are the predictor's nodes, so that the netlist writer and the predictor share one
+// structure. A device that is not listed here gives None.
+pub fn connections(sizes: &Sizes, name: &str) -> Option<Vec<(&'static str, String)>> {
+    let npn = |c: &str, b: &str, e: &str| {
+        vec![
+            ("c", c.to_string()),
+            ("b", b.to_string()),
+            ("e", e.to_string()),
+            ("bn", "VSS".to_string()),
+        ]
+    };
+    let mos = |d: &str, g: &str, s: &str, b: &str| {
+        vec![
+            ("d", d.to_string()),
+            ("g", g.to_string()),
+            ("s", s.to_string()),
+            ("b", b.to_string()),
+        ]
+    };
+    let resistor = |a: &str, b: &str| {
+        vec![
+            ("1", a.to_string()),
+            ("2", b.to_string()),
+            ("bn", "VSS".to_string()),
+        ]
+    };
+    let capacitor = |plus: &str, minus: &str| vec![("PLUS", plus.to_string()), ("MINUS", minus.to_string())];
+
+    // Repeated units and the lines of the stacks and filters
+    if let Some(unit) = name.strip_prefix("Q2C_") {
+        return unit_index(unit, sizes.q2_units).map(|_| npn("ZC", "VB2", "C2"));
+    }
+    if let Some(unit) = name.strip_prefix("Q2_") {
+        return unit_index(unit, sizes.q2_units).map(|k| npn("C2", "X", &format!("E2_{k}")));
+    }
+    if let Some(unit) = name.strip_prefix("RE_") {
+        return unit_index(unit, sizes.q2_units).map(|k| resistor(&format!("E2_{k}"), "VSS"));
+    }
+    if let Some(unit) = name.strip_prefix("QB_") {
+        return unit_index(unit, sizes.core_ratio).map(|_| npn("CB", "CA", "EB"));
+    }
+    if let Some(line) = name.strip_prefix("MPS_") {
+        return sizes
+            .stacks
+            .iter()
+            .find(|s| s.line == line)
+            .map(|s| mos(&s.line, "PG", "VDD", "VDD"));
+    }
+    if let Some(line) = name.strip_prefix("RS_") {
+        return sizes
+            .stacks
+            .iter()
+            .find(|s| s.line == line)
+            .map(|s| resistor(&s.line, &stack_node(&s.line, 1)));
+    }
+    if let Some(line) = name.strip_prefix("CS_") {
+        return sizes
+            .stacks
+            .iter()
+            .find(|s| s.line == line)
+            .map(|s| capacitor(&s.line, "VSS"));
+    }
+    if let Some(rest) = name.strip_prefix("QS_") {
+        let (line, unit) = rest.rsplit_once('_')?;
+        let stack = sizes.stacks.iter().find(|s| s.line == line)?;
+        let k = unit_index(unit, stack.diodes)?;
+        let top = stack_node(line, k);
+        let bottom = if k == stack.diodes {
+            "VSS".to_string()
+        } else {
+            stack_node(line, k + 1)
+        };
+        return Some(npn(&top, &top, &bottom));
+    }
+    if let Some(line) = name.strip_prefix("RFL_") {
+        let filter = sizes.filters.iter().find(|f| f.line == line)?;
+        let (from, to) = crate::sizing::predict::filter_nodes(&filter.line);
+        return Some(resistor(from, to));
+    }
+    if let Some(line) = name.strip_prefix("CFL_") {
+        let filter = sizes.filters.iter().find(|f| f.line == line)?;
+        let (_, to) = crate::sizing::predict::filter_nodes(&filter.line);
+        return Some(capacitor(to, &block_net(&filter.ground)));
+    }
+
+    // Single devices
+    Some(match name {
+        "Q1" => npn("C1", "X", "VSS"),
+        "Q1C" => npn("N1", "VB1", "C1"),
+        "M1C" => mos("Y", "GG1", "N1", "VSS"),
+        "M2C" => mos("Z", "GG2", "ZC", "VSS"),
+        "RSH" => resistor("Y", "A"),
+        "D1" => npn("A", "A", "B"),
+        "D2" => npn("B", "B", "S"),
+        "RF2" => resistor("S", "X"),
+        "M4" => mos("VDD", "Y", "ZP", "VSS"),
+        "R4" => resistor("ZP", "Z"),
+        "P1" => mos("Y", "GP1", "VDD", "VDD"),
+        "NT" => mos("S", "GNT", "VSS", "VSS"),
+        "N4" => mos("ZP", "GN4", "VSS", "VSS"),
+        "PZ" => mos("Z", "GPZ", "PZS", "VDD"),
+        "RPZ" => resistor("VDD", "PZS"),
+        "MNZ" => mos("GPZR", "GNR", "VSS", "VSS"),
+        "MPZR" => mos("GPZR", "GPZR", "PZRS", "VDD"),
+        "RPZR" => resistor("VDD", "PZRS"),
+        "MPN" => mos("GNR", "PG", "VDD", "VDD"),
+        "MNR" => mos("GNR", "GNR", "VSS", "VSS"),
+        "QA" => npn("CA", "CA", "VSS"),
+        "RREF" => resistor("EB", "VSS"),
+        "MPA" => mos("CA", "PG", "VDD", "VDD"),
+        "MPB" => mos("PG", "PG", "VDD", "VDD"),
+        "MCB" => mos("PG", "VCAS", "CB", "VSS"),
+        "RSU" => resistor("VDD", "SU"),
+        // Start-up pull-down on the core's pmos gate, on while SU is high
+        "MSU1" => mos("PG", "SU", "VSS", "VSS"),
+        // Start-up sense, which holds SU low once VCAS has risen
+        "MSU2" => mos("SU", "VCAS", "VSS", "VSS"),
+        _ => return None,
+    })
+}
+
+// Unit k of 1 to count
+fn unit_index(text: &str, count: u32) -> Option<u32> {
+    let k: u32 = text.parse().ok()?;
+    (1..=count).contains(&k).then_some(k)
+}
+
+// Node between diode k - 1 and diode k of a stack, the top of diode k
+pub fn stack_node(line: &str, k: u32) -> String {
+    format!("{line}_D{k}")
+}
+
+// The predictor's ground is node 0, the block's VSS
+pub fn block_net(node: &str) -> String {
+    if node == "0" {
+        "VSS".to_string()
+    } else {
+        node.to_string()
+    }
 }

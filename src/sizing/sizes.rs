@@ -23,6 +23,9 @@ pub struct SizedDevice {
     pub cell: String,
     pub model: String,
     pub params: BTreeMap<String, String>,
+    // Block net of each pin
+    #[serde(default)]
+    pub pins: BTreeMap<String, String>,
     #[serde(default)]
     pub law: String,
 }
