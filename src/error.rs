@@ -40,6 +40,16 @@ pub enum Error {
     #[error("{path}: {message}")]
     NetlistFile { path: PathBuf, message: String },
 
+    #[error("{path}:{line}: {message}")]
+    Csv {
+        path: PathBuf,
+        line: usize,
+        message: String,
+    },
+
+    #[error("{path}: {message}")]
+    CsvFile { path: PathBuf, message: String },
+
     #[error("{0}")]
     Check(String),
 

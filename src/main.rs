@@ -143,6 +143,21 @@ enum Check {
         #[arg(long)]
         extracted: Option<PathBuf>,
     },
+    /// Compare every predicted row with the value that signoff measured in ngspice
+    Predict {
+        /// Predictions from limen-sizer size
+        #[arg(long, default_value = "build/hfus_lna/predictions.csv")]
+        predictions: PathBuf,
+        /// Values that signoff measured
+        #[arg(long, default_value = "build/signoff/hfus_lna/spec/values.csv")]
+        values: PathBuf,
+        /// Netlist of the values to compare
+        #[arg(long, default_value = "schematic")]
+        netlist: String,
+        /// Limits file, which gives the corners and temperatures
+        #[arg(long, default_value = "signoff/hfus_lna.limits.toml")]
+        limits: PathBuf,
+    },
 }
 
 // Exit status of a size run whose best design misses listed rows
@@ -296,5 +311,14 @@ fn run(command: Command) -> Result<()> {
             let extracted = extracted.unwrap_or_else(|| build.join("extracted"));
             limen_sizer::check::resistors::run(&cells, &build, &extracted)
         }
+        Command::Check {
+            check:
+                Check::Predict {
+                    predictions,
+                    values,
+                    netlist,
+                    limits,
+                },
+        } => limen_sizer::check::predict::run(&predictions, &values, &limits, &netlist),
     }
 }

@@ -1,2 +1,3 @@
 // Project checks
+pub mod predict;
 pub mod resistors;
