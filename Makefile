@@ -9,7 +9,7 @@ BUILD := build
 TOOL := target/release/limen-sizer
 KLAYOUT := klayout -zz
 
-.PHONY: all tool size write cells layout merge lef layout-cases block-cases check-resistors device-tables tables test misses signoff clean
+.PHONY: all tool size write cells layout merge lef layout-cases block-cases check-resistors check-predict device-tables tables test misses signoff clean
 
 all: merge
 
@@ -49,6 +49,11 @@ lef: layout
 check-resistors: tool
 	signoff extract signoff/hfus_lna.toml $(CELLS)
 	$(TOOL) check resistors --build build --extracted build/extracted
+
+# Predictions against the sign-off's schematic figures; run after make signoff. Status 3 is a
+# check whose every miss is listed in signoff/pending
+check-predict: tool
+	$(TOOL) check predict --pending signoff/pending; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 3 ]
 
 # Regenerate the device cells that the layout tests read
 layout-cases: write

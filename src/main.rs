@@ -158,10 +158,13 @@ enum Check {
         /// Limits file, which gives the corners and temperatures
         #[arg(long, default_value = "signoff/hfus_lna.limits.toml")]
         limits: PathBuf,
+        /// Open list; a check that fails only on figures that it lists under limen:check:predict_* exits with 3
+        #[arg(long)]
+        pending: Option<PathBuf>,
     },
 }
 
-// Exit status of a size run whose best design misses listed rows
+// Exit status of a size run or prediction check whose misses are all listed rows
 const MISSED: u8 = 3;
 
 fn main() -> ExitCode {
@@ -182,6 +185,27 @@ fn main() -> ExitCode {
         return match limen_sizer::sizing::run::run(&options) {
             Ok(limen_sizer::sizing::run::Outcome::Accepted) => ExitCode::SUCCESS,
             Ok(limen_sizer::sizing::run::Outcome::Missed) => ExitCode::from(MISSED),
+            Err(error) => {
+                eprintln!("limen-sizer: error: {error}");
+                ExitCode::FAILURE
+            }
+        };
+    }
+    if let Command::Check {
+        check:
+            Check::Predict {
+                predictions,
+                values,
+                netlist,
+                limits,
+                pending,
+            },
+    } = &cli.command
+    {
+        use limen_sizer::check::predict::{run, Outcome};
+        return match run(predictions, values, limits, netlist, pending.as_deref()) {
+            Ok(Outcome::Passed) => ExitCode::SUCCESS,
+            Ok(Outcome::Open) => ExitCode::from(MISSED),
             Err(error) => {
                 eprintln!("limen-sizer: error: {error}");
                 ExitCode::FAILURE
@@ -340,12 +364,7 @@ fn run(command: Command) -> Result<()> {
         }
         Command::Check {
             check:
-                Check::Predict {
-                    predictions,
-                    values,
-                    netlist,
-                    limits,
-                },
-        } => limen_sizer::check::predict::run(&predictions, &values, &limits, &netlist),
+                Check::Predict { .. },
+        } => unreachable!("check predict returns its own status"),
     }
 }

@@ -454,3 +454,62 @@ fn binary_fails_with_message_on_stderr() {
     assert!(last_line(&output).starts_with("predict: FAIL, cannot read"));
     assert!(stderr.contains("cannot read") && stderr.contains("predict_absent.csv"));
 }
+
+fn run_with_pending(predictions: &str, values: &str, pending: &str) -> Output {
+    let output = Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
+        .args(["check", "predict", "--predictions"])
+        .arg(case(predictions))
+        .arg("--values")
+        .arg(case(values))
+        .arg("--limits")
+        .arg(committed_limits())
+        .arg("--pending")
+        .arg(case(pending))
+        .output()
+        .unwrap();
+    eprintln!(
+        "predict: exit {:?} with {pending}\n{}{}",
+        output.status.code(),
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+    output
+}
+
+#[test]
+fn a_listed_figure_past_the_limit_ends_open() {
+    eprintln!("predict: s11 past the limit, listed");
+    for values in ["predict_s11_past_high.csv", "predict_s11_past_low.csv"] {
+        let output = run_with_pending("predict_predictions.csv", values, "predict_pending_s11.txt");
+        assert_eq!(output.status.code(), Some(3));
+        assert!(last_line(&output).starts_with("predict: OPEN, s11"));
+    }
+}
+
+#[test]
+fn an_unlisted_figure_past_the_limit_fails_with_a_list() {
+    eprintln!("predict: gain and noise figure past the limit, not listed");
+    for values in ["predict_gain_past_low.csv", "predict_noise_figure_past_high.csv"] {
+        let output = run_with_pending("predict_predictions.csv", values, "predict_pending_s11.txt");
+        let stdout = String::from_utf8_lossy(&output.stdout);
+        assert_eq!(output.status.code(), Some(1));
+        assert!(stdout.contains("does not list limen:check:predict_"));
+        assert!(last_line(&output).starts_with("predict: FAIL"));
+    }
+}
+
+#[test]
+fn a_missing_figure_fails_even_when_listed() {
+    eprintln!("predict: s11 missing at a point, listed");
+    let output = run_with_pending(
+        "predict_predictions.csv",
+        "predict_values_missing_point.csv",
+        "predict_pending_s11.txt",
+    );
+    assert_eq!(output.status.code(), Some(1));
+    assert!(last_line(&output).starts_with("predict: FAIL"));
+
+    eprintln!("predict: a missing open list fails");
+    let output = run_with_pending("predict_predictions.csv", "predict_s11_past_high.csv", "predict_absent.txt");
+    assert_eq!(output.status.code(), Some(1));
+}

@@ -346,6 +346,24 @@ pub struct Report {
     pub rows: Vec<RowErrors>,
     pub notes: Vec<String>,
     pub problems: Vec<String>,
+    // Judged rows that lie past the limit at some point
+    pub over_limit: Vec<String>,
+}
+
+// Open-list key that holds a judged row past the limit
+pub fn pending_key(row: &str) -> String {
+    let short = match row {
+        "noise_figure" => "nf",
+        other => other,
+    };
+    format!("limen:check:predict_{short}")
+}
+
+// A failed check whose every problem is a judged row past the limit, each on the open list
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Outcome {
+    Passed,
+    Open,
 }
 
 impl RowErrors {
@@ -481,6 +499,7 @@ pub fn compare(limits: &Limits, predicted: &Figures, measured: &Figures, netlist
         .collect();
     let mut notes = Vec::new();
     let mut problems = Vec::new();
+    let mut over_limit: Vec<String> = Vec::new();
     let (predicted_name, measured_name) = (predicted.name(), measured.name());
 
     // Order rows as the limits file does, then by name
@@ -620,6 +639,9 @@ pub fn compare(limits: &Limits, predicted: &Figures, measured: &Figures, netlist
             for (pair, point) in pairs.iter().zip(&points) {
                 let Some(pair) = pair else { continue };
                 if pair.error().abs() > LIMIT_DB {
+                    if !over_limit.contains(&name) {
+                        over_limit.push(name.clone());
+                    }
                     problems.push(format!(
                         "{name} differs by {:+.3} dB at {} (predicted {:.3}, measured {:.3}), more than {LIMIT_DB} dB",
                         pair.error(),
@@ -643,6 +665,7 @@ pub fn compare(limits: &Limits, predicted: &Figures, measured: &Figures, netlist
         rows,
         notes,
         problems,
+        over_limit,
     }
 }
 
@@ -662,19 +685,31 @@ pub fn check(predictions: &Path, values: &Path, limits: &Path, netlist: &str) ->
 }
 
 // Print the table, the worst errors and a verdict, and fail on any problem
-pub fn run(predictions: &Path, values: &Path, limits: &Path, netlist: &str) -> Result<()> {
+//
+// With an open list, a check whose only problems are judged rows past the limit, each listed
+// under its pending key, ends open rather than failed.
+pub fn run(
+    predictions: &Path,
+    values: &Path,
+    limits: &Path,
+    netlist: &str,
+    pending: Option<&Path>,
+) -> Result<Outcome> {
     println!(
         "predict: {} against {} (netlist {netlist})",
         predictions.display(),
         values.display()
     );
-    let report = match check(predictions, values, limits, netlist) {
+    let report = match check(predictions, values, limits, netlist)
+        .and_then(|report| Ok((report, pending.map(pending_keys).transpose()?)))
+    {
         Ok(report) => report,
         Err(error) => {
             println!("predict: FAIL, {error}");
             return Err(error);
         }
     };
+    let (report, keys) = report;
     println!("predict: error, measured less predicted, at each point");
     for line in report.table() {
         println!("predict:   {line}");
@@ -688,18 +723,53 @@ pub fn run(predictions: &Path, values: &Path, limits: &Path, netlist: &str) -> R
             "predict: PASS, {judged} within {LIMIT_DB} dB of ngspice ({netlist}) at all {} points",
             report.points.len()
         );
-        Ok(())
-    } else {
-        for problem in &report.problems {
-            println!("predict: {problem}");
-        }
-        println!(
-            "predict: FAIL, {} in {judged} against ngspice ({netlist})",
-            count(report.problems.len(), "problem")
-        );
-        Err(Error::Check(format!(
-            "prediction check failed: {}",
-            report.problems.join("; ")
-        )))
+        return Ok(Outcome::Passed);
     }
+    for problem in &report.problems {
+        println!("predict: {problem}");
+    }
+
+    // Hold every row past the limit to its pending key
+    let only_limits = report.problems.len()
+        == report
+            .problems
+            .iter()
+            .filter(|problem| problem.contains(&format!("more than {LIMIT_DB} dB")))
+            .count();
+    if let (Some(keys), Some(pending)) = (&keys, pending) {
+        let unlisted: Vec<String> = report
+            .over_limit
+            .iter()
+            .map(|row| pending_key(row))
+            .filter(|key| !keys.contains(key))
+            .collect();
+        if only_limits && unlisted.is_empty() {
+            println!(
+                "predict: OPEN, {} past {LIMIT_DB} dB, each listed in {}",
+                list(&report.over_limit),
+                pending.display()
+            );
+            return Ok(Outcome::Open);
+        }
+        if !unlisted.is_empty() {
+            println!(
+                "predict: {} does not list {}",
+                pending.display(),
+                list(&unlisted)
+            );
+        }
+    }
+    println!(
+        "predict: FAIL, {} in {judged} against ngspice ({netlist})",
+        count(report.problems.len(), "problem")
+    );
+    Err(Error::Check(format!(
+        "prediction check failed: {}",
+        report.problems.join("; ")
+    )))
+}
+
+// First word of every line of an open list
+fn pending_keys(path: &Path) -> Result<Vec<String>> {
+    crate::sizing::run::pending_keys(path)
 }
