@@ -1,3 +1,4 @@
+pub mod benches;
 pub mod characterise;
 pub mod check;
 pub mod circuit;

@@ -31,8 +31,16 @@ pub fn ngspice_folder() -> (tempfile::TempDir, PathBuf) {
     (folder, PathBuf::from(pdk_root))
 }
 
-// Run one deck with one thread and fail on any sign of a failed run
-pub fn run_ngspice(folder: &Path, pdk_root: &Path, deck: &str, label: &str) -> String {
+// Status and output of one ngspice run, which may have failed
+#[allow(dead_code)]
+pub struct Run {
+    pub status: String,
+    pub stdout: String,
+    pub stderr: String,
+}
+
+// Run one deck with one thread, whatever its outcome
+pub fn start_ngspice(folder: &Path, pdk_root: &Path, deck: &str, label: &str) -> Run {
     std::fs::write(folder.join("deck.cir"), deck).unwrap();
     eprintln!("{label}: running ngspice in {}", folder.display());
     let output = Command::new("ngspice")
@@ -43,13 +51,21 @@ pub fn run_ngspice(folder: &Path, pdk_root: &Path, deck: &str, label: &str) -> S
         .env("OMP_NUM_THREADS", "1")
         .output()
         .unwrap_or_else(|error| panic!("cannot start ngspice: {error}"));
-    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    let status = output
-        .status
-        .code()
-        .map_or("signal".into(), |c| c.to_string());
-    check_run(&status, &stdout, &stderr)
-        .unwrap_or_else(|error| panic!("{error}\n{stdout}\n{stderr}"));
-    stdout
+    Run {
+        status: output
+            .status
+            .code()
+            .map_or("signal".into(), |c| c.to_string()),
+        stdout: String::from_utf8_lossy(&output.stdout).to_string(),
+        stderr: String::from_utf8_lossy(&output.stderr).to_string(),
+    }
+}
+
+// Run one deck with one thread and fail on any sign of a failed run
+#[allow(dead_code)]
+pub fn run_ngspice(folder: &Path, pdk_root: &Path, deck: &str, label: &str) -> String {
+    let run = start_ngspice(folder, pdk_root, deck, label);
+    check_run(&run.status, &run.stdout, &run.stderr)
+        .unwrap_or_else(|error| panic!("{error}\n{}\n{}", run.stdout, run.stderr));
+    run.stdout
 }
