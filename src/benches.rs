@@ -23,8 +23,11 @@ pub struct Dut {
 
 pub const NAMES: [&str; 5] = ["op", "ac", "noise", "hd2", "psrr"];
 
+// Instance of the block in every bench
+pub const DUT: &str = "xdut";
+
 // Bench net of each port
-const PORT_NETS: [(&str, &str); 4] = [("IN", "in"), ("OUT", "out"), ("VDD", "vdd"), ("VSS", "0")];
+pub const PORT_NETS: [(&str, &str); 4] = [("IN", "in"), ("OUT", "out"), ("VDD", "vdd"), ("VSS", "0")];
 
 const SAMPLES_PER_PERIOD: usize = 256;
 const PERIODS: usize = 16;
@@ -347,7 +350,7 @@ pub fn deck(bench: &str, dut: &Dut, source: &str) -> Result<String> {
         text.push_str("vemf emf 0 dc 0 ac 1\n");
     }
     text.push_str("rsource emf src {rsource}\nccouple src in 10n\n\n* Block, load and supply\n");
-    let _ = writeln!(text, "xdut {} {}", nets.join(" "), dut.subckt);
+    let _ = writeln!(text, "{DUT} {} {}", nets.join(" "), dut.subckt);
     text.push_str("rload out 0 {rload}\ncload out 0 {cload}\n");
     if bench == "psrr" {
         text.push_str("vdd vdd 0 dc {vdd} ac 0\n\n");

@@ -281,6 +281,9 @@ fn run(command: Command) -> Result<()> {
                     folder.display(),
                     block.groups.len()
                 );
+                let benches = build.join("benches");
+                let decks = limen_sizer::benches::write_all(&benches, &block.dut(), &source)?;
+                println!("write: {} benches -> {}", decks.len(), benches.display());
             }
             Ok(())
         }

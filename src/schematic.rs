@@ -2,6 +2,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 
+use crate::benches::{Probe, DUT, PORT_NETS};
 use crate::circuit::{Instance, Subcircuit};
 use crate::design::Design;
 use crate::error::{Error, Result};
@@ -11,9 +12,6 @@ use crate::sizing::sizes::{SizedDevice, Sizes};
 // Block nets that are the ports of the block, and the port names they take
 pub const PORTS: [(&str, &str); 4] = [("X", "IN"), ("Z", "OUT"), ("VDD", "VDD"), ("VSS", "VSS")];
 
-// Instance of the block in every bench, and the bench's net of each port
-pub const DUT: &str = "xdut";
-const BENCH_NETS: [(&str, &str); 4] = [("IN", "in"), ("OUT", "out"), ("VDD", "vdd"), ("VSS", "0")];
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Group {
@@ -28,14 +26,6 @@ pub struct Group {
 pub struct Block {
     pub name: String,
     pub groups: Vec<Group>,
-}
-
-// Collector and emitter of one npn13G2, as nodes of the bench
-#[derive(Debug, Clone, PartialEq)]
-pub struct NpnNodes {
-    pub device: String,
-    pub collector: String,
-    pub emitter: String,
 }
 
 fn fail(sizes: &Sizes, message: String) -> Error {
@@ -140,6 +130,15 @@ impl Block {
         })
     }
 
+    // The block as the benches see it
+    pub fn dut(&self) -> crate::benches::Dut {
+        crate::benches::Dut {
+            subckt: self.name.clone(),
+            ports: PORTS.iter().map(|(_, port)| port.to_string()).collect(),
+            npn: self.npn_nodes(),
+        }
+    }
+
     // The block's netlist: every group's subcircuit, then the block
     pub fn to_spice(&self, source: &str) -> String {
         let mut text = String::new();
@@ -170,7 +169,7 @@ impl Block {
     }
 
     // Every npn13G2 of the block, with its collector and emitter as the bench names them
-    pub fn npn_nodes(&self) -> Vec<NpnNodes> {
+    pub fn npn_nodes(&self) -> Vec<Probe> {
         let mut out = Vec::new();
         for group in &self.groups {
             let subcircuit = &group.subcircuit;
@@ -188,7 +187,7 @@ impl Block {
                 if instance.model != "npn13G2" {
                     continue;
                 }
-                out.push(NpnNodes {
+                out.push(Probe {
                     device: instance.name.clone(),
                     collector: node(&instance.nets[0]),
                     emitter: node(&instance.nets[2]),
@@ -202,7 +201,7 @@ impl Block {
 // Node of a block net in a bench
 fn bench_node(net: &str) -> String {
     let port = port_name(net);
-    match BENCH_NETS.iter().find(|(name, _)| *name == port) {
+    match PORT_NETS.iter().find(|(name, _)| *name == port) {
         Some((_, bench)) => bench.to_string(),
         None => format!("{DUT}.{}", net.to_ascii_lowercase()),
     }
