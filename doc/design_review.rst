@@ -17,9 +17,11 @@ must cover it.
 The project today holds the crate with its SPICE writer and the first two
 cells, main_stage (Q1, Q1C, M1C) and aux_stage (the Q2 and Q2C arrays with
 RE), which are entered in signoff for drc, lvs, pex and lef, together with
-the resistor check, the wiring model and the device tables. The sizer, the
-benches, the bias, the hfus_lna top and the other own checks are not built
-yet, so most rows name a covering test that comes with a later part. The schematic runs of rows 16 to 18 are in ``studies/second_review`` and use
+the resistor check, the wiring model, the device tables and the sizer. The
+whole hfus_lna schematic with its bias, the five benches that measure every
+row on it and the prediction check are built too. The whole-block layout,
+the faults and the other own checks are not, so many rows name a covering
+test that comes with a later part. The schematic runs of rows 16 to 18 are in ``studies/second_review`` and use
 ideal bias sources, so their figures hold for that stand-in only.
 
 .. list-table:: Findings and their covering tests
@@ -41,8 +43,12 @@ ideal bias sources, so their figures hold for that stand-in only.
      - HD2 is sized at that corner. RE is drawn in rppd, as the bias
        reference will be, so gm2 x RE stays flat. The HD2 study budgets each
        contributor and aims at -48 dBc on the schematic.
-     - Not built yet. Comes with the hd2 bench at all nine points beside the
-       predictor's HD2 terms, and with spec:hd2 on the extracted block.
+     - In part. The hd2 bench measures HD2 on the schematic at all nine
+       points, -48.34 dBc at worst at the fast corner and -20 C (``signoff run`` of 2026-12-22), and
+       ``limen-sizer check predict`` prints it beside the predictor's, which
+       is 2.7 to 7.0 dB pessimistic. spec:hd2 on the extracted block comes
+       with the whole-block layout, and the budget by contributor with the
+       HD2 study. Pending rows hfus_lna:spec:hd2 and limen:study:hd2.
    * - 2
      - The level-shift diodes add HD2 that is not cancelled
      - D1 and D2 carry the whole input signal current (about 76 uA peak on
@@ -50,8 +56,8 @@ ideal bias sources, so their figures hold for that stand-in only.
      - Erodes the hd2 margin
      - The predictor models the diode term. The tap current NT rises to
        about 1 mA, or one diode becomes a resistive shift.
-     - Not built yet. Comes with the HD2 study's table by contributor and
-       the hd2 bench.
+     - Not built yet. Comes with the HD2 study's table by contributor, which
+       can use the hd2 bench.
    * - 3
      - Bias-core noise reaches OUT through the mirrors
      - At the slow corner and 85 C, a 100 uA core's current noise, mirrored
@@ -60,8 +66,10 @@ ideal bias sources, so their figures hold for that stand-in only.
      - Each mirror gate line that feeds the signal path gets an RC filter of
        about 100 kOhm and 1 pF, with the PMOS capacitors returned to VDD. The
        bias lines enter the predictor's noise list.
-     - Not built yet. Comes with the bias and the noise bench that lists each
-       device's noise at the slow corner and 85 C.
+     - In part. The gate-line filters are in the whole-block schematic, and
+       the noise bench with the real bias gives 2.96 dB at worst at the slow
+       corner and 85 C (``signoff run`` of 2026-12-22). A listing of each device's noise there is not
+       built yet.
    * - 4
      - The current budget held only at 27 C
      - PTAT currents grow 1.31 times at the fast corner and 85 C, so the
@@ -75,9 +83,9 @@ ideal bias sources, so their figures hold for that stand-in only.
        the current row at all nine points, so a design that passes at
        typical 27 C and fails at the fast corner and 85 C is refused
        (``supply_current_is_held_at_fast_85_c``, tests/size_findings.rs).
-       The committed design draws 11.32 mA there and misses the row
-       (pending row hfus_lna:spec:supply_current). The op bench comes with
-       the benches.
+       The committed design is predicted at 11.32 mA there, and the op bench
+       measures 11.37 mA on the schematic (10.38 mA at typical 85 C)
+       (``signoff run`` of 2026-12-22). Pending row hfus_lna:spec:supply_current/schematic.
    * - 5
      - Q2C overstressed while Q2 is off
      - With Q2 off at power-up or after a negative transmit pulse, a PZ larger
@@ -150,8 +158,11 @@ ideal bias sources, so their figures hold for that stand-in only.
        listed misses on the committed design, which runs IC1 at 1.96 mA
        (1/gm1 of 15.9 ohm) with a Zin of 41.5 + 15.4j ohm set mostly by the
        load at Y, so 2 % of IC1 moves Zin by 0.13 ohm and S11 by about
-       0.03 dB. ``limen-sizer check predict``
-       comes with the benches.
+       0.03 dB. ``limen-sizer check predict`` (tests/check_predict.rs) runs in
+       CI and holds gain, noise figure and S11 within 1.5 dB of the schematic
+       at all nine points. S11 lay 0.72 dB at most from the prediction, at the
+       fast corner and -20 C (``signoff run`` of 2026-12-22). The Monte Carlo spread of IC1 and S11
+       is not reported yet.
    * - 11
      - The hv tables stop short of the body bias in use
      - M1C runs at a VSB of 1.76 V and M4 at up to 2.0 V at -20 C with the
@@ -166,7 +177,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        ``lookups_past_the_tables_fail`` and
        ``size_with_a_table_missing_fails_and_names_it``
        (tests/size_findings.rs) for the sizer. ZP predicted against ngspice
-       at the fast corner and -20 C comes with the whole-block benches.
+       at the fast corner and -20 C is not compared yet.
    * - 12
      - P1 near triode at the slow cold corner
      - At the slow corner, -20 C and 3.135 V, Y reaches 2.85 V and leaves P1
@@ -180,8 +191,9 @@ ideal bias sources, so their figures hold for that stand-in only.
        ``p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin``
        (tests/size_findings.rs) shows a P1 pushed into triode there as a
        negative ``headroom:P1_saturation``. The committed design holds it,
-       with 0.007 V of room at slow -20 C. op and ac at that point come with
-       the benches.
+       with 0.007 V of room at slow -20 C. On the schematic, S11 holds there
+       at -12.57 dB (``signoff run`` of 2026-12-22). The op bench does not print P1's VDS and VDSAT
+       yet.
    * - 13
      - Little phase margin with the input open
      - The loop has about 80 degrees with a 50 ohm source, but an unplugged
@@ -199,8 +211,10 @@ ideal bias sources, so their figures hold for that stand-in only.
      - The plan's table now gives ranges.
      - In part. ``shunt_feedback_stage_against_ngspice``
        (tests/predictor_ngspice.rs) holds the DC model's VCE of one
-       npn13G2 stage within 20 mV of ngspice (0.8217 V both). The block's
-       predicted operating point against ngspice comes with the benches.
+       npn13G2 stage within 20 mV of ngspice (0.8217 V both). On the whole
+       schematic, ``limen-sizer check predict`` finds the largest VCE within
+       25 mV and the supply current within 0.10 mA of the prediction at all
+       nine points (``signoff run`` of 2026-12-22). A node-by-node comparison is not built.
    * - 15
      - The CI budget was incomplete
      - The budget had no line for the project's own checks and counted three
@@ -208,8 +222,9 @@ ideal bias sources, so their figures hold for that stand-in only.
      - Degrades the CI budget
      - Own checks get 5 min and the five fault entries 10 min.
      - In part. ``.ci/run`` prints the wall time of each part it runs (installs,
-       build and layout, tests, signoff). The own checks and the fault
-       entries get their lines when they are built.
+       build and layout, tests, signoff with the spec runs on the schematic,
+       and the prediction check). The other own checks and the fault entries
+       get their lines when they are built.
    * - 16
      - Second review, case 1. Q2C passes 1.5 V while IN charges after
        power-up
@@ -260,8 +275,9 @@ ideal bias sources, so their figures hold for that stand-in only.
      - ``studies/second_review`` (case3 decks) on the stand-in. The sizer
        mirrors P1, NT and PZ from the core's PTAT line (PZ through its own
        degenerated reference fed from the nmos line) and reads each mirror
-       at its own VDS (doc/sizing.rst). The op and ac rows on the schematic
-       come with the benches. Pending row hfus_lna:spec:s11.
+       at its own VDS (doc/sizing.rst). On the whole schematic, S11 holds at
+       all nine points, -12.46 dB at worst at the slow corner and 85 C
+       (``signoff run`` of 2026-12-22). Pending row hfus_lna:spec:s11 until the layout is extracted.
    * - 19
      - Layout. Wire resistance in Q2's emitter path is missing after
        extraction
@@ -301,8 +317,8 @@ ideal bias sources, so their figures hold for that stand-in only.
        margin at the bottom of the swing at all nine points
        (``m2c_stack_margin_is_predicted_at_all_nine_points``,
        tests/size_findings.rs). The committed design misses it by up to
-       0.044 V at slow 27 C. The headroom check at the bottom of the HD2 swing
-       comes with the benches. Pending row limen:check:headroom.
+       0.044 V at slow 27 C. The check at the bottom of the HD2 swing comes
+       with the headroom check. Pending row limen:check:headroom.
    * - 21
      - Second revision. The cascode fault cannot be planted through M2C
      - With M2C's gate at VDD, Q2C reaches only 0.99 V at typical, because
@@ -346,7 +362,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        13.6 ohm a unit against the sizer's budget of 2 ohm, and 0.7 ohm
        apart (5 %, against 2 %), so the finding holds for today's cells. The
        predict check on the extracted block comes with the whole-block
-       layout. Pending rows hfus_lna:spec:s11 and limen:check:predict_gain.
+       layout. Pending row hfus_lna:spec:s11.
    * - 24
      - Second revision. Q1's emitter path moves the match
      - About 5 ohm from Q1's emitter to VSS in the first main_stage (four

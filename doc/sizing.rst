@@ -233,6 +233,16 @@ at eight points (down to 0.056 V against 0.1 V at slow 27 C), P1's VDSAT
 of 0.2013 V at fast 85 C, and the four Q2C units at 0.576 V of VCE at slow
 85 C, below the tables. These rows stay on signoff/pending.
 
+The whole schematic that ``limen-sizer write`` makes from these sizes, with
+the real bias, was measured by ``signoff run`` on 2026-12-22 at the nine
+points. ``limen-sizer check predict`` found the predicted gain within
+0.21 dB, S11 within 0.72 dB and the noise figure within 0.22 dB of it at
+every point, the supply current within 0.10 mA and the largest VCE within
+25 mV. The predicted bandwidth lies 42 to 56 MHz below the schematic's, and
+the predicted HD2 2.7 to 7.0 dB above it, so the HD2 miss at slow -20 C is
+the predictor's: the schematic gives -48.34 dBc at worst, at fast -20 C.
+The supply-current miss at 85 C is real (11.37 mA at fast 85 C).
+
 Tests and benchmark
 -------------------
 

@@ -1,4 +1,4 @@
-// Bench decks on stand-ins whose figures are known by hand
+// Bench decks on stand-ins whose figures are known in closed form
 
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
@@ -396,7 +396,7 @@ fn check_hd2(stand_in: &str, a3: f64, tolerance_db: f64) {
 fn hd2_of_a_square_term() {
     check_hd2("bench_hd2_square.spice", 0.0, 0.01);
     let (_, hd2) = polynomial_hd2(&typical(), 0.0);
-    close("hd2 of the square term by hand", hd2, -40.0, 1e-9);
+    close("hd2 of the square term in closed form", hd2, -40.0, 1e-9);
 }
 
 #[test]

@@ -401,18 +401,31 @@ fn points_come_from_the_limits_file() {
 }
 
 fn run_binary(predictions: &str, values: &str) -> Output {
-    let output = Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
+    run_checked(predictions, values, None)
+}
+
+fn run_with_pending(predictions: &str, values: &str, pending: &str) -> Output {
+    run_checked(predictions, values, Some(pending))
+}
+
+// Run the command on two cases, with an open list when one is named
+fn run_checked(predictions: &str, values: &str, pending: Option<&str>) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_limen-sizer"));
+    command
         .args(["check", "predict", "--predictions"])
         .arg(case(predictions))
         .arg("--values")
         .arg(case(values))
         .arg("--limits")
-        .arg(committed_limits())
-        .output()
-        .unwrap();
+        .arg(committed_limits());
+    if let Some(pending) = pending {
+        command.arg("--pending").arg(case(pending));
+    }
+    let output = command.output().unwrap();
     eprintln!(
-        "predict: exit {:?}\n{}{}",
+        "predict: exit {:?} with {}\n{}{}",
         output.status.code(),
+        pending.unwrap_or("no open list"),
         String::from_utf8_lossy(&output.stdout),
         String::from_utf8_lossy(&output.stderr)
     );
@@ -453,27 +466,6 @@ fn binary_fails_with_message_on_stderr() {
     assert_eq!(output.status.code(), Some(1));
     assert!(last_line(&output).starts_with("predict: FAIL, cannot read"));
     assert!(stderr.contains("cannot read") && stderr.contains("predict_absent.csv"));
-}
-
-fn run_with_pending(predictions: &str, values: &str, pending: &str) -> Output {
-    let output = Command::new(env!("CARGO_BIN_EXE_limen-sizer"))
-        .args(["check", "predict", "--predictions"])
-        .arg(case(predictions))
-        .arg("--values")
-        .arg(case(values))
-        .arg("--limits")
-        .arg(committed_limits())
-        .arg("--pending")
-        .arg(case(pending))
-        .output()
-        .unwrap();
-    eprintln!(
-        "predict: exit {:?} with {pending}\n{}{}",
-        output.status.code(),
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-    output
 }
 
 #[test]

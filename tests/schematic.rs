@@ -9,7 +9,7 @@ use limen_sizer::design::Design;
 use limen_sizer::schematic::Block;
 use limen_sizer::sizing::sizes::Sizes;
 
-use common::case;
+use common::{case, entry};
 
 // Embedded design and the sized device list of the committed design
 fn sized() -> (Design, Sizes) {
@@ -41,15 +41,6 @@ fn expect_refusal(name: &str, words: &[&str], change: impl FnOnce(&mut serde_jso
     for word in words {
         assert!(error.contains(word), "'{error}' lacks '{word}'");
     }
-}
-
-fn entry<'a>(json: &'a mut serde_json::Value, name: &str) -> &'a mut serde_json::Value {
-    json["devices"]
-        .as_array_mut()
-        .unwrap()
-        .iter_mut()
-        .find(|device| device["name"] == name)
-        .unwrap()
 }
 
 #[test]

@@ -8,7 +8,7 @@ use limen_sizer::circuit::device_cell_name;
 use limen_sizer::design::Design;
 use limen_sizer::sizing::sizes::{sized_design, Sizes};
 
-use common::case;
+use common::{case, entry};
 
 fn embedded() -> Design {
     Design::load(None).unwrap()
@@ -51,15 +51,6 @@ fn changed_case(
     let path = folder.join(name);
     std::fs::write(&path, json.to_string()).unwrap();
     path
-}
-
-fn entry<'a>(json: &'a mut serde_json::Value, name: &str) -> &'a mut serde_json::Value {
-    json["devices"]
-        .as_array_mut()
-        .unwrap()
-        .iter_mut()
-        .find(|device| device["name"] == name)
-        .unwrap()
 }
 
 fn limen(args: &[&str]) -> Output {

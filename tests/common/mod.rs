@@ -13,6 +13,17 @@ pub fn case(name: &str) -> PathBuf {
         .join(name)
 }
 
+// One device's entry of a sizing file
+#[allow(dead_code)]
+pub fn entry<'a>(json: &'a mut serde_json::Value, name: &str) -> &'a mut serde_json::Value {
+    json["devices"]
+        .as_array_mut()
+        .unwrap()
+        .iter_mut()
+        .find(|device| device["name"] == name)
+        .unwrap_or_else(|| panic!("no device {name} in the sizing case"))
+}
+
 // Embedded design with the first-pass sizes of tests/cases/sizing_first_pass.json
 #[allow(dead_code)]
 pub fn sized_design() -> Design {
