@@ -119,7 +119,12 @@ Predictor
 ---------
 
 The predictor builds a complex nodal network of the whole block from the
-tables at the DC point: a hybrid-pi for every npn13G2 with its resistances,
+tables at the DC point. It takes every device's nodes from the block nets
+that sizing.json lists for it, the structure from which ``limen-sizer
+write`` writes the netlist, and it stamps every written device but the
+start-up branch, which is off once the core runs
+(``predictor_stamps_every_device_that_the_writer_emits``,
+tests/size_findings.rs). The network holds a hybrid-pi for every npn13G2 with its resistances,
 capacitances and shot noise, gm, gmb, gds, the capacitances and the drain
 noise for every MOS, the thermal noise of every resistor at the point's
 temperature, the bench's source (50 ohm at 290 K behind 10 nF) and load

@@ -604,3 +604,59 @@ fn m2c_stack_margin_is_predicted_at_all_nine_points() {
     assert!((predicted.margin - (value - accept::SATURATION_MARGIN)).abs() < 1e-12);
     assert_eq!(predicted.holds(), value >= accept::SATURATION_MARGIN);
 }
+
+// The predictor stamps every device of the structure that the netlist writer emits, on the same
+// nodes; only the start-up branch, which is off once the core runs, stays out of it
+#[test]
+fn predictor_stamps_every_device_that_the_writer_emits() {
+    let f = fixture();
+    let sizes = &f.sized.sizes;
+    let point = f.point("typical", 27);
+    let (op, _) = f.solve(point, sizes).unwrap();
+    let bench = Bench::from_point(point).unwrap();
+    let net = predict::network(point, sizes, &op, &bench, &f.library).unwrap();
+    let stamped: std::collections::BTreeSet<&str> =
+        net.noise_sources().iter().map(|source| source.device.as_str()).collect();
+    let written = limen_sizer::sizing::report::devices(sizes);
+    let mut missing = Vec::new();
+    for device in &written {
+        let noisy = device.model != "cap_cmim";
+        let start_up = ["RSU", "MSU1", "MSU2"].contains(&device.name.as_str());
+        if noisy && !start_up && !stamped.contains(device.name.as_str()) {
+            missing.push(device.name.clone());
+        }
+        if start_up {
+            assert!(!stamped.contains(device.name.as_str()), "{} is stamped", device.name);
+        }
+    }
+    eprintln!(
+        "findings: {} devices written, {} noise sources stamped",
+        written.len(),
+        stamped.len()
+    );
+    assert!(missing.is_empty(), "the predictor leaves out {missing:?}");
+    for name in &stamped {
+        assert!(
+            ["source", "load"].contains(name) || written.iter().any(|d| d.name == *name),
+            "the predictor stamps {name}, which the writer does not emit"
+        );
+    }
+
+    // Each resistor's noise sits between the nodes that the writer gives it
+    for device in written.iter().filter(|d| d.model == "rppd" || d.model == "rsil") {
+        let Some(source) = net.noise_sources().iter().find(|s| s.device == device.name) else {
+            continue;
+        };
+        let node = |pin: &str| {
+            let net_name = &device.pins[pin];
+            if net_name == "VSS" { "0".to_string() } else { net_name.clone() }
+        };
+        let (a, b) = (node("1"), node("2"));
+        let ends = (net.node_name(source.a), net.node_name(source.b));
+        assert!(
+            ends == (a.as_str(), b.as_str()) || ends == (b.as_str(), a.as_str()),
+            "{} sits on {ends:?}, written on {a} and {b}",
+            device.name
+        );
+    }
+}

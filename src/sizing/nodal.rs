@@ -189,6 +189,10 @@ impl Network {
         i
     }
 
+    pub fn node_name(&self, index: usize) -> &str {
+        self.names.get(index).map_or("", String::as_str)
+    }
+
     pub fn has_node(&self, name: &str) -> bool {
         is_ground(name) || self.index.contains_key(name)
     }

@@ -8,6 +8,7 @@ use crate::limits::Point;
 use crate::sizing::block::Sizes;
 use crate::sizing::dc::Operating;
 use crate::sizing::devices;
+use crate::sizing::report;
 use crate::sizing::lookup::Library;
 use crate::sizing::nodal::{Complex, Network};
 
@@ -83,21 +84,44 @@ pub fn network(
     let t = point.temp_k();
     let mut net = Network::new();
     let res = |r: &crate::sizing::block::Resistor| library.resistor(point, r.material, r.w, r.l);
-    let npn =
-        |net: &mut Network, name: &str, c: &str, b: &str, e: &str, extra: f64| -> Result<()> {
-            let device = op
-                .npn
-                .get(name)
-                .ok_or_else(|| Error::Invalid(format!("the DC model has no {name}")))?;
-            devices::npn(net, name, c, b, e, device, extra, t)?;
-            Ok(())
-        };
-    let mos = |net: &mut Network, name: &str, d: &str, g: &str, s: &str, b: &str| -> Result<()> {
+
+    // Take every device's nodes from the block's structure, which the netlist writer emits too
+    let nodes = |name: &str| -> Result<Vec<String>> {
+        let pins = report::connections(sizes, name).ok_or_else(|| {
+            Error::Invalid(format!("the block's structure has no device {name}"))
+        })?;
+        Ok(pins
+            .into_iter()
+            .filter(|(pin, _)| *pin != "bn")
+            .map(|(_, net)| predictor_node(&net))
+            .collect())
+    };
+    let npn = |net: &mut Network, name: &str, extra: f64| -> Result<()> {
+        let device = op
+            .npn
+            .get(name)
+            .ok_or_else(|| Error::Invalid(format!("the DC model has no {name}")))?;
+        let n = nodes(name)?;
+        devices::npn(net, name, &n[0], &n[1], &n[2], device, extra, t)?;
+        Ok(())
+    };
+    let mos = |net: &mut Network, name: &str| -> Result<()> {
         let device = op
             .mos
             .get(name)
             .ok_or_else(|| Error::Invalid(format!("the DC model has no {name}")))?;
-        devices::mos(net, name, d, g, s, b, device)?;
+        let n = nodes(name)?;
+        devices::mos(net, name, &n[0], &n[1], &n[2], &n[3], device)?;
+        Ok(())
+    };
+    let resistor = |net: &mut Network, name: &str, ohms: f64| -> Result<()> {
+        let n = nodes(name)?;
+        devices::resistor(net, name, &n[0], &n[1], ohms, t)?;
+        Ok(())
+    };
+    let capacitor = |net: &mut Network, name: &str, farads: f64| -> Result<()> {
+        let n = nodes(name)?;
+        net.capacitor(&n[0], &n[1], farads);
         Ok(())
     };
 
@@ -109,114 +133,88 @@ pub fn network(
     net.capacitor("Z", "0", bench.cload);
 
     // Main path
-    npn(&mut net, "Q1", "C1", "X", "0", sizes.q1_emitter_ohm)?;
-    npn(&mut net, "Q1C", "N1", "VB1", "C1", 0.0)?;
-    mos(&mut net, "M1C", "Y", "GG1", "N1", "0")?;
-    mos(&mut net, "P1", "Y", "GP1", "VDD", "VDD")?;
+    npn(&mut net, "Q1", sizes.q1_emitter_ohm)?;
+    npn(&mut net, "Q1C", 0.0)?;
+    mos(&mut net, "M1C")?;
+    mos(&mut net, "P1")?;
 
     // Feedback network
-    devices::resistor(&mut net, "RSH", "Y", "A", res(&sizes.rsh)?, t)?;
-    npn(&mut net, "D1", "A", "A", "B", 0.0)?;
-    npn(&mut net, "D2", "B", "B", "S", 0.0)?;
-    mos(&mut net, "NT", "S", "GNT", "0", "0")?;
-    devices::resistor(&mut net, "RF2", "S", "X", res(&sizes.rf2)?, t)?;
+    resistor(&mut net, "RSH", res(&sizes.rsh)?)?;
+    npn(&mut net, "D1", 0.0)?;
+    npn(&mut net, "D2", 0.0)?;
+    mos(&mut net, "NT")?;
+    resistor(&mut net, "RF2", res(&sizes.rf2)?)?;
 
-    // Auxiliary path
+    // Auxiliary path, each RE with its unit's emitter budget
     let re = res(&sizes.re)? + sizes.q2_emitter_ohm;
     for k in 1..=sizes.q2_units {
-        let e = format!("E2_{k}");
-        npn(&mut net, &format!("Q2_{k}"), "C2", "X", &e, 0.0)?;
-        devices::resistor(&mut net, &format!("RE_{k}"), &e, "0", re, t)?;
-        npn(&mut net, &format!("Q2C_{k}"), "ZC", "VB2", "C2", 0.0)?;
+        npn(&mut net, &format!("Q2_{k}"), 0.0)?;
+        resistor(&mut net, &format!("RE_{k}"), re)?;
+        npn(&mut net, &format!("Q2C_{k}"), 0.0)?;
     }
-    mos(&mut net, "M2C", "Z", "GG2", "ZC", "0")?;
+    mos(&mut net, "M2C")?;
 
     // Follower and combiner
-    mos(&mut net, "M4", "VDD", "Y", "ZP", "0")?;
-    mos(&mut net, "N4", "ZP", "GN4", "0", "0")?;
-    devices::resistor(&mut net, "R4", "ZP", "Z", res(&sizes.r4)?, t)?;
-    mos(&mut net, "PZ", "Z", "GPZ", "PZS", "VDD")?;
-    devices::resistor(
-        &mut net,
-        "RPZ",
-        "VDD",
-        "PZS",
-        res(&sizes.pz_degeneration)?,
-        t,
-    )?;
+    mos(&mut net, "M4")?;
+    mos(&mut net, "N4")?;
+    resistor(&mut net, "R4", res(&sizes.r4)?)?;
+    mos(&mut net, "PZ")?;
+    resistor(&mut net, "RPZ", res(&sizes.pz_degeneration)?)?;
 
     // PZ's degenerated reference
-    mos(&mut net, "MNZ", "GPZR", "GNR", "0", "0")?;
-    mos(&mut net, "MPZR", "GPZR", "GPZR", "PZRS", "VDD")?;
-    devices::resistor(
-        &mut net,
-        "RPZR",
-        "VDD",
-        "PZRS",
-        res(&sizes.pz_reference_degeneration)?,
-        t,
-    )?;
+    mos(&mut net, "MNZ")?;
+    mos(&mut net, "MPZR")?;
+    resistor(&mut net, "RPZR", res(&sizes.pz_reference_degeneration)?)?;
 
-    // Core
-    mos(&mut net, "MPB", "PG", "PG", "VDD", "VDD")?;
-    mos(&mut net, "MCB", "PG", "VCAS", "CB", "0")?;
+    // Core, whose start-up branch is off once the core runs
+    mos(&mut net, "MPB")?;
+    mos(&mut net, "MCB")?;
     for k in 1..=sizes.core_ratio {
-        npn(&mut net, &format!("QB_{k}"), "CB", "CA", "EB", 0.0)?;
+        npn(&mut net, &format!("QB_{k}"), 0.0)?;
     }
-    devices::resistor(&mut net, "RREF", "EB", "0", res(&sizes.rref)?, t)?;
-    mos(&mut net, "MPA", "CA", "PG", "VDD", "VDD")?;
-    npn(&mut net, "QA", "CA", "CA", "0", 0.0)?;
+    resistor(&mut net, "RREF", res(&sizes.rref)?)?;
+    mos(&mut net, "MPA")?;
+    npn(&mut net, "QA", 0.0)?;
 
     // Nmos reference line
-    mos(&mut net, "MPN", "GNR", "PG", "VDD", "VDD")?;
-    mos(&mut net, "MNR", "GNR", "GNR", "0", "0")?;
+    mos(&mut net, "MPN")?;
+    mos(&mut net, "MNR")?;
 
     // Bias stacks
     for stack in &sizes.stacks {
         let line = stack.line.as_str();
-        mos(&mut net, &format!("MPS_{line}"), line, "PG", "VDD", "VDD")?;
-        let first = format!("{line}.d1");
-        devices::resistor(
-            &mut net,
-            &format!("RS_{line}"),
-            line,
-            &first,
-            res(&stack.resistor)?,
-            t,
-        )?;
+        mos(&mut net, &format!("MPS_{line}"))?;
+        resistor(&mut net, &format!("RS_{line}"), res(&stack.resistor)?)?;
         for k in 1..=stack.diodes {
-            let top = format!("{line}.d{k}");
-            let bottom = if k == stack.diodes {
-                "0".to_string()
-            } else {
-                format!("{line}.d{}", k + 1)
-            };
-            npn(
-                &mut net,
-                &format!("QS_{line}_{k}"),
-                &top,
-                &top,
-                &bottom,
-                0.0,
-            )?;
+            npn(&mut net, &format!("QS_{line}_{k}"), 0.0)?;
         }
-        net.capacitor(line, "0", capacitance(point, &stack.decoupling));
+        capacitor(
+            &mut net,
+            &format!("CS_{line}"),
+            capacitance(point, &stack.decoupling),
+        )?;
     }
 
     // Gate-line filters
     for filter in &sizes.filters {
-        let (from, to) = filter_nodes(&filter.line);
-        devices::resistor(
+        let line = &filter.line;
+        resistor(&mut net, &format!("RFL_{line}"), res(&filter.resistor)?)?;
+        capacitor(
             &mut net,
-            &format!("RFL_{}", filter.line),
-            from,
-            to,
-            res(&filter.resistor)?,
-            t,
+            &format!("CFL_{line}"),
+            capacitance(point, &filter.capacitor),
         )?;
-        net.capacitor(to, &filter.ground, capacitance(point, &filter.capacitor));
     }
     Ok(net)
+}
+
+// Node of a block net in the network, whose ground is node 0
+fn predictor_node(net: &str) -> String {
+    if net == "VSS" {
+        "0".to_string()
+    } else {
+        net.to_string()
+    }
 }
 
 // Line a filter takes its input from, and the filtered gate node
