@@ -88,7 +88,7 @@ The committed design misses the HD2 row at one point (-44.4 dBc at slow and -20 
 
 ## The design file
 
-designs/hfus_lna.toml holds the sizer's choices, the cells, their ports, the devices with their kit model and pins, the parameters that are choices (the npn13G2 Nx, le and we), and the worst-case DC current of every net, which sets its wire width. Every other size comes from build/hfus_lna/sizing.json, and `write`, `layout` and `wiring` stop with an error that says to run `limen-sizer size` when that file is missing. The binary embeds this file, and `--design FILE` reads another one. Each device is one instance: write a second instance rather than a multiplier, because ngspice can drop an m= on a subcircuit without a warning. The kit facts that the tool and the device cells share (each model's pins, parameters, PCell and kind, the layers, the routing rules and the current limits) are kept in src/kit.rs, and `limen-sizer write` passes them to klayout/device_cells.py in the device-cell request. The device cells draw npn13G2, sg13_hv_nmos, sg13_hv_pmos, rppd and rsil. A design that names another model of the kit, such as sg13_lv_nmos or cap_cmim, is refused at `write`. designs/hfus_lna.floorplan.toml places every instance. For each cell it lists the rows of instances, bottom row first and each row from left to right, the spacing between device cells in um, and the routing channel of each net. Channel k runs below row k, and the last channel runs above the top row. A net's Metal2 trunk runs in its channel, and each terminal reaches it through a Metal3 spur. A net given a list of channels is joined by a Metal3 riser at the left edge, where every port also gets its pin and label.
+designs/hfus_lna.toml holds the sizer's choices, the cells, their ports, the devices with their kit model and pins, the parameters that are choices (the npn13G2 Nx, le and we), and the worst-case DC current of every net, which sets its wire width. Every other size comes from build/hfus_lna/sizing.json, and `write`, `layout` and `wiring` stop with an error that says to run `limen-sizer size` when that file is missing. The binary embeds this file, and `--design FILE` reads another one. Each device is one instance: write a second instance rather than a multiplier, because ngspice can drop an m= on a subcircuit without a warning. The kit facts that the tool and the device cells share (each model's pins, parameters, PCell and kind, the layers, the routing rules and the current limits) are kept in src/kit.rs, and `limen-sizer write` passes them to klayout/device_cells.py in the device-cell request. The device cells draw npn13G2, sg13_hv_nmos, sg13_hv_pmos, rppd and rsil. A cell of the design file that names another model of the kit, such as sg13_lv_nmos or cap_cmim, is refused at `write`, because no device cell draws it. The whole-block netlist, which has no layout yet, holds the cmim capacitors of the bias. designs/hfus_lna.floorplan.toml places every instance. For each cell it lists the rows of instances, bottom row first and each row from left to right, the spacing between device cells in um, and the routing channel of each net. Channel k runs below row k, and the last channel runs above the top row. A net's Metal2 trunk runs in its channel, and each terminal reaches it through a Metal3 spur. A net given a list of channels is joined by a Metal3 riser at the left edge, where every port also gets its pin and label.
 
 ## The cells
 
