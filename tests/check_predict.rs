@@ -132,6 +132,18 @@ fn errors_just_inside_the_limit_pass() {
 }
 
 #[test]
+fn errors_of_exactly_the_limit_pass() {
+    // Gain 1.5 dB low and S11 1.5 dB high at slow 27 C, both exact in binary
+    let report = compare("predict_predictions_at_limit.csv", "predict_values_at_limit.csv");
+    assert!(report.passed(), "{:?}", report.problems);
+    assert!(report.over_limit.is_empty());
+    let error = |row: &str| report.worst().into_iter().find(|w| w.row == row).unwrap().pair.error();
+    eprintln!("predict: gain {:+} dB, s11 {:+} dB", error("gain"), error("s11"));
+    assert_eq!(error("gain"), -1.5);
+    assert_eq!(error("s11"), 1.5);
+}
+
+#[test]
 fn worst_is_the_larger_error_in_both_orders() {
     for (values, gain, s11, noise_figure) in [
         (

@@ -660,3 +660,24 @@ fn predictor_stamps_every_device_that_the_writer_emits() {
         );
     }
 }
+
+// The block nets of the committed design are those of the whole-block tests' case, so that a
+// slip in a device's connections shows there; after a deliberate change, run make block-cases
+#[test]
+fn block_nets_match_the_block_case() {
+    let f = fixture();
+    let written = limen_sizer::sizing::report::devices(&f.sized.sizes);
+    let case = root().join("tests/cases/block_sizing.json");
+    let json: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(&case).unwrap()).unwrap();
+    let listed = json["devices"].as_array().unwrap();
+    eprintln!("findings: {} devices written, {} in the block case", written.len(), listed.len());
+    assert_eq!(written.len(), listed.len(), "run make block-cases");
+    for (device, entry) in written.iter().zip(listed) {
+        assert_eq!(entry["name"], device.name.as_str(), "run make block-cases");
+        assert_eq!(entry["cell"], device.cell.as_str(), "{}", device.name);
+        let pins: std::collections::BTreeMap<String, String> =
+            serde_json::from_value(entry["pins"].clone()).unwrap();
+        assert_eq!(pins, device.pins, "{} is on other nets than the block case", device.name);
+    }
+}
