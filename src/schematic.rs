@@ -18,8 +18,6 @@ pub struct Group {
     pub subcircuit: Subcircuit,
     // Block net of each port, in port order
     pub nets: Vec<String>,
-    // Set for a cell of the design file, which has its own layout
-    pub drawn: bool,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -244,7 +242,6 @@ fn written_group(
             instances,
         },
         nets: ports,
-        drawn: false,
     })
 }
 
@@ -317,6 +314,5 @@ fn drawn_group(
     Ok(Group {
         subcircuit: Subcircuit::from_cell(cell),
         nets,
-        drawn: true,
     })
 }

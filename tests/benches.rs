@@ -8,7 +8,7 @@ use limen_sizer::limits::Point;
 use limen_sizer::sizing::nodal::Complex;
 
 mod spice_runs;
-use spice_runs::{ngspice_folder, root, start_ngspice, typical, Run};
+use spice_runs::{ngspice_folder, root, start_ngspice, typical, with_header, Run};
 
 const COUPLING: f64 = 10e-9;
 const SOURCE: &str = "tests/benches.rs";
@@ -39,21 +39,15 @@ fn param(point: &Point, name: &str) -> f64 {
 
 // Run a bench on a stand-in, with the typical corner's header after the title line as signoff puts it
 fn run_bench(bench: &str, dut: &Dut, stand_in: &str, temp: i32) -> Run {
-    let point = typical();
     let text = deck(bench, dut, SOURCE).unwrap();
-    let (title, body) = text.split_once('\n').unwrap();
-    let mut header = format!(".temp {temp}\n.param vdd={:e}\n", point.corner.vdd);
-    for (name, value) in &point.corner.params {
-        header.push_str(&format!(".param {name}={value:e}\n"));
-    }
     let path = root().join("tests/cases").join(stand_in);
-    header.push_str(&format!(".include {}\n", path.display()));
+    let include = format!(".include {}\n", path.display());
     let (folder, pdk_root) = ngspice_folder();
     let label = format!("{bench} bench on {stand_in} at {temp} C");
     start_ngspice(
         folder.path(),
         &pdk_root,
-        &format!("{title}\n{header}{body}"),
+        &with_header(&text, &typical(), temp, &include),
         &label,
     )
 }

@@ -4,6 +4,7 @@ mod spice_runs;
 
 use std::path::Path;
 
+use limen_sizer::benches::deck;
 use limen_sizer::circuit::Subcircuit;
 use limen_sizer::design::Design;
 use limen_sizer::schematic::Block;
@@ -98,14 +99,18 @@ fn npn_nodes_name_every_npn13g2() {
     assert_eq!(of("QS_VG1_2").emitter, "xdut.xstacks.vg1_d3");
 }
 
-// The written block settles with its core running, and every probe node exists in ngspice
+// The written op bench runs on the written block, which settles with its core running, and
+// every probe node exists in ngspice
 #[test]
-fn whole_block_runs_in_ngspice_with_the_core_on() {
+fn op_bench_runs_on_the_whole_block_with_the_core_on() {
     let block = block();
     let (folder, pdk_root) = spice_runs::ngspice_folder();
-    let netlist = folder.path().join("hfus_lna.spice");
-    std::fs::write(&netlist, block.to_spice("tests/cases/block_sizing.json")).unwrap();
-    let mut deck = String::from("hfus_lna operating point\n");
+    std::fs::write(
+        folder.path().join("hfus_lna.spice"),
+        block.to_spice("tests/cases/block_sizing.json"),
+    )
+    .unwrap();
+    let mut includes = String::new();
     for (lib, section) in [
         ("cornerMOShv.lib", "mos_tt"),
         ("cornerMOSlv.lib", "mos_tt"),
@@ -113,40 +118,30 @@ fn whole_block_runs_in_ngspice_with_the_core_on() {
         ("cornerCAP.lib", "cap_typ"),
         ("cornerHBT.lib", "hbt_typ"),
     ] {
-        deck.push_str(&format!(".lib {lib} {section}\n"));
+        includes.push_str(&format!(".lib {lib} {section}\n"));
     }
-    deck.push_str(
-        ".include hfus_lna.spice\n.temp 27\nVDD vdd 0 3.3\nVemf emf 0 0\nRs emf src 50\nCc src in 10n\n\
-         Rl out 0 10k\nCl out 0 1p\nxdut in out vdd 0 hfus_lna\n.control\nop\n\
-         let idd_ma = -i(vdd)*1000\nprint idd_ma\nprint v(xdut.vcas) v(xdut.xcore.su) v(in) v(out)\n",
-    );
-    let voltage = |node: &str| if node == "0" { "0".to_string() } else { format!("v({node})") };
-    for node in block.npn_nodes() {
-        deck.push_str(&format!(
-            "let vce_{name} = {}-{}\nprint vce_{name}\n",
-            voltage(&node.collector),
-            voltage(&node.emitter),
-            name = node.device.to_ascii_lowercase()
-        ));
-    }
-    deck.push_str("echo limen done\n.endc\n.end\n");
-    let out = spice_runs::run_ngspice(folder.path(), &pdk_root, &deck, "schematic");
+    includes.push_str(".include hfus_lna.spice\n");
+    let op = deck("op", &block.dut(), "tests/cases/block_sizing.json").unwrap();
+    let text = spice_runs::with_header(&op, &spice_runs::typical(), 27, &includes);
+    let run = spice_runs::start_ngspice(folder.path(), &pdk_root, &text, "schematic: op bench");
+    assert_eq!(run.status, "0", "{}\n{}", run.stdout, run.stderr);
     let value = |name: &str| -> f64 {
-        let line = out
+        let line = run
+            .stdout
             .lines()
-            .find(|line| line.trim_start().starts_with(name))
-            .unwrap_or_else(|| panic!("no {name} in\n{out}"));
-        line.rsplit(|c| c == '=' || c == ' ').next().unwrap().trim().parse().unwrap()
+            .find(|line| line.trim_start().starts_with(&format!("{name} =")))
+            .unwrap_or_else(|| panic!("no {name} in\n{}", run.stdout));
+        line.rsplit('=').next().unwrap().trim().parse().unwrap()
     };
     let idd = value("idd_ma");
-    let vcas = value("v(xdut.vcas)");
-    let su = value("v(xdut.xcore.su)");
-    eprintln!("schematic: IDD {idd:.3} mA, VCAS {vcas:.3} V, start-up gate {su:.3} V");
-    assert!(vcas > 1.5, "the core is off: VCAS {vcas}");
-    assert!(su < 0.1, "the start-up branch is still on: {su} V");
+    let vce_max = value("vce_max_v");
+    let probes = run.stdout.lines().filter(|line| line.starts_with("vce ")).count();
+    eprintln!("schematic: IDD {idd:.3} mA, largest VCE {vce_max:.3} V over {probes} npn13G2");
+
+    // A core that stayed off leaves every mirror and stack without current
     assert!((5.0..10.0).contains(&idd), "IDD {idd} mA");
-    let printed = out.lines().filter(|line| line.starts_with("vce_")).count();
-    assert_eq!(printed, block.npn_nodes().len(), "{out}");
+    assert!((0.5..1.5).contains(&vce_max), "largest VCE {vce_max} V");
+    assert_eq!(probes, block.npn_nodes().len());
 }
 
 #[test]

@@ -346,8 +346,9 @@ pub struct Report {
     pub rows: Vec<RowErrors>,
     pub notes: Vec<String>,
     pub problems: Vec<String>,
-    // Judged rows that lie past the limit at some point
+    // Judged rows that lie past the limit at some point, and the problems that say so
     pub over_limit: Vec<String>,
+    pub past_limit: usize,
 }
 
 // Open-list key that holds a judged row past the limit
@@ -500,6 +501,7 @@ pub fn compare(limits: &Limits, predicted: &Figures, measured: &Figures, netlist
     let mut notes = Vec::new();
     let mut problems = Vec::new();
     let mut over_limit: Vec<String> = Vec::new();
+    let mut past_limit = 0;
     let (predicted_name, measured_name) = (predicted.name(), measured.name());
 
     // Order rows as the limits file does, then by name
@@ -642,6 +644,7 @@ pub fn compare(limits: &Limits, predicted: &Figures, measured: &Figures, netlist
                     if !over_limit.contains(&name) {
                         over_limit.push(name.clone());
                     }
+                    past_limit += 1;
                     problems.push(format!(
                         "{name} differs by {:+.3} dB at {} (predicted {:.3}, measured {:.3}), more than {LIMIT_DB} dB",
                         pair.error(),
@@ -666,6 +669,7 @@ pub fn compare(limits: &Limits, predicted: &Figures, measured: &Figures, netlist
         notes,
         problems,
         over_limit,
+        past_limit,
     }
 }
 
@@ -701,7 +705,7 @@ pub fn run(
         values.display()
     );
     let report = match check(predictions, values, limits, netlist)
-        .and_then(|report| Ok((report, pending.map(pending_keys).transpose()?)))
+        .and_then(|report| Ok((report, pending.map(crate::sizing::run::pending_keys).transpose()?)))
     {
         Ok(report) => report,
         Err(error) => {
@@ -730,12 +734,7 @@ pub fn run(
     }
 
     // Hold every row past the limit to its pending key
-    let only_limits = report.problems.len()
-        == report
-            .problems
-            .iter()
-            .filter(|problem| problem.contains(&format!("more than {LIMIT_DB} dB")))
-            .count();
+    let only_limits = report.problems.len() == report.past_limit;
     if let (Some(keys), Some(pending)) = (&keys, pending) {
         let unlisted: Vec<String> = report
             .over_limit
@@ -767,9 +766,4 @@ pub fn run(
         "prediction check failed: {}",
         report.problems.join("; ")
     )))
-}
-
-// First word of every line of an open list
-fn pending_keys(path: &Path) -> Result<Vec<String>> {
-    crate::sizing::run::pending_keys(path)
 }

@@ -69,3 +69,15 @@ pub fn run_ngspice(folder: &Path, pdk_root: &Path, deck: &str, label: &str) -> S
         .unwrap_or_else(|error| panic!("{error}\n{}\n{}", run.stdout, run.stderr));
     run.stdout
 }
+
+// A bench deck with the lines that signoff puts after its title: temperature, the corner's
+// parameters and the given includes
+#[allow(dead_code)]
+pub fn with_header(deck: &str, point: &Point, temp: i32, includes: &str) -> String {
+    let (title, body) = deck.split_once('\n').expect("a deck has a title line");
+    let mut header = format!(".temp {temp}\n.param vdd={:e}\n", point.corner.vdd);
+    for (name, value) in &point.corner.params {
+        header.push_str(&format!(".param {name}={value:e}\n"));
+    }
+    format!("{title}\n{header}{includes}{body}")
+}
