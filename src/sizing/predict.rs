@@ -327,7 +327,7 @@ pub fn figures(
     let psrr_db = 20.0 * (signal.abs() / supply_gain.abs()).log10();
 
     // HD2 by the method of nonlinear currents
-    let (hd2_dbc, terms, swing) = second_harmonic(&net, sizes, op, bench)?;
+    let (hd2_dbc, terms, swing) = second_harmonic(&net, sizes, op, bench, &[])?;
 
     Ok(Figures {
         gain_min_db: gain_min,
@@ -372,12 +372,32 @@ pub fn swing(net: &Network, bench: &Bench) -> Result<BTreeMap<String, f64>> {
     Ok(swing)
 }
 
+// Input impedance at one frequency, seen from the source through the coupling capacitor
+pub fn input_impedance(net: &Network, bench: &Bench, f: f64) -> Result<Complex> {
+    let solution = net.solve(f, &emf(bench))?;
+    let v = solution.v("X")?;
+    let i = (Complex::ONE - solution.v("SRC")?).scale(1.0 / bench.rsource);
+    Ok(v / i)
+}
+
+// HD2 in dBc with the named contributor groups left linear
+pub fn hd2_without(
+    net: &Network,
+    sizes: &Sizes,
+    op: &Operating,
+    bench: &Bench,
+    linear: &[&str],
+) -> Result<f64> {
+    Ok(second_harmonic(net, sizes, op, bench, linear)?.0)
+}
+
 // HD2 at OUT for the bench's swing, with the term of each contributor
 fn second_harmonic(
     net: &Network,
     sizes: &Sizes,
     op: &Operating,
     bench: &Bench,
+    linear: &[&str],
 ) -> Result<(f64, BTreeMap<String, Term>, BTreeMap<String, f64>)> {
     let f = bench.f_hd;
     let fundamental = net.solve(f, &emf(bench))?;
@@ -446,6 +466,9 @@ fn second_harmonic(
     let mut total = Complex::ZERO;
     let mut outputs = BTreeMap::new();
     for (group, sources) in &groups {
+        if linear.contains(&group.as_str()) {
+            continue;
+        }
         let refs: Vec<(&str, &str, Complex)> = sources
             .iter()
             .map(|(a, b, c)| (a.as_str(), b.as_str(), *c))
