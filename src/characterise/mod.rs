@@ -2,6 +2,7 @@
 pub mod mos;
 pub mod npn;
 pub mod output;
+pub mod parasitics;
 pub mod pool;
 pub mod resistor;
 
@@ -94,6 +95,10 @@ pub fn families() -> Vec<Box<dyn Family>> {
         Box::new(mos::Mos::LV_PMOS),
         Box::new(mos::Mos::HV_NMOS),
         Box::new(mos::Mos::HV_PMOS),
+        Box::new(parasitics::Parasitics::LV_NMOS),
+        Box::new(parasitics::Parasitics::LV_PMOS),
+        Box::new(parasitics::Parasitics::HV_NMOS),
+        Box::new(parasitics::Parasitics::HV_PMOS),
         Box::new(resistor::Resistor::RPPD),
         Box::new(resistor::Resistor::RSIL),
     ]
@@ -131,7 +136,7 @@ pub fn runs_folder(build: &Path) -> PathBuf {
     build.join("characterise")
 }
 
-// Families named on the command line, or all of them
+// Families named on the command line with their parasitics sweeps, or all of them
 pub fn select(devices: &[String]) -> Result<Vec<Box<dyn Family>>> {
     let all = families();
     for name in devices {
@@ -151,7 +156,12 @@ pub fn select(devices: &[String]) -> Result<Vec<Box<dyn Family>>> {
     }
     Ok(all
         .into_iter()
-        .filter(|f| devices.is_empty() || devices.iter().any(|d| d == f.device()))
+        .filter(|f| {
+            devices.is_empty()
+                || devices
+                    .iter()
+                    .any(|d| d == f.device() || format!("{d}_parasitics") == f.device())
+        })
         .collect())
 }
 

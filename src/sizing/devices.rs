@@ -1,6 +1,6 @@
 // Device stamps for the predictor
 use crate::error::{Error, Result};
-use crate::sizing::lookup::{Mos, MosKind, Npn};
+use crate::sizing::lookup::{Drawn, Mos, MosKind, Npn};
 use crate::sizing::nodal::{Complex, Network, BOLTZMANN, CHARGE};
 
 // Internal nodes of one npn13G2 stamp
@@ -284,6 +284,83 @@ pub fn resistor(
         true,
     )?;
     net.resistor(name, a, b, ohms, temp_k);
+    Ok(())
+}
+
+// Internal nodes of one drawn MOS stamp
+pub struct MosNodes {
+    pub gate: String,
+    pub bulk: String,
+    pub well: String,
+    pub drain_junction: String,
+    pub source_junction: String,
+}
+
+impl MosNodes {
+    pub fn of(name: &str) -> MosNodes {
+        MosNodes {
+            gate: format!("{name}.gi"),
+            bulk: format!("{name}.bp"),
+            well: format!("{name}.bi"),
+            drain_junction: format!("{name}.bd"),
+            source_junction: format!("{name}.bs"),
+        }
+    }
+}
+
+// Drawn MOS: the intrinsic stamp behind the gate resistance, on a bulk node that reaches
+// the bulk terminal through the kit's bulk, junction and well resistances, with both
+// junctions on that network. Each resistance adds its thermal noise to the device.
+#[allow(clippy::too_many_arguments)]
+pub fn drawn_mos(
+    net: &mut Network,
+    name: &str,
+    d: &str,
+    g: &str,
+    s: &str,
+    b: &str,
+    drawn: &Drawn,
+    temp_k: f64,
+) -> Result<()> {
+    let kind = drawn.intrinsic.kind.model();
+    check(
+        kind,
+        name,
+        &[
+            ("cjd", drawn.cjd),
+            ("cjs", drawn.cjs),
+            ("rg", drawn.rg),
+            ("rbulk", drawn.rbulk),
+            ("rwell", drawn.rwell),
+            ("rjun", drawn.rjun),
+        ],
+        true,
+    )?;
+    // Take a resistance of zero as the two nodes being one
+    let inner = MosNodes::of(name);
+    let pick = |node: String, outer: &str, ohms: f64| if ohms > 0.0 { node } else { outer.to_string() };
+    let well = pick(inner.well, b, drawn.rwell);
+    let gate = pick(inner.gate, g, drawn.rg);
+    let bulk = pick(inner.bulk, &well, drawn.rbulk);
+    let drain_junction = pick(inner.drain_junction, &well, drawn.rjun);
+    let source_junction = pick(inner.source_junction, &well, drawn.rjun);
+    let (well, gate, bulk) = (well.as_str(), gate.as_str(), bulk.as_str());
+    let (drain_junction, source_junction) = (drain_junction.as_str(), source_junction.as_str());
+
+    mos(net, name, d, gate, s, bulk, &drawn.intrinsic)?;
+    for (a, z, ohms) in [
+        (g, gate, drawn.rg),
+        (bulk, well, drawn.rbulk),
+        (drain_junction, well, drawn.rjun),
+        (source_junction, well, drawn.rjun),
+        (b, well, drawn.rwell),
+    ] {
+        if ohms > 0.0 {
+            net.resistor(name, a, z, ohms, temp_k);
+        }
+    }
+    net.capacitor(d, drain_junction, drawn.cjd);
+    net.capacitor(s, source_junction, drawn.cjs);
     Ok(())
 }
 

@@ -244,6 +244,82 @@ impl Indexed {
     }
 }
 
+// Junction capacitances of one MOS per unit of drawn geometry at one bias, and the
+// coefficients of its gate and bulk resistances
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Parasitics {
+    pub area: f64,
+    pub perimeter: f64,
+    pub width: f64,
+    pub rg_square: f64,
+    pub rg_edge: f64,
+    pub rg_contact: f64,
+    pub rbulk: f64,
+    pub rwell: f64,
+    pub rjun: f64,
+    pub cfr_one: f64,
+    pub cfr_two: f64,
+}
+
+// One drawn MOS: the intrinsic device, whose cdb holds no junction, its junctions and
+// its gate and bulk resistances
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Drawn {
+    pub intrinsic: Mos,
+    pub cjd: f64,
+    pub cjs: f64,
+    pub rg: f64,
+    pub rbulk: f64,
+    pub rwell: f64,
+    pub rjun: f64,
+}
+
+// Forward bias or overdrive of a junction lookup taken at the table's edge
+const JUNCTION_SLACK_V: f64 = 0.05;
+
+// Finger width of the MOS tables
+const TABLE_FINGER_M: f64 = 10e-6;
+
+// Source and drain diffusions as the kit's MOS subcircuits draw them from w and ng
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Diffusion {
+    pub r#as: f64,
+    pub ad: f64,
+    pub ps: f64,
+    pub pd: f64,
+}
+
+const DIFFUSION_END_M: f64 = 0.34e-6;
+const DIFFUSION_SHARED_M: f64 = 0.38e-6;
+const DIFFUSION_MIN_WIDTH_M: f64 = 0.15e-6;
+
+impl Diffusion {
+    pub fn of(w: f64, ng: u32) -> Diffusion {
+        let (z1, z2) = (DIFFUSION_END_M, DIFFUSION_SHARED_M);
+        let n = f64::from(ng.max(1));
+        let wf = (w / n).max(DIFFUSION_MIN_WIDTH_M);
+        if ng % 2 == 1 {
+            let inner = (n - 1.0) / 2.0;
+            let area = wf * (z1 + inner * z2);
+            let perimeter = 2.0 * (wf * (inner + 1.0) + z1 + inner * z2);
+            Diffusion {
+                r#as: area,
+                ad: area,
+                ps: perimeter,
+                pd: perimeter,
+            }
+        } else {
+            let inner = ((n - 2.0) / 2.0).max(0.0);
+            Diffusion {
+                r#as: wf * (2.0 * z1 + inner * z2),
+                ad: wf * z2 / 2.0 * n,
+                ps: 2.0 * (wf * (2.0 + inner) + 2.0 * z1 + inner * z2),
+                pd: (wf + z2) * n,
+            }
+        }
+    }
+}
+
 // Cached curves at most, before the cache is emptied
 const CURVE_CACHE: usize = 4096;
 
@@ -395,6 +471,90 @@ impl Library {
             )
         })?;
         mos_from(&curve, &row, kind, w, l, vds, vsb, id / w)
+    }
+
+    // Junction capacitance per drawn area, perimeter and gate width at a reverse bias,
+    // linear between the sweep points, with the resistance coefficients
+    pub fn parasitics(&self, point: &Point, kind: MosKind, reverse_v: f64) -> Result<Parasitics> {
+        let device = format!("{}_parasitics", kind.model());
+        let curve = self.curve(&device, &point.corner.mos, point.temp, &[])?;
+        let (first, last) = (curve.x[0], curve.x[curve.x.len() - 1]);
+        if !reverse_v.is_finite()
+            || reverse_v < first - JUNCTION_SLACK_V
+            || reverse_v > last + JUNCTION_SLACK_V
+        {
+            return Err(Error::Lookup(format!(
+                "{device} at a reverse bias of {reverse_v:.3} V is outside the range {first} to {last} V, {}",
+                point.label()
+            )));
+        }
+        let v = reverse_v.clamp(first, last);
+        let upper = curve
+            .x
+            .iter()
+            .position(|x| *x >= v)
+            .unwrap_or(curve.x.len() - 1)
+            .max(1);
+        let (a, b) = (curve.x[upper - 1], curve.x[upper]);
+        let t = (v - a) / (b - a);
+        let value = |name: &str| -> Result<f64> {
+            let c = curve.column(name)?;
+            Ok((1.0 - t) * curve.rows[upper - 1][c] + t * curve.rows[upper][c])
+        };
+        Ok(Parasitics {
+            area: value("c_area_f_m2")?,
+            perimeter: value("c_perimeter_f_m")?,
+            width: value("c_width_f_m")?,
+            rg_square: value("rg_square_ohm")?,
+            rg_edge: value("rg_edge_ohm_m")?,
+            rg_contact: value("rg_contact_ohm")?,
+            rbulk: value("rbulk_ohm_m")?,
+            rwell: value("rwell_ohm_m")?,
+            rjun: value("rjun_ohm")?,
+            cfr_one: value("cfr_one_f")?,
+            cfr_two: value("cfr_two_f")?,
+        })
+    }
+
+    // Junctions and parasitic resistances of a MOS drawn with ng fingers. The tables'
+    // cdb column holds the drain junction of one finger of 10 um, which is taken out.
+    pub fn drawn(&self, point: &Point, device: &Mos, ng: u32) -> Result<Drawn> {
+        let drain = self.parasitics(point, device.kind, device.vds + device.vsb)?;
+        let source = self.parasitics(point, device.kind, device.vsb)?;
+        let diffusion = Diffusion::of(device.w, ng);
+        let table = Diffusion::of(TABLE_FINGER_M, 1);
+        let scale = device.w / TABLE_FINGER_M;
+        let table_junction = scale
+            * (drain.area * table.ad + drain.perimeter * table.pd + drain.width * TABLE_FINGER_M);
+        let cjd = drain.area * diffusion.ad + drain.perimeter * diffusion.pd + drain.width * device.w;
+        let cjs = source.area * diffusion.r#as + source.perimeter * diffusion.ps + source.width * device.w;
+        let n = f64::from(ng.max(1));
+        let finger = device.w / n;
+
+        // Replace the tables' outer fringe of each gate side, which the kit's cards scale
+        // with the finger count and the finger width rather than with the total width
+        let fringe = if drain.cfr_one > 0.0 {
+            drain.cfr_one * (drain.cfr_two / drain.cfr_one).powf(n.log2()) * finger / TABLE_FINGER_M
+        } else {
+            0.0
+        };
+        let fringe_change = fringe - scale * drain.cfr_one;
+        Ok(Drawn {
+            intrinsic: Mos {
+                cdb: device.cdb - table_junction,
+                cgs: device.cgs + fringe_change,
+                cgd: device.cgd + fringe_change,
+                cgg: device.cgg + 2.0 * fringe_change,
+                ..*device
+            },
+            cjd,
+            cjs,
+            rg: (drain.rg_square * finger / device.l + drain.rg_edge / device.l) / n
+                + drain.rg_contact,
+            rbulk: drain.rbulk * n / device.w,
+            rwell: drain.rwell * n / device.w,
+            rjun: drain.rjun * device.l / device.w,
+        })
     }
 
     // MOS at a gate-source voltage

@@ -105,13 +105,24 @@ pub fn network(
         devices::npn(net, name, &n[0], &n[1], &n[2], device, extra, t)?;
         Ok(())
     };
+    let fingers: BTreeMap<String, u32> = report::devices(sizes)
+        .into_iter()
+        .filter_map(|entry| {
+            let ng = entry.params.get("ng")?.parse().ok()?;
+            Some((entry.name, ng))
+        })
+        .collect();
     let mos = |net: &mut Network, name: &str| -> Result<()> {
         let device = op
             .mos
             .get(name)
             .ok_or_else(|| Error::Invalid(format!("the DC model has no {name}")))?;
+        let ng = *fingers
+            .get(name)
+            .ok_or_else(|| Error::Invalid(format!("the block's structure gives {name} no fingers")))?;
+        let drawn = library.drawn(point, device, ng)?;
         let n = nodes(name)?;
-        devices::mos(net, name, &n[0], &n[1], &n[2], &n[3], device)?;
+        devices::drawn_mos(net, name, &n[0], &n[1], &n[2], &n[3], &drawn, t)?;
         Ok(())
     };
     let resistor = |net: &mut Network, name: &str, ohms: f64| -> Result<()> {
