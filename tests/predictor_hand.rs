@@ -7,6 +7,7 @@ use limen_sizer::error::Error;
 use limen_sizer::sizing::devices::{self, NpnNodes};
 use limen_sizer::sizing::lookup::{Library, MosKind, Npn};
 use limen_sizer::sizing::nodal::{Complex, Network, BOLTZMANN};
+use limen_sizer::sizing::predict::{self, Bench};
 
 mod spice_runs;
 use spice_runs::{ngspice_folder, root, run_ngspice, typical};
@@ -374,4 +375,67 @@ fn lookups_past_the_tables_fail() {
         library.mos(&point, MosKind::HvNmos, w, l, 1.2, 2.5, 1e-4),
         &["vsb_v", "VSB = 2.500"],
     );
+}
+
+// The bench's source, coupling capacitor and a resistive input at X, with Z a
+// follower of X that does not load it
+fn resistive_input(bench: &Bench, r_in: f64) -> Network {
+    let mut net = Network::new();
+    net.resistor("source", "SRC", "0", bench.rsource, 290.0);
+    net.capacitor("SRC", "X", bench.coupling);
+    net.resistor("input", "X", "0", r_in, 300.15);
+    net.transconductance("Z", "0", "X", "0", Complex::real(0.02));
+    net.resistor("load", "Z", "0", 50.0, 300.15);
+    net
+}
+
+fn s11_bench() -> Bench {
+    Bench {
+        rsource: 50.0,
+        rload: 50.0,
+        cload: 0.0,
+        coupling: 10e-9,
+        f_low: 1e6,
+        f_high: 1e9,
+        f_nf: 1e8,
+        f_hd: 1e8,
+        vout_pp: 1.0,
+        f_psrr: 1e6,
+    }
+}
+
+#[test]
+fn s11_of_a_resistive_input_is_its_reflection_coefficient() {
+    eprintln!("predictor hand: S11 of 75 and 30 ohm inputs");
+    let bench = s11_bench();
+    let f = 100e6;
+    // 75 ohm reflects +0.2 and 30 ohm -0.25, each with the coupling capacitor in series
+    for r_in in [75.0, 30.0] {
+        let net = resistive_input(&bench, r_in);
+        let (_, s11) = predict::gain_s11(&net, &bench, f).unwrap();
+        let omega = 2.0 * std::f64::consts::PI * f;
+        let zc = Complex::new(0.0, -1.0 / (omega * bench.coupling));
+        let zin = Complex::real(r_in) + zc;
+        let r0 = Complex::real(bench.rsource);
+        let expected = (zin - r0) / (zin + r0);
+        assert_near_complex(&format!("S11 of {r_in} ohm"), s11, expected, 1e-9);
+        eprintln!(
+            "predictor hand: S11 of {r_in} ohm: {:.4} dB against {:.4} dB",
+            s11.db(),
+            expected.db()
+        );
+        assert!((s11.db() - expected.db()).abs() < 1e-6);
+        assert!(s11.db() < 0.0, "a passive input reflects less than it gets");
+    }
+}
+
+#[test]
+fn s11_without_an_output_node_fails() {
+    eprintln!("predictor hand: S11 of a network without Z");
+    let bench = s11_bench();
+    let mut net = Network::new();
+    net.resistor("source", "SRC", "0", bench.rsource, 290.0);
+    net.capacitor("SRC", "X", bench.coupling);
+    net.resistor("input", "X", "0", 75.0, 300.15);
+    assert!(predict::gain_s11(&net, &bench, 100e6).is_err());
 }

@@ -4,7 +4,7 @@ mod common;
 use std::path::Path;
 
 use limen_sizer::error::Error;
-use limen_sizer::tables::{self, Table};
+use limen_sizer::tables::{self, Curve, Table};
 
 use common::case;
 
@@ -468,5 +468,70 @@ fn two_axes_just_past_each_grid_edge_fail() {
             message.contains(&format!("l = {l} is outside the range 0.5 to 1")),
             "{message}"
         );
+    }
+}
+
+// A curve over x = 1, 10 and 100 whose neighbouring columns differ, with x, up and steep
+// rising and down falling
+fn solve_case() -> Curve {
+    Curve {
+        title: "solve case".into(),
+        name: "x".into(),
+        columns: ["x", "up", "down", "steep"].map(String::from).to_vec(),
+        x: vec![1.0, 10.0, 100.0],
+        rows: vec![
+            vec![1.0, 1.0, 9.0, 0.1],
+            vec![10.0, 2.0, 5.0, 1.0],
+            vec![100.0, 4.0, 1.0, 10.0],
+        ],
+    }
+}
+
+#[test]
+fn curve_solve_reads_the_named_column() {
+    eprintln!("tables: solve a rising column for its curve value");
+    let curve = solve_case();
+    // Solve up at its points, and at 3, halfway from 2 to 4, for halfway from 10 to 100 in log
+    for (value, x) in [(1.0, 1.0), (2.0, 10.0), (4.0, 100.0), (3.0, 1000f64.sqrt())] {
+        let got = curve.solve("up", value).unwrap();
+        assert_close(got, x, &format!("x at up = {value}"));
+    }
+    // Solve steep, which follows the falling column down
+    for (value, x) in [(1.0, 10.0), (0.55, 10f64.sqrt())] {
+        let got = curve.solve("steep", value).unwrap();
+        assert_close(got, x, &format!("x at steep = {value}"));
+    }
+    // Solve x itself, the first column
+    assert_close(curve.solve("x", 10.0).unwrap(), 10.0, "x at x = 10");
+}
+
+#[test]
+fn curve_solve_refuses_a_falling_column() {
+    eprintln!("tables: solve a falling column");
+    // Refuse down, which runs from 9 to 1, also at values that up beside it holds
+    for value in [5.0, 3.0, 1.0] {
+        let message = curve_solve_error("down", value);
+        assert!(message.contains("down"), "{message}");
+    }
+}
+
+#[test]
+fn curve_solve_just_past_each_end_or_garbled_fails() {
+    eprintln!("tables: solve 1e-9 past each end, for NaN and for an unknown column");
+    for value in [1.0 - 1e-9, 4.0 + 1e-9, f64::NAN] {
+        let message = curve_solve_error("up", value);
+        assert!(message.contains("outside the range"), "{message}");
+    }
+    let message = curve_solve_error("sideways", 2.0);
+    assert!(message.contains("no column 'sideways'"), "{message}");
+}
+
+fn curve_solve_error(column: &str, value: f64) -> String {
+    match solve_case().solve(column, value) {
+        Ok(x) => panic!("solving {column} = {value} gave x = {x}"),
+        Err(e) => {
+            eprintln!("tables:   refused: {e}");
+            e.to_string()
+        }
     }
 }

@@ -122,18 +122,39 @@ pub const CURRENT_SOURCES: &[(&str, Option<&str>)] = &[
 
 // Headroom rules 7 to 9 and the swing's VCE at one point
 pub fn headroom(point: &Point, op: &Operating, figures: &Figures) -> Result<Vec<Prediction>> {
-    let swing = |node: &str| figures.swing.get(node).copied().unwrap_or(0.0);
+    let swing = |node: &str| {
+        figures
+            .swing
+            .get(node)
+            .copied()
+            .ok_or_else(|| Error::Invalid(format!("the predictor gives no swing of {node}")))
+    };
     let mut out = Vec::new();
     let mos = |name: &str| {
         op.mos
             .get(name)
             .ok_or_else(|| Error::Invalid(format!("the DC model has no {name}")))
     };
+    let npn = |name: &str| {
+        op.npn
+            .get(name)
+            .ok_or_else(|| Error::Invalid(format!("the DC model has no {name}")))
+    };
+    let node = |name: &str| {
+        op.nodes
+            .get(name)
+            .copied()
+            .ok_or_else(|| Error::Invalid(format!("the DC model has no node {name}")))
+    };
 
     // Rule 7: every current source saturated with margin, at the swing's worst
     for (name, node) in CURRENT_SOURCES {
         let m = mos(name)?;
-        let room = m.vds - node.map_or(0.0, swing) - m.vdsat;
+        let narrowing = match node {
+            Some(node) => swing(node)?,
+            None => 0.0,
+        };
+        let room = m.vds - narrowing - m.vdsat;
         out.push(predict(
             &rule(
                 &format!("{name}_saturation"),
@@ -159,25 +180,25 @@ pub fn headroom(point: &Point, op: &Operating, figures: &Figures) -> Result<Vec<
             "V",
         ),
         point,
-        m2c.vds - swing("Z-ZC") - m2c.vdsat,
+        m2c.vds - swing("Z-ZC")? - m2c.vdsat,
     ));
-    let q2c = op.npn["Q2C_1"];
+    let q2c = npn("Q2C_1")?;
     out.push(predict(
         &rule("Q2C_vce_swing_bottom", Bound::Min(Q2C_VCE_FLOOR), "V"),
         point,
-        q2c.vce - swing("ZC-C2"),
+        q2c.vce - swing("ZC-C2")?,
     ));
 
     // Rule 9: the cascodes' VCE when their lower device is driven hard or cut off
     let vt = 8.617333e-5 * point.temp_k();
     let m1c = mos("M1C")?;
-    let bound_q1c = op.v("VG1") - m1c.vth - (op.v("C1") - vt * 3f64.ln());
+    let bound_q1c = node("VG1")? - m1c.vth - (node("C1")? - vt * 3f64.ln());
     out.push(predict(
         &rule("Q1C_vce_transient", Bound::Max(TRANSIENT_VCE_MAX), "V"),
         point,
         bound_q1c,
     ));
-    let bound_q2c = op.v("VG2") - m2c.vth - (op.v("C2") - vt * 3f64.ln());
+    let bound_q2c = node("VG2")? - m2c.vth - (node("C2")? - vt * 3f64.ln());
     out.push(predict(
         &rule("Q2C_vce_transient", Bound::Max(TRANSIENT_VCE_MAX), "V"),
         point,
@@ -188,17 +209,23 @@ pub fn headroom(point: &Point, op: &Operating, figures: &Figures) -> Result<Vec<
     let mut top = f64::NEG_INFINITY;
     for (name, device) in &op.npn {
         let extra = if name == "Q1" {
-            swing("C1-0")
+            swing("C1-0")?
         } else if name == "Q1C" {
-            swing("N1-C1")
+            swing("N1-C1")?
         } else if name.starts_with("Q2C_") {
-            swing("ZC-C2")
+            swing("ZC-C2")?
         } else if name.starts_with("Q2_") {
-            swing("C2-E2_1")
+            swing("C2-E2_1")?
         } else {
             0.0
         };
-        top = top.max(device.vce + extra);
+        // Carry a VCE that is not a number through to the row, because max would drop it
+        let vce = device.vce + extra;
+        top = if vce.is_nan() || top.is_nan() {
+            f64::NAN
+        } else {
+            top.max(vce)
+        };
     }
     out.push(predict(
         &rule("vce_swing_top", Bound::Max(VCE_LIMIT), "V"),

@@ -62,6 +62,21 @@ fn clamp(value: f64, range: (f64, f64)) -> (f64, bool) {
     }
 }
 
+// Mirror output at a gate-source voltage, read at its own VDS held to the tables, and
+// whether that VDS lay outside them
+pub fn mirror(
+    library: &Library,
+    point: &Point,
+    size: crate::sizing::block::MosSize,
+    vds: f64,
+    vgs: f64,
+) -> Result<(Mos, bool)> {
+    let (vds_at, outside) = clamp(vds, VDS_RANGE);
+    let mut device = library.mos_at_vgs(point, size.kind, size.w, size.l, vds_at, 0.0, vgs)?;
+    device.vds = vds;
+    Ok((device, outside))
+}
+
 struct Model<'a> {
     library: &'a Library,
     point: &'a Point,
@@ -138,11 +153,7 @@ impl Model<'_> {
         vds: f64,
         vgs: f64,
     ) -> Result<Mos> {
-        let (vds_at, outside) = clamp(vds, VDS_RANGE);
-        let mut device = self
-            .library
-            .mos_at_vgs(self.point, size.kind, size.w, size.l, vds_at, 0.0, vgs)?;
-        device.vds = vds;
+        let (device, outside) = mirror(self.library, self.point, size, vds, vgs)?;
         self.record_mos(name, &device, outside);
         Ok(device)
     }
