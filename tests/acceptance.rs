@@ -386,6 +386,14 @@ fn pz_share_above_one_is_refused() {
 }
 
 #[test]
+fn unknown_pz_bulk_is_refused() {
+    expect_refusal(
+        "design_sizing_pz_bulk.toml",
+        &["pz_bulk = \"well\"", "\"vdd\" or \"source\""],
+    );
+}
+
+#[test]
 fn negative_emitter_budget_is_refused() {
     expect_refusal(
         "design_sizing_negative_emitter.toml",

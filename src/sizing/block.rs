@@ -24,9 +24,30 @@ pub struct Choices {
     pub core_ratio: u32,
     pub q1_emitter_ohm: f64,
     pub q2_emitter_ohm: f64,
+    pub pz_bulk: Bulk,
 }
 
 pub const TOPOLOGY: &str = "noise_cancelling_shunt_feedback";
+
+// Net that a pmos bulk is tied to: the supply, so the n-well is shared, or the device's source
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, Serialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Bulk {
+    Vdd,
+    Source,
+}
+
+impl Bulk {
+    pub const NAMES: [&'static str; 2] = ["vdd", "source"];
+
+    // Block net of the bulk for a device whose source is on the given net
+    pub fn net<'a>(self, source: &'a str) -> &'a str {
+        match self {
+            Bulk::Vdd => "VDD",
+            Bulk::Source => source,
+        }
+    }
+}
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize)]
 pub struct MosSize {
@@ -120,6 +141,8 @@ pub struct Sizes {
     pub pz_reference: MosSize,
     pub pz_reference_degeneration: Resistor,
     pub pz_feeder: MosSize,
+    // Bulk of PZ and of its reference MPZR, one choice so that the mirror tracks
+    pub pz_bulk: Bulk,
     pub rsh: Resistor,
     pub rf2: Resistor,
     pub re: Resistor,

@@ -5,7 +5,7 @@ use serde::Serialize;
 
 use crate::error::{Error, Result};
 use crate::limits::Point;
-use crate::sizing::block::{Sizes, Stack};
+use crate::sizing::block::{Bulk, Sizes, Stack};
 use crate::sizing::lookup::{Library, Mos, Npn};
 
 // Table ranges that every lookup is held to
@@ -50,6 +50,16 @@ impl Operating {
             .get(node)
             .unwrap_or_else(|| panic!("the DC model has no node {node}"))
     }
+}
+
+// Body bias of a pmos whose source sits a drop below VDD, its bulk on VDD or on that source
+pub fn pmos_vsb(bulk: Bulk, vdd: f64, drop: f64) -> f64 {
+    let source = vdd - drop;
+    let well = match bulk {
+        Bulk::Vdd => vdd,
+        Bulk::Source => source,
+    };
+    well - source
 }
 
 fn clamp(value: f64, range: (f64, f64)) -> (f64, bool) {
@@ -147,7 +157,7 @@ impl Model<'_> {
         Ok(device)
     }
 
-    // Degenerated mirror output: VGS plus its source drop equals the drive
+    // Degenerated pmos mirror output: VGS plus its source drop equals the drive
     fn degenerated_mirror(
         &mut self,
         name: &str,
@@ -155,16 +165,19 @@ impl Model<'_> {
         v_across: f64,
         drive: f64,
         r: f64,
+        bulk: Bulk,
     ) -> Result<Mos> {
+        let vdd = self.point.corner.vdd;
         let (mut low, mut high): (f64, f64) = (1e-6, 20e-3);
         let mut device = None;
         for _ in 0..50 {
             let id = (low * high).sqrt();
             let vds = v_across - id * r;
             let (vds_at, _) = clamp(vds, VDS_RANGE);
+            let (vsb_at, _) = clamp(pmos_vsb(bulk, vdd, id * r), VSB_RANGE);
             let d = self
                 .library
-                .mos(self.point, size.kind, size.w, size.l, vds_at, 0.0, id)?;
+                .mos(self.point, size.kind, size.w, size.l, vds_at, vsb_at, id)?;
             if d.vgs + id * r < drive {
                 low = id;
             } else {
@@ -174,31 +187,36 @@ impl Model<'_> {
         }
         let mut device = device.unwrap();
         let vds = v_across - device.id * r;
-        let outside = clamp(vds, VDS_RANGE).1;
+        let vsb = pmos_vsb(bulk, vdd, device.id * r);
+        let outside = clamp(vds, VDS_RANGE).1 || clamp(vsb, VSB_RANGE).1;
         device.vds = vds;
+        device.vsb = vsb;
         self.record_mos(name, &device, outside);
         Ok(device)
     }
 
-    // Diode-connected MOS at a current, its VDS equal to its VGS
+    // Diode-connected MOS at a current and body bias, its VDS equal to its VGS
     fn diode_mos(
         &mut self,
         name: &str,
         size: crate::sizing::block::MosSize,
+        vsb: f64,
         id: f64,
     ) -> Result<Mos> {
+        let (vsb_at, outside) = clamp(vsb, VSB_RANGE);
         let mut vds = 1.0;
         let mut device = None;
         for _ in 0..6 {
             let d = self
                 .library
-                .mos(self.point, size.kind, size.w, size.l, vds, 0.0, id)?;
+                .mos(self.point, size.kind, size.w, size.l, vds, vsb_at, id)?;
             vds = d.vgs.clamp(VDS_RANGE.0, VDS_RANGE.1);
             device = Some(d);
         }
         let mut device = device.unwrap();
         device.vds = device.vgs;
-        self.record_mos(name, &device, false);
+        device.vsb = vsb;
+        self.record_mos(name, &device, outside);
         Ok(device)
     }
 
@@ -299,7 +317,7 @@ pub fn solve(
         let (mut low, mut high) = (1.01e-6 * ratio, 400e-6);
         // The ΔVBE error falls as the current rises; find where it crosses zero
         let error_at = |m: &mut Model, ib_branch: f64| -> Result<(f64, f64, f64, f64)> {
-            let pmos = m.diode_mos("MPB", sizes.core_pmos, ib_branch)?;
+            let pmos = m.diode_mos("MPB", sizes.core_pmos, 0.0, ib_branch)?;
             let va = vdd - 0.75;
             let mpa = m.mirror("MPA", sizes.core_pmos, va, pmos.vgs)?;
             let qa = m.npn_at("QA", 1, 0.75, mpa.id)?;
@@ -369,9 +387,9 @@ pub fn solve(
 
     // Nmos reference line
     let feeder = m.mirror("MPN", sizes.nmos_feeder, vdd - 1.0, vsg)?;
-    let reference = m.diode_mos("MNR", sizes.nmos_reference, feeder.id)?;
+    let reference = m.diode_mos("MNR", sizes.nmos_reference, 0.0, feeder.id)?;
     let feeder = m.mirror("MPN", sizes.nmos_feeder, vdd - reference.vgs, vsg)?;
-    let reference = m.diode_mos("MNR", sizes.nmos_reference, feeder.id)?;
+    let reference = m.diode_mos("MNR", sizes.nmos_reference, 0.0, feeder.id)?;
     let vgn = reference.vgs;
     nodes.insert("GNR".into(), vgn);
     supply.insert("nmos reference".into(), feeder.id);
@@ -391,14 +409,18 @@ pub fn solve(
     )?;
     let mut line = vdd - 1.2;
     let mut pz_drive = 0.0;
+    let mut reference_drop = 0.0;
     for _ in 0..4 {
         let feeder = m.mirror("MNZ", sizes.pz_feeder, line, vgn)?;
-        let reference = m.diode_mos("MPZR", sizes.pz_reference, feeder.id)?;
-        pz_drive = reference.vgs + feeder.id * rpzr;
+        reference_drop = feeder.id * rpzr;
+        let vsb = pmos_vsb(sizes.pz_bulk, vdd, reference_drop);
+        let reference = m.diode_mos("MPZR", sizes.pz_reference, vsb, feeder.id)?;
+        pz_drive = reference.vgs + reference_drop;
         line = vdd - pz_drive;
         supply.insert("PZ reference".into(), feeder.id);
     }
     nodes.insert("GPZR".into(), line);
+    nodes.insert("PZRS".into(), vdd - reference_drop);
 
     // Start-up pull-up, held low by its sense device once the core runs
     let rsu = library.resistor(
@@ -488,7 +510,7 @@ pub fn solve(
         let zc_new = stack_v["VG2"] - m2c.vgs;
 
         // Follower and combiner
-        let pz = m.degenerated_mirror("PZ", sizes.pz, vdd - z, pz_drive, rpz)?;
+        let pz = m.degenerated_mirror("PZ", sizes.pz, vdd - z, pz_drive, rpz, sizes.pz_bulk)?;
         let n4 = m.mirror("N4", sizes.n4, zp, vgn)?;
         let i_r4 = i_m2c + z / conditions.rload - pz.id;
         let i_m4 = n4.id + i_r4;

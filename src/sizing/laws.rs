@@ -361,6 +361,7 @@ pub fn size(cx: &Context, knobs: Knobs) -> Result<Sizes> {
         pz_reference: pmos(core),
         pz_reference_degeneration: resistor_for(lib, p, Material::Rppd, PZ_DEGENERATION_V / core)?,
         pz_feeder: nmos(core),
+        pz_bulk: ch.pz_bulk,
         rsh: resistor_for(lib, p, Material::Rppd, rsh_value)?,
         rf2: resistor_for(
             lib,

@@ -9,7 +9,7 @@ use crate::error::{Error, Result};
 use crate::files::{read_text, write_text};
 use crate::limits::{Limits, Point};
 use crate::sizing::accept::{self, Evaluation, Prediction};
-use crate::sizing::block::{Choices, Sizes, TOPOLOGY};
+use crate::sizing::block::{Bulk, Choices, Sizes, TOPOLOGY};
 use crate::sizing::dc::{self, Bias, Conditions};
 use crate::sizing::laws::{self, Context, Knobs};
 use crate::sizing::lookup::Library;
@@ -69,6 +69,22 @@ pub fn load_choices(path: &Path) -> Result<Choices> {
     let table = value
         .get("sizing")
         .ok_or_else(|| fail("it has no [sizing] table of design choices".into()))?;
+
+    // Refuse an unknown bulk by its key, which the parser's own message leaves out
+    for key in ["pz_bulk"] {
+        if let Some(value) = table.get(key) {
+            if !value
+                .as_str()
+                .is_some_and(|name| Bulk::NAMES.contains(&name))
+            {
+                return Err(fail(format!(
+                    "[sizing] {key} = {value}, but a bulk is tied to \"{}\" or \"{}\"",
+                    Bulk::NAMES[0],
+                    Bulk::NAMES[1]
+                )));
+            }
+        }
+    }
     let choices: Choices = table
         .clone()
         .try_into()

@@ -18,3 +18,4 @@ core_current_ua = 50.0
 core_ratio = 8
 q1_emitter_ohm = 0.5
 q2_emitter_ohm = 2.0
+pz_bulk = "vdd"

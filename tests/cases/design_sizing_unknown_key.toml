@@ -19,3 +19,4 @@ core_ratio = 8
 q3_nx = 4
 q1_emitter_ohm = 0.5
 q2_emitter_ohm = 2.0
+pz_bulk = "vdd"
