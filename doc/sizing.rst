@@ -38,6 +38,21 @@ Choices
    * - ``q1_emitter_ohm``, ``q2_emitter_ohm``
      - the emitter-path budgets of Q1 and of each Q2 unit, counted by the
        sizer in series with each emitter
+   * - ``pz_bulk``
+     - the net of PZ's bulk and of its reference MPZR's, ``"vdd"`` or
+       ``"source"``
+
+The bulk of PZ and MPZR is one choice, so that the reference tracks PZ.
+The DC model solves both at the VSB of their bulk over their source, and
+the predictor and the netlist both take the bulk net from the block's
+structure. The committed design ties both bulks to VDD. PZ's source then
+sits only the drop of RPZ below VDD (0.42 to 0.59 V over the nine points),
+so the body effect is small and PZ shares the n-well of the other pmos
+devices. PZ carries 4.15 mA at the typical corner and 27 C with its bulk on
+VDD and 4.21 mA with its bulk on its source, within 1.5 % of ngspice either
+way. A bulk on the source would remove the body effect, but PZ would need a
+well of its own, and that well's capacitance to the substrate would load
+PZS, the node whose degeneration lowers PZ's noise at OUT.
 
 Laws
 ----
@@ -268,6 +283,11 @@ Tests and benchmark
        within 0.5 dB
    * - tests/size_findings.rs
      - review findings 4, 10, 11, 12 and 20 on the committed design
+   * - tests/pz_bulk.rs
+     - the DC model's VSB of PZ and MPZR against their bulk and source
+       voltages, their bulk net in the written netlist for either choice,
+       and PZ's current against ngspice's op bench of the written block at
+       the typical corner and 27 C, within 3 % for either choice
    * - tests/size_command.rs
      - the command's outputs, byte-identical runs, a miss that the pending
        list lacks, and missing or garbled inputs

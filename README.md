@@ -74,7 +74,7 @@ CELL is main_stage or aux_stage. After a layout change, run `make lef` to regene
 
 ## Sizing
 
-`limen-sizer size` reads the rows, limits, corners and corner parameters (rsource, rload, cload, the frequencies, vdd) from signoff/hfus_lna.limits.toml, the device data from tables/, and the designer's choices from the `[sizing]` table of designs/hfus_lna.toml (topology, Q1's Nx, the unit counts, the tap current, the share of IC2 from PZ, the follower and core currents and the emitter budgets). It sizes the block at the typical corner and 27 C by the laws of the plan, solves the DC point at the nine points with each mirror at its own VDS, predicts gain, S11, bandwidth, noise figure with each device's share, PSRR, HD2 term by term, the supply current and the largest VCE with a complex nodal analysis, and holds headroom rules 7 to 9 at every point. It prints a progress line for each point, the margin of every row at every point and each miss. doc/sizing.rst gives the laws, the models and the figures of the committed design.
+`limen-sizer size` reads the rows, limits, corners and corner parameters (rsource, rload, cload, the frequencies, vdd) from signoff/hfus_lna.limits.toml, the device data from tables/, and the designer's choices from the `[sizing]` table of designs/hfus_lna.toml (topology, Q1's Nx, the unit counts, the tap current, the share of IC2 from PZ, the follower and core currents, the emitter budgets and the net of PZ's bulk). It sizes the block at the typical corner and 27 C by the laws of the plan, solves the DC point at the nine points with each mirror at its own VDS, predicts gain, S11, bandwidth, noise figure with each device's share, PSRR, HD2 term by term, the supply current and the largest VCE with a complex nodal analysis, and holds headroom rules 7 to 9 at every point. It prints a progress line for each point, the margin of every row at every point and each miss. doc/sizing.rst gives the laws, the models and the figures of the committed design.
 
 | Exit status | Meaning |
 |---|---|
