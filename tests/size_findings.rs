@@ -1,77 +1,19 @@
 // Design review findings against the sizer
-use std::path::PathBuf;
 use std::process::Command;
-use std::sync::OnceLock;
 
 use limen_sizer::error::Error;
 use limen_sizer::limits::{Limits, Point};
 use limen_sizer::sizing::accept::{self, Prediction};
-use limen_sizer::sizing::block::{Choices, Sizes};
+use limen_sizer::sizing::block::Sizes;
 use limen_sizer::sizing::dc::{self, Operating};
 use limen_sizer::sizing::laws::{self, Knobs};
 use limen_sizer::sizing::lookup::{Library, MosKind};
 use limen_sizer::sizing::nodal::Complex;
 use limen_sizer::sizing::predict::{self, Bench, Figures};
-use limen_sizer::sizing::run::{self, Sized};
+use limen_sizer::sizing::run;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-// The committed inputs and the design that the size command keeps
-struct Fixture {
-    choices: Choices,
-    limits: Limits,
-    library: Library,
-    points: Vec<Point>,
-    sized: Sized,
-}
-
-impl Fixture {
-    fn point(&self, corner: &str, temp: i32) -> &Point {
-        self.points
-            .iter()
-            .find(|p| p.corner.name == corner && p.temp == temp)
-            .unwrap()
-    }
-
-    fn solve(&self, point: &Point, sizes: &Sizes) -> Result<(Operating, Figures), Error> {
-        let cx = run::context(&self.library, &self.choices, &self.points)?;
-        let op = dc::solve(&self.library, point, sizes, &cx.conditions)?;
-        let bench = Bench::from_point(point)?;
-        let figures = predict::figures(point, sizes, &op, &bench, &self.library)?;
-        Ok((op, figures))
-    }
-}
-
-static FIXTURE: OnceLock<Fixture> = OnceLock::new();
-
-// Size once for every test of this file, which takes several seconds
-fn fixture() -> &'static Fixture {
-    FIXTURE.get_or_init(|| {
-        let choices = run::load_choices(&root().join("designs/hfus_lna.toml")).unwrap();
-        let limits = Limits::load(&root().join(&choices.limits)).unwrap();
-        let library = Library::open(&root().join("tables"));
-        let points = limits.points();
-        eprintln!("findings: sizing the committed design");
-        let sized = {
-            let cx = run::context(&library, &choices, &points).unwrap();
-            run::search(&cx, &limits).unwrap()
-        };
-        eprintln!(
-            "findings: sized at {:.0} dB with {} misses",
-            sized.gain_db,
-            sized.evaluation.misses().len()
-        );
-        Fixture {
-            choices,
-            limits,
-            library,
-            points,
-            sized,
-        }
-    })
-}
+mod spice_runs;
+use spice_runs::{fixture, root, Fixture};
 
 // Input match at typical 27 C: IC1, Zin and S11 at the noise frequency, and the band's worst S11
 struct Match {
@@ -111,41 +53,7 @@ fn input_match(f: &Fixture, sizes: &Sizes) -> Match {
 
 // Scale P1's width until IC1 is the given factor of its sized value
 fn move_ic1(f: &Fixture, factor: f64) -> Match {
-    let base = &f.sized.sizes;
-    let point = f.point("typical", 27);
-    let (op, _) = f.solve(point, base).unwrap();
-    let ic1 = op.npn["Q1"].ic;
-    let ratio = |k: f64| -> f64 {
-        let mut sizes = base.clone();
-        sizes.p1.w = base.p1.w * k;
-        let (op, _) = f.solve(point, &sizes).unwrap();
-        op.npn["Q1"].ic / ic1
-    };
-
-    // Secant steps from the share of P1's current that reaches Q1
-    let mut k0 = 1.0;
-    let mut r0 = 1.0;
-    let mut k1 = 1.0 + (factor - 1.0) * ic1 / op.mos["P1"].id;
-    let mut r1 = ratio(k1);
-    for _ in 0..8 {
-        if (r1 - factor).abs() < 1e-5 {
-            break;
-        }
-        let k2 = k1 + (factor - r1) * (k1 - k0) / (r1 - r0);
-        (k0, r0) = (k1, r1);
-        k1 = k2;
-        r1 = ratio(k1);
-    }
-    assert!(
-        (r1 - factor).abs() < 1e-4,
-        "P1's width does not move IC1 by {factor}: {r1}"
-    );
-    eprintln!(
-        "findings:   P1's width times {k1:.5} moves IC1 by {:+.3} %",
-        (r1 - 1.0) * 100.0
-    );
-    let mut sizes = base.clone();
-    sizes.p1.w = base.p1.w * k1;
+    let sizes = spice_runs::move_ic1(f, f.point("typical", 27), factor, "findings");
     input_match(f, &sizes)
 }
 

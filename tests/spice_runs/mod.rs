@@ -1,10 +1,17 @@
-// ngspice runs and points shared by the tests that compare with it
+// ngspice runs, points and the sized committed design, shared by the tests that use them
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
 use limen_sizer::characterise::output::check_run;
 use limen_sizer::characterise::spiceinit;
+use limen_sizer::error::Error;
 use limen_sizer::limits::{Limits, Point};
+use limen_sizer::sizing::block::{Choices, Sizes};
+use limen_sizer::sizing::dc::{self, Operating};
+use limen_sizer::sizing::lookup::Library;
+use limen_sizer::sizing::predict::{self, Bench, Figures};
+use limen_sizer::sizing::run::{self, Sized};
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -22,6 +29,7 @@ pub fn typical() -> Point {
 }
 
 // A temporary folder holding the kit's start-up file, and PDK_ROOT
+#[allow(dead_code)]
 pub fn ngspice_folder() -> (tempfile::TempDir, PathBuf) {
     let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so no kit models");
     let folder = tempfile::tempdir().unwrap();
@@ -80,4 +88,104 @@ pub fn with_header(deck: &str, point: &Point, temp: i32, includes: &str) -> Stri
         header.push_str(&format!(".param {name}={value:e}\n"));
     }
     format!("{title}\n{header}{includes}{body}")
+}
+
+// The committed inputs and the design that the size command keeps
+#[allow(dead_code)]
+pub struct Fixture {
+    pub choices: Choices,
+    pub limits: Limits,
+    pub library: Library,
+    pub points: Vec<Point>,
+    pub sized: Sized,
+}
+
+#[allow(dead_code)]
+impl Fixture {
+    pub fn point(&self, corner: &str, temp: i32) -> &Point {
+        self.points
+            .iter()
+            .find(|p| p.corner.name == corner && p.temp == temp)
+            .unwrap_or_else(|| panic!("the limits file has no point {corner} {temp} C"))
+    }
+
+    // DC point and predicted figures of one design at one point
+    pub fn solve(&self, point: &Point, sizes: &Sizes) -> Result<(Operating, Figures), Error> {
+        let cx = run::context(&self.library, &self.choices, &self.points)?;
+        let op = dc::solve(&self.library, point, sizes, &cx.conditions)?;
+        let bench = Bench::from_point(point)?;
+        let figures = predict::figures(point, sizes, &op, &bench, &self.library)?;
+        Ok((op, figures))
+    }
+}
+
+static FIXTURE: OnceLock<Fixture> = OnceLock::new();
+
+// Size the committed design once for every test of a file, which takes several seconds
+#[allow(dead_code)]
+pub fn fixture() -> &'static Fixture {
+    FIXTURE.get_or_init(|| {
+        let choices = run::load_choices(&root().join("designs/hfus_lna.toml")).unwrap();
+        let limits = Limits::load(&root().join(&choices.limits)).unwrap();
+        let library = Library::open(&root().join("tables"));
+        let points = limits.points();
+        eprintln!("fixture: sizing the committed design");
+        let sized = {
+            let cx = run::context(&library, &choices, &points).unwrap();
+            run::search(&cx, &limits).unwrap()
+        };
+        eprintln!(
+            "fixture: sized at {:.0} dB with {} misses",
+            sized.gain_db,
+            sized.evaluation.misses().len()
+        );
+        Fixture {
+            choices,
+            limits,
+            library,
+            points,
+            sized,
+        }
+    })
+}
+
+// The sized design with P1's width scaled until the predicted IC1 at a point is the given
+// factor of its sized value
+#[allow(dead_code)]
+pub fn move_ic1(f: &Fixture, point: &Point, factor: f64, label: &str) -> Sizes {
+    let base = &f.sized.sizes;
+    let (op, _) = f.solve(point, base).unwrap();
+    let ic1 = op.npn["Q1"].ic;
+    let ratio = |k: f64| -> f64 {
+        let mut sizes = base.clone();
+        sizes.p1.w = base.p1.w * k;
+        let (op, _) = f.solve(point, &sizes).unwrap();
+        op.npn["Q1"].ic / ic1
+    };
+
+    // Secant steps from the share of P1's current that reaches Q1
+    let mut k0 = 1.0;
+    let mut r0 = 1.0;
+    let mut k1 = 1.0 + (factor - 1.0) * ic1 / op.mos["P1"].id;
+    let mut r1 = ratio(k1);
+    for _ in 0..8 {
+        if (r1 - factor).abs() < 1e-5 {
+            break;
+        }
+        let k2 = k1 + (factor - r1) * (k1 - k0) / (r1 - r0);
+        (k0, r0) = (k1, r1);
+        k1 = k2;
+        r1 = ratio(k1);
+    }
+    assert!(
+        (r1 - factor).abs() < 1e-4,
+        "P1's width does not move IC1 by {factor}: {r1}"
+    );
+    eprintln!(
+        "{label}:   P1's width times {k1:.5} moves IC1 by {:+.3} %",
+        (r1 - 1.0) * 100.0
+    );
+    let mut sizes = base.clone();
+    sizes.p1.w = base.p1.w * k1;
+    sizes
 }
