@@ -670,8 +670,10 @@ const DIODES: [Diode; 2] = [
 
 // Linear stand-in of a diode at its DC point
 //
-// The conductance is Re(Y) at f_hd, not the slope of a DC step, because self-heating raises the
-// DC slope by about a sixth and cannot follow an 80 MHz signal.
+// The conductance and capacitance are fitted to Y at f_hd, not to the slope of a DC step,
+// because the self-heating of npn13G2 moves the DC slope by about a sixth and still shows at
+// 80 MHz as some 0.8 pF of apparent capacitance. The stand-in holds the gain at f_hd, and
+// leaving that capacitance out moves the HD2 change by about 0.2 dB at typical 27 C.
 #[derive(Debug)]
 struct Linear {
     vbe: f64,
