@@ -121,7 +121,7 @@ impl Fixture {
 
 static FIXTURE: OnceLock<Fixture> = OnceLock::new();
 
-// Size the committed design once for every test of a file, which takes several seconds
+// Size the committed design once for every test of a file, because the search takes about a minute
 #[allow(dead_code)]
 pub fn fixture() -> &'static Fixture {
     FIXTURE.get_or_init(|| {
