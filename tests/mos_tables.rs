@@ -493,7 +493,7 @@ fn decks_drive_the_pmos_below_its_source() {
     assert!(n.contains("alter vd dc = $vds\ndc vg 0 3.3 0.005 vb 0 -2.4 -0.6\n"));
     assert!(p.contains("alter vd dc = -$vds\ndc vg 0 -3.3 -0.005 vb 0 2.4 0.6\n"));
     assert!(p.contains("x1 d g 0 b sg13_hv_pmos w=10u l=0.45u ng=1\n"));
-    assert!(p.contains("foreach vds 0.1 0.3 0.6 1.2 2 3.3\n"));
+    assert!(p.contains("foreach vds 0.1 0.2 0.3 0.4 0.5 0.6 0.8 1 1.2 1.6 2 2.6 3.3\n"));
     let lv = Mos::LV_NMOS.deck(&job(&Mos::LV_NMOS));
     assert!(lv.contains("x4 d g 0 b sg13_lv_nmos w=10u l=2u ng=1\n"));
     assert!(lv.contains("dc vg 0 1.2 0.005 vb 0 -1.2 -0.4\n"));

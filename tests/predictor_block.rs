@@ -341,15 +341,21 @@ struct Predicted {
 
 fn predict_at(point: &Point, sizes: &Sizes) -> Predicted {
     let f = fixture();
+
+    // Drop the emitter budgets of the layout, which the written netlist does not hold
+    let mut bare = sizes.clone();
+    bare.q1_emitter_ohm = 0.0;
+    bare.q2_emitter_ohm = 0.0;
+
     let cx = run::context(&f.library, &f.choices, &f.points).unwrap();
-    let op = dc::solve(&f.library, point, sizes, &cx.conditions).unwrap();
+    let op = dc::solve(&f.library, point, &bare, &cx.conditions).unwrap();
     let bench = Bench::from_point(point).unwrap();
-    let net = predict::network(point, sizes, &op, &bench, &f.library).unwrap();
-    let figures = predict::figures(point, sizes, &op, &bench, &f.library).unwrap();
+    let net = predict::network(point, &bare, &op, &bench, &f.library).unwrap();
+    let figures = predict::figures(point, &bare, &op, &bench, &f.library).unwrap();
     let zin = predict::input_impedance(&net, &bench, F_ZIN).unwrap();
     let (_, s11) = predict::gain_s11(&net, &bench, F_ZIN).unwrap();
     let hd2_without_diodes =
-        predict::hd2_without(&net, sizes, &op, &bench, &["D1 and D2"]).unwrap();
+        predict::hd2_without(&net, point, &bare, &op, &bench, &f.library, &["D1 and D2"]).unwrap();
     let (mut gain_min_bench_db, mut s11_max_bench_db) = (f64::INFINITY, f64::NEG_INFINITY);
     for k in 0..=BENCH_STEPS {
         let f = bench.f_low + (bench.f_high - bench.f_low) * k as f64 / BENCH_STEPS as f64;

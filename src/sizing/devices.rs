@@ -1,6 +1,6 @@
 // Device stamps for the predictor
 use crate::error::{Error, Result};
-use crate::sizing::lookup::{Drawn, Mos, MosKind, Npn};
+use crate::sizing::lookup::{Drawn, Mos, MosKind, Npn, SecondOrder};
 use crate::sizing::nodal::{Complex, Network, BOLTZMANN, CHARGE};
 
 // Internal nodes of one npn13G2 stamp
@@ -392,6 +392,33 @@ pub fn mos_a2(device: &Mos) -> f64 {
 }
 
 // 2f phasor of a2 v(t)^2 for a fundamental phasor v, where v(t) = Re(v e^jwt)
+// 2f drain current of a MOS from drain to source for the phasors of v(g, s), v(d, s) and
+// v(b, s) at f, with every square and cross term of its second derivatives
+pub fn mos_second_harmonic(
+    kind: MosKind,
+    k: &SecondOrder,
+    vgs: Complex,
+    vds: Complex,
+    vbs: Complex,
+) -> Complex {
+    let sign = if matches!(kind, MosKind::HvPmos | MosKind::LvPmos) {
+        -1.0
+    } else {
+        1.0
+    };
+    let (ug, ud, us) = (vgs.scale(sign), vds.scale(sign), vbs.scale(-sign));
+
+    // Take the 2f part of each product of two phasors
+    let product = |x: Complex, y: Complex, coefficient: f64| (x * y).scale(coefficient / 2.0);
+    let current = product(ug, ug, k.gg / 2.0)
+        + product(ud, ud, k.dd / 2.0)
+        + product(us, us, k.ss / 2.0)
+        + product(ug, ud, k.gd)
+        + product(ug, us, k.gs)
+        + product(ud, us, k.ds);
+    current.scale(sign)
+}
+
 pub fn second_harmonic(a2: f64, v: Complex) -> Complex {
     (v * v).scale(a2 / 2.0)
 }

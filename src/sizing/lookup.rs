@@ -244,6 +244,22 @@ impl Indexed {
     }
 }
 
+// Second derivatives of a MOS drain current in the tables' own variables (magnitudes of
+// VGS, VDS and VSB, as a pmos table holds them), for the second-order terms
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SecondOrder {
+    pub gg: f64,
+    pub dd: f64,
+    pub ss: f64,
+    pub gd: f64,
+    pub gs: f64,
+    pub ds: f64,
+}
+
+// Voltage steps of the derivatives across the tables' grid
+const SECOND_ORDER_STEP_VDS: f64 = 0.05;
+const SECOND_ORDER_STEP_VSB: f64 = 0.1;
+
 // Junction capacitances of one MOS per unit of drawn geometry at one bias, and the
 // coefficients of its gate and bulk resistances
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -554,6 +570,55 @@ impl Library {
             rbulk: drain.rbulk * n / device.w,
             rwell: drain.rwell * n / device.w,
             rjun: drain.rjun * device.l / device.w,
+        })
+    }
+
+    // Second derivatives of the drain current: along the curve for the gate terms, and
+    // across the grid at the device's VGS for the drain and bulk terms. PSP's gmb is the
+    // slope against VBS, so the current falls with VSB at the rate gmb.
+    pub fn mos_second_order(&self, point: &Point, device: &Mos) -> Result<SecondOrder> {
+        let (kind, w, l) = (device.kind, device.w, device.l);
+        let curve = self.mos_curve(point, kind, l, device.vds, device.vsb)?;
+        let (a, b) = neighbours(&curve, device.id / w);
+        let vgs_c = curve.column("vgs_v")?;
+        let along = |name: &str| -> Result<f64> {
+            let c = curve.column(name)?;
+            let step = b[vgs_c] - a[vgs_c];
+            Ok(if step > 0.0 { w * (b[c] - a[c]) / step } else { 0.0 })
+        };
+
+        // Step inside the grid on each side, one-sided at its edges
+        let table = self.table(kind.model(), &point.corner.mos, point.temp)?;
+        let extent = |axis: &str| -> Result<(f64, f64)> {
+            let k = table
+                .table
+                .axes
+                .iter()
+                .position(|a| a == axis)
+                .ok_or_else(|| Error::Lookup(format!("table '{}' has no axis {axis}", table.table.title)))?;
+            let values = &table.axes[k];
+            Ok((values[0], values[values.len() - 1]))
+        };
+        let (vds_low, vds_high) = extent("vds_v")?;
+        let (vsb_low, vsb_high) = extent("vsb_v")?;
+        let span = |x: f64, step: f64, low: f64, high: f64| ((x - step).max(low), (x + step).min(high));
+        let (d0, d1) = span(device.vds, SECOND_ORDER_STEP_VDS, vds_low, vds_high);
+        let (s0, s1) = span(device.vsb, SECOND_ORDER_STEP_VSB, vsb_low, vsb_high);
+        let at = |vds: f64, vsb: f64| self.mos_at_vgs(point, kind, w, l, vds, vsb, device.vgs);
+        let (drain_low, drain_high) = (at(d0, device.vsb)?, at(d1, device.vsb)?);
+        let (bulk_low, bulk_high) = if s1 > s0 {
+            (at(device.vds, s0)?, at(device.vds, s1)?)
+        } else {
+            (*device, *device)
+        };
+        let slope = |high: f64, low: f64, dx: f64| if dx > 0.0 { (high - low) / dx } else { 0.0 };
+        Ok(SecondOrder {
+            gg: along("gm_w_s_m")?,
+            gd: along("gds_w_s_m")?,
+            gs: -along("gmb_w_s_m")?,
+            dd: slope(drain_high.gds, drain_low.gds, d1 - d0),
+            ds: -slope(drain_high.gmb, drain_low.gmb, d1 - d0),
+            ss: -slope(bulk_high.gmb, bulk_low.gmb, s1 - s0),
         })
     }
 

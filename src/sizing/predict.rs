@@ -12,6 +12,9 @@ use crate::sizing::report;
 use crate::sizing::lookup::Library;
 use crate::sizing::nodal::{Complex, Network};
 
+// Swing below which a MOS is left linear in the HD2 terms
+const MOS_SWING_FLOOR_V: f64 = 1e-4;
+
 // Supply node tie, large against every conductance of the block
 const SUPPLY_TIE: f64 = 1.0e3;
 pub const SOURCE_TEMP_K: f64 = 290.0;
@@ -338,7 +341,7 @@ pub fn figures(
     let psrr_db = 20.0 * (signal.abs() / supply_gain.abs()).log10();
 
     // HD2 by the method of nonlinear currents
-    let (hd2_dbc, terms, swing) = second_harmonic(&net, sizes, op, bench, &[])?;
+    let (hd2_dbc, terms, swing) = second_harmonic(&net, point, sizes, op, bench, library, &[])?;
 
     Ok(Figures {
         gain_min_db: gain_min,
@@ -392,22 +395,28 @@ pub fn input_impedance(net: &Network, bench: &Bench, f: f64) -> Result<Complex> 
 }
 
 // HD2 in dBc with the named contributor groups left linear
+#[allow(clippy::too_many_arguments)]
 pub fn hd2_without(
     net: &Network,
+    point: &Point,
     sizes: &Sizes,
     op: &Operating,
     bench: &Bench,
+    library: &Library,
     linear: &[&str],
 ) -> Result<f64> {
-    Ok(second_harmonic(net, sizes, op, bench, linear)?.0)
+    Ok(second_harmonic(net, point, sizes, op, bench, library, linear)?.0)
 }
 
 // HD2 at OUT for the bench's swing, with the term of each contributor
+#[allow(clippy::too_many_arguments)]
 fn second_harmonic(
     net: &Network,
+    point: &Point,
     sizes: &Sizes,
     op: &Operating,
     bench: &Bench,
+    library: &Library,
     linear: &[&str],
 ) -> Result<(f64, BTreeMap<String, Term>, BTreeMap<String, f64>)> {
     let f = bench.f_hd;
@@ -465,14 +474,40 @@ fn second_harmonic(
     }
     npn_terms("D1", "D1 and D2", Some("D1 and D2"))?;
     npn_terms("D2", "D1 and D2", Some("D1 and D2"))?;
-    let m4 = &op.mos["M4"];
-    let vgs4 = v("Y", "ZP")?;
-    add(
-        "M4",
-        "VDD".into(),
-        "ZP".into(),
-        devices::second_harmonic(devices::mos_a2(m4), vgs4),
-    );
+
+    // Every MOS with its gate, drain and bulk terms on its intrinsic nodes
+    for (name, device) in &op.mos {
+        let pins = report::connections(sizes, name).ok_or_else(|| {
+            Error::Invalid(format!("the block's structure has no device {name}"))
+        })?;
+        let pin = |which: &str| -> Result<String> {
+            pins.iter()
+                .find(|(p, _)| *p == which)
+                .map(|(_, net)| predictor_node(net))
+                .ok_or_else(|| Error::Invalid(format!("{name} has no pin {which}")))
+        };
+        let (d, s) = (pin("d")?, pin("s")?);
+        let inner = devices::MosNodes::of(name);
+        let gate = if net.has_node(&inner.gate) { inner.gate } else { pin("g")? };
+        let bulk = if net.has_node(&inner.bulk) {
+            inner.bulk
+        } else if net.has_node(&inner.well) {
+            inner.well
+        } else {
+            pin("b")?
+        };
+        let (vgs, vds, vbs) = (v(&gate, &s)?, v(&d, &s)?, v(&bulk, &s)?);
+        if vgs.abs().max(vds.abs()).max(vbs.abs()) < MOS_SWING_FLOOR_V {
+            continue;
+        }
+        let k = library.mos_second_order(point, device)?;
+        add(
+            name,
+            d,
+            s,
+            devices::mos_second_harmonic(device.kind, &k, vgs, vds, vbs),
+        );
+    }
 
     let mut total = Complex::ZERO;
     let mut outputs = BTreeMap::new();
