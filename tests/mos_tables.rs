@@ -534,7 +534,7 @@ fn synthetic_sweep(mos: &Mos) -> String {
     let sign = if mos.pmos { -1.0 } else { 1.0 };
     let vectors = [
         "ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cdd", "cjd", "vth",
-        "vdss", "sid", "sfl",
+        "vdss", "sid", "sfl", "cdg", "cdb", "csg", "csd", "csb",
     ];
     let mut text = String::from("v-sweep");
     for name in vectors {
@@ -545,10 +545,11 @@ fn synthetic_sweep(mos: &Mos) -> String {
         for step in 0..7 {
             let vgs = 0.05 * step as f64;
             let mut row = vec![sign * vgs, synthetic_current(vgs, vsb)];
-            // gm, gmb, gds, cgg, cgs, cgd, cgsol, cgdol, cdd, cjd, vth, vdss, sid, sfl
+            // gm, gmb, gds, cgg, cgs, cgd, cgsol, cgdol, cdd, cjd, vth, vdss, sid, sfl,
+            // cdg, cdb, csg, csd, csb
             let linear = [
                 1e-4, 2e-5, 1e-6, 1e-14, 6e-15, -1e-16, 2e-15, 2e-15, 1e-16, 2e-15, 0.4, 0.1,
-                1e-23, 8e-16,
+                1e-23, 8e-16, 3e-15, 5e-16, 4e-15, 2e-16, 1e-15,
             ];
             row.extend(linear.iter().map(|v| v * (1.0 + vgs)));
             row.push(-sign * vsb);

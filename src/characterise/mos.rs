@@ -45,7 +45,7 @@ pub const NOISE_HZ: f64 = 80e6;
 
 pub const AXES: [&str; 3] = ["l_um", "vds_v", "vsb_v"];
 pub const CURVE: &str = "id_w_a_m";
-pub const COLUMNS: [&str; 17] = [
+pub const COLUMNS: [&str; 23] = [
     "l_um",
     "vds_v",
     "vsb_v",
@@ -63,12 +63,18 @@ pub const COLUMNS: [&str; 17] = [
     "vth_v",
     "vdsat_v",
     "sid_w_a2_hz_m",
+    "cdd_w_f_m",
+    "cdg_w_f_m",
+    "cdbi_w_f_m",
+    "csg_w_f_m",
+    "csd_w_f_m",
+    "csb_w_f_m",
 ];
 
 // PSP operating-point values saved at every sweep point
-const VECTORS: [&str; 15] = [
+const VECTORS: [&str; 20] = [
     "ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cdd", "cjd", "vth", "vdss",
-    "sid", "sfl",
+    "sid", "sfl", "cdg", "cdb", "csg", "csd", "csb",
 ];
 
 // Agreement of a swept voltage with its grid value
@@ -498,6 +504,11 @@ impl Curve {
     //   cdb_w  cdd + cjd - cgd, so that cgd_w + cdb_w is the drain's capacitance with
     //          gate, source and bulk at AC ground. It is negative in the linear region,
     //          where the intrinsic cdd is smaller than cgd.
+    //   cdd_w  cdd + cgdol, the drain's own capacitance without its junction
+    //   cdg_w  cdg + cgdol, and cdbi_w PSP's intrinsic cdb
+    //   csg_w  csg + cgsol, with csd_w and csb_w, the source row of the matrix
+    // The gate and source rows differ in saturation (csg is near 2/3 of cgs), so the
+    // predictor stamps the whole matrix rather than one capacitor for each pair.
     // The kit's gate and bulk resistances are left out of every capacitance.
     // sid_w is the channel's drain noise current at NOISE_HZ: PSP's white density sid
     // plus its flicker density at 1 Hz, sfl, divided by NOISE_HZ to the flicker exponent
@@ -526,6 +537,12 @@ impl Curve {
             ("vth_v", value("vth")),
             ("vdsat_v", value("vdss")),
             ("sid_w_a2_hz_m", noise / width_m),
+            ("cdd_w_f_m", (value("cdd") + value("cgdol")) / width_m),
+            ("cdg_w_f_m", (value("cdg") + value("cgdol")) / width_m),
+            ("cdbi_w_f_m", value("cdb") / width_m),
+            ("csg_w_f_m", (value("csg") + value("cgsol")) / width_m),
+            ("csd_w_f_m", value("csd") / width_m),
+            ("csb_w_f_m", value("csb") / width_m),
         ]
     }
 }

@@ -259,10 +259,19 @@ pub fn mos(
     net.transconductance(d, s, g, s, Complex::real(device.gm));
     net.transconductance(d, s, b, s, Complex::real(device.gmb));
     net.conductance(d, s, device.gds);
-    net.capacitor(g, s, device.cgs);
-    net.capacitor(g, d, device.cgd);
-    net.capacitor(g, b, cgb);
-    net.capacitor(d, b, device.cdb);
+    // Stamp each row of the capacitance matrix against the source, its current returning
+    // through the bulk, so that charge is conserved while csg and cdg differ from cgs and
+    // cgd
+    let rows = [
+        (g, [device.cgg, -device.cgd, -cgb]),
+        (d, [-device.cdg, device.cdd, -device.cdbi]),
+        (s, [-device.csg, -device.csd, -device.csb]),
+    ];
+    for (node, row) in rows {
+        for (control, c) in [g, d, b].into_iter().zip(row) {
+            net.transcapacitance(node, b, control, s, c);
+        }
+    }
     net.noise(name, d, s, device.sid);
     Ok(())
 }
@@ -688,6 +697,12 @@ mod tests {
             cgs: 12e-15,
             cgd: 3e-15,
             cdb: 4e-15,
+            cdd: 7e-15,
+            cdg: 3e-15,
+            cdbi: 4e-15,
+            csg: 12e-15,
+            csd: 0.0,
+            csb: 0.0,
             vth: 0.6,
             vdsat: 0.2,
             sid: 4e-23,

@@ -122,6 +122,14 @@ enum Element {
         cn: usize,
         gm: Complex,
     },
+    // Current j 2 pi f c (v(cp) - v(cn)) flows from node `from` into node `to`
+    Transcapacitance {
+        from: usize,
+        to: usize,
+        cp: usize,
+        cn: usize,
+        c: f64,
+    },
 }
 
 // Uncorrelated white current noise between two nodes, charged to one device
@@ -229,6 +237,18 @@ impl Network {
         });
     }
 
+    // Current j 2 pi f c (v(cp) - v(cn)) from node `from` through the element into node `to`
+    pub fn transcapacitance(&mut self, from: &str, to: &str, cp: &str, cn: &str, c: f64) {
+        let (from, to, cp, cn) = (self.node(from), self.node(to), self.node(cp), self.node(cn));
+        self.elements.push(Element::Transcapacitance {
+            from,
+            to,
+            cp,
+            cn,
+            c,
+        });
+    }
+
     pub fn noise(&mut self, device: &str, a: &str, b: &str, psd: f64) {
         let (a, b) = (self.node(a), self.node(b));
         self.noise.push(NoiseSource {
@@ -269,6 +289,19 @@ impl Network {
                     cn,
                     gm,
                 } => {
+                    add(from, cp, gm);
+                    add(from, cn, -gm);
+                    add(to, cp, -gm);
+                    add(to, cn, gm);
+                }
+                Element::Transcapacitance {
+                    from,
+                    to,
+                    cp,
+                    cn,
+                    c,
+                } => {
+                    let gm = Complex::new(0.0, w * c);
                     add(from, cp, gm);
                     add(from, cn, -gm);
                     add(to, cp, -gm);
