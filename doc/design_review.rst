@@ -11,8 +11,11 @@ The design review of the first plan worked from the plan and the
 requirements by reading and calculation, before anything was built, and a
 second review of the plan added three cases later. The review of the
 second revision added rows 20 to 25, and a review of the first cells added
-rows 26 and 27. This table keeps every finding with the test or run that
-must cover it.
+rows 26 and 27. The review of the sized block added rows 28 to 33. It ran
+the design as the sizer left it in an ngspice deck of its own, with kit
+devices in the signal path and the seven bias lines as ideal sources, and
+worked out the other figures from the sized values and the device tables. This table keeps every
+finding with the test or run that must cover it.
 
 The project today holds the crate with its SPICE writer and the first two
 cells, main_stage (Q1, Q1C, M1C) and aux_stage (the Q2 and Q2C arrays with
@@ -415,3 +418,140 @@ ideal bias sources, so their figures hold for that stand-in only.
      - ``tests/design.rs``, ``tests/routing_current.rs``,
        ``tests/routing_geometry.rs`` and ``tests/routing_labels.rs``, each
        failing on the slip it was written for.
+   * - 28
+     - Review of the sized block. Predicted S11 is optimistic, and the sizer
+       follows it the wrong way
+     - At the typical corner and 27 C the sized design's S11 is -12.90 dB
+       predicted and -9.47 dB in ngspice, and Zin at 80 MHz is
+       41.5 + 15.4j ohm predicted against 29.7 + 15.9j ohm. ngspice misses
+       -12 dB at every point (-8.4 to -10.4 dB). Raising IC1 from 0.66 to
+       1.96 mA makes S11 worse in ngspice (-13.0 to -9.4 dB), although the
+       predictor has it improve.
+     - Blocks s11 and supply_current
+     - The small-signal model around Y and Q1's input is mended. The real
+       and imaginary parts of Zin and the bandwidth, which is predicted 60
+       to 79 MHz low, are held to ngspice.
+     - In part. tests/predictor_block.rs compares the predictor with
+       ngspice on the block as ``limen-sizer write`` writes it, at the
+       typical corner and 27 C, the slow corner and -20 C and the fast
+       corner and 85 C. The predictor leaves out the layout's emitter
+       budgets there, because the written netlist does not hold them.
+       ``zin_at_typical_27_c``, ``zin_at_slow_minus_20_c`` and
+       ``zin_at_fast_85_c`` hold both parts of Zin at 80 MHz, and
+       ``s11_at_slow_minus_20_c`` and ``s11_at_fast_85_c`` hold the worst
+       S11 over the band. ``s11_at_typical_27_c`` is a listed miss, and so
+       are ``bandwidth_at_typical_27_c``, ``bandwidth_at_slow_minus_20_c``
+       and ``bandwidth_at_fast_85_c``. The sign test moves IC1 by 0.8 and
+       1.2 times and holds the direction of S11's move to ngspice's.
+       ``s11_moves_with_ic1_as_in_ngspice_at_typical_27_c`` and
+       ``s11_moves_with_ic1_as_in_ngspice_at_fast_85_c`` pass, and
+       ``s11_moves_with_ic1_as_in_ngspice_at_slow_minus_20_c`` is a listed
+       miss. ``limen-sizer check predict`` holds S11 to the schematic at
+       all nine points (row 10). The committed design still runs IC1 at
+       1.96 mA, and bringing it back comes with the re-sizing of row 29.
+   * - 29
+     - Review of the sized block. The capacitance at Y bounds S11
+     - At the typical corner and 27 C, C_Y is 2.17 pF (P1 1.32 pF, M4
+       0.73 pF at a gm/ID of 20 and 1362 um, M1C 0.13 pF). Zin is close to
+       (1/gm1,eff)(1 + j 2 pi f C_Y RF), and a Q of 0.69 at 100 MHz holds
+       S11 near -10 dB whatever IC1 is.
+     - Blocks the s11 row
+     - The sizer holds a budget for C_Y and sizes P1 and M4 against it, so
+       that IC1 can return close to its law.
+     - Comes later with the re-sizing. The C_Y budget, sizing.json's C_Y by
+       device and their comparison with ngspice's operating-point
+       capacitances are not built yet. Today the predictor's Zin at 80 MHz,
+       which C_Y sets, is held to ngspice at three points by the Zin tests
+       of row 28, and ``s11_at_slow_minus_20_c`` (tests/predictor_block.rs)
+       holds the worst S11 over the band at the slow corner and -20 C.
+   * - 30
+     - Review of the sized block. Predicted HD2 is 6.5 to 10.4 dB
+       pessimistic, and the terms that oppose the rest are not seen
+     - At the slow corner and -20 C, HD2 is -44.4 dBc predicted and
+       -51.4 dBc in ngspice. With D1 and D2 made linear, ngspice's HD2 gets
+       worse (-56.7 to -53.5 dBc at the typical corner and 27 C), so the
+       diodes oppose the rest, but the predictor adds their term nearly in
+       phase. M4's term comes from VGS alone and leaves out its body swing
+       (about 68 mV at a VSB near 1.8 V).
+     - Misleads the HD2 study
+     - The predictor takes the second-order terms of every MOS in VGS, VBS
+       and VDS with their cross terms, and those of the diodes, each with
+       its phase.
+     - In part. The predictor now takes these terms on each device's
+       intrinsic nodes. In tests/predictor_block.rs,
+       ``hd2_at_typical_27_c``, ``hd2_at_slow_minus_20_c`` and
+       ``hd2_at_fast_85_c`` compare the predicted HD2 with the hd2 bench on
+       the written block, and all three are listed misses. The tests
+       ``hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_typical_27_c``,
+       ``..._at_slow_minus_20_c`` and ``..._at_fast_85_c`` leave D1 and D2
+       linear in both, with a stand-in fitted at their DC point in ngspice,
+       and compare the change of HD2 and its sign. The one at the slow
+       corner and -20 C passes, and those at the typical corner and 27 C
+       and the fast corner and 85 C are listed misses. A single npn13G2 is
+       held to ngspice by ``degenerated_npn_second_harmonic``
+       (tests/predictor_hand.rs), and
+       ``degenerated_npn_second_harmonic_at_high_density`` is a listed miss.
+       ``limen-sizer check predict`` prints HD2 beside the schematic's at
+       all nine points without judging it.
+   * - 31
+     - Review of the sized block. PZ's bulk differs between the DC model
+       and the predictor
+     - The DC model solved PZ at a VSB of zero, and the predictor put its
+       bulk on VDD. With the bulk on VDD, ngspice gives PZ 23 to 25 % less
+       current, Z 0.15 to 0.21 V lower, M2C at its VDSAT and an HD2 of
+       -33.5 to -39.3 dBc.
+     - Blocks the hd2 row and headroom rule 8
+     - Each device's bulk is given once and read by the DC model, the
+       predictor and the netlist writer. For PZ and its reference MPZR this
+       is the ``pz_bulk`` choice of the design file, and the committed
+       design ties both bulks to VDD.
+     - tests/pz_bulk.rs. ``committed_design_ties_pz_bulk_to_vdd`` reads the
+       choice. ``dc_model_body_bias_is_the_bulk_to_source_voltage`` holds
+       the DC model's VSB of PZ and MPZR to their bulk and source voltages
+       at all nine points for either choice, and
+       ``writer_puts_pz_bulk_on_the_chosen_net`` finds the bulk on the
+       chosen net in the written netlist.
+       ``pz_current_agrees_with_ngspice_with_its_bulk_on_vdd`` and
+       ``pz_current_agrees_with_ngspice_with_its_bulk_on_its_source`` hold
+       the DC model's PZ current to ngspice's op bench of the written block
+       within 3 %, at the typical corner and 27 C only. The predictor takes
+       PZ's nodes from the block structure that the writer emits.
+       ``predictor_stamps_every_device_that_the_writer_emits``
+       (tests/size_findings.rs) holds that it stamps every written device,
+       but it compares the nodes of the resistors alone.
+   * - 32
+     - Review of the sized block. The filter capacitors alone exceed the
+       area row
+     - Sizing each gate-line filter at 25 times the gate-drain capacitance
+       it holds draws 40,584 um2 of cmim (16.5 pF on M2C's line, 13.4 pF on
+       PZ's and 12.0 pF on P1's), where the whole block has 40,000 um2.
+     - Blocks the area row and the layout
+     - The filters are sized by noise share and area, about 3000 um2 and
+       about 0.02 of noise factor each, and the sizer predicts the block's
+       area.
+     - Not built yet. Comes later with the re-sizing. The sizer still sizes
+       the filters from the gate-drain capacitance and leaves the area to
+       the whole-block layout. The comparison of the sizer's area with the
+       layout's bounding box comes with that layout, and the noise share of
+       each bias line with the listing of each device's noise (row 3).
+   * - 33
+     - Review of the sized block. N4 follows temperature, and M2C's gate
+       drifts
+     - N4 is sized PTAT (0.66 to 1.10 mA), so IM4 spans 0.72 to 1.22 mA.
+       VG2, taken from three diodes, sits from 0.52 V (fast corner, 85 C) to
+       0.78 V (slow corner, -20 C) above Z, and M2C misses its 0.1 V margin
+       at eight points.
+     - Erodes hd2 and headroom
+     - N4 comes from a flat reference, as the plan asks. VG2 and VB2 come
+       from a replica of Z, and the npn13G2 tables reach down to a VCE of
+       0.4 V.
+     - Comes later with the re-sizing. N4 is still mirrored from the nmos
+       line that the PTAT core feeds, VG2 and VB2 still come from diode
+       stacks, and no test holds the sizer's IM4 over the nine points yet.
+       ``m2c_stack_margin_is_predicted_at_all_nine_points``
+       (tests/size_findings.rs) holds the sizer's M2C margin at the bottom
+       of the swing at all nine points, which the committed design still
+       misses (row 20). The npn13G2 tables still end at a VCE of 0.6 V, and
+       ``lookups_past_the_tables_fail`` (tests/size_findings.rs) holds that
+       a lookup below that is refused. The headroom check is not built yet.
+       Pending row limen:check:headroom.
