@@ -14,8 +14,9 @@ second revision added rows 20 to 25, and a review of the first cells added
 rows 26 and 27. The review of the sized block added rows 28 to 33. It ran
 the design as the sizer left it in an ngspice deck of its own, with kit
 devices in the signal path and the seven bias lines as ideal sources, and
-worked out the other figures from the sized values and the device tables. This table keeps every
-finding with the test or run that must cover it.
+worked out the other figures from the sized values and the device
+tables. This table keeps every finding with the test or run that must
+cover it.
 
 The project today holds the crate with its SPICE writer and the first two
 cells, main_stage (Q1, Q1C, M1C) and aux_stage (the Q2 and Q2C arrays with
@@ -437,18 +438,22 @@ ideal bias sources, so their figures hold for that stand-in only.
        corner and 85 C. The predictor leaves out the layout's emitter
        budgets there, because the written netlist does not hold them.
        ``zin_at_typical_27_c``, ``zin_at_slow_minus_20_c`` and
-       ``zin_at_fast_85_c`` hold both parts of Zin at 80 MHz, and
-       ``s11_at_slow_minus_20_c`` and ``s11_at_fast_85_c`` hold the worst
-       S11 over the band. ``s11_at_typical_27_c`` is a listed miss, and so
-       are ``bandwidth_at_typical_27_c``, ``bandwidth_at_slow_minus_20_c``
-       and ``bandwidth_at_fast_85_c``. The sign test moves IC1 by 0.8 and
-       1.2 times and holds the direction of S11's move to ngspice's.
+       ``zin_at_fast_85_c`` hold both parts of Zin at 80 MHz.
+       ``s11_at_typical_27_c``, ``s11_at_slow_minus_20_c`` and
+       ``s11_at_fast_85_c`` compare the worst S11 over the band. The first
+       is a listed miss, and the other two miss their tolerance on the
+       committed design as well (``cargo test`` of 2026-12-22) but are not
+       listed yet. ``bandwidth_at_typical_27_c``,
+       ``bandwidth_at_slow_minus_20_c`` and ``bandwidth_at_fast_85_c`` are
+       listed misses. The sign test moves IC1 by 0.8 and 1.2 times and
+       holds the direction of S11's move to ngspice's.
        ``s11_moves_with_ic1_as_in_ngspice_at_typical_27_c`` and
        ``s11_moves_with_ic1_as_in_ngspice_at_fast_85_c`` pass, and
        ``s11_moves_with_ic1_as_in_ngspice_at_slow_minus_20_c`` is a listed
-       miss. ``limen-sizer check predict`` holds S11 to the schematic at
-       all nine points (row 10). The committed design still runs IC1 at
-       1.96 mA, and bringing it back comes with the re-sizing of row 29.
+       miss. ``limen-sizer check predict`` compares S11 with the schematic
+       at all nine points in CI (row 10). The committed design still runs
+       IC1 at 1.96 mA, and bringing it back comes with the re-sizing of
+       row 29.
    * - 29
      - Review of the sized block. The capacitance at Y bounds S11
      - At the typical corner and 27 C, C_Y is 2.17 pF (P1 1.32 pF, M4
@@ -463,7 +468,8 @@ ideal bias sources, so their figures hold for that stand-in only.
        capacitances are not built yet. Today the predictor's Zin at 80 MHz,
        which C_Y sets, is held to ngspice at three points by the Zin tests
        of row 28, and ``s11_at_slow_minus_20_c`` (tests/predictor_block.rs)
-       holds the worst S11 over the band at the slow corner and -20 C.
+       compares the worst S11 over the band at the slow corner and -20 C,
+       where it misses today (row 28).
    * - 30
      - Review of the sized block. Predicted HD2 is 6.5 to 10.4 dB
        pessimistic, and the terms that oppose the rest are not seen
@@ -483,9 +489,10 @@ ideal bias sources, so their figures hold for that stand-in only.
        ``hd2_at_fast_85_c`` compare the predicted HD2 with the hd2 bench on
        the written block, and all three are listed misses. The tests
        ``hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_typical_27_c``,
-       ``..._at_slow_minus_20_c`` and ``..._at_fast_85_c`` leave D1 and D2
-       linear in both, with a stand-in fitted at their DC point in ngspice,
-       and compare the change of HD2 and its sign. The one at the slow
+       ``hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_slow_minus_20_c``
+       and ``hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_fast_85_c``
+       leave D1 and D2 linear in both, with a stand-in fitted at their DC
+       point in ngspice, and compare the change of HD2 and its sign. The one at the slow
        corner and -20 C passes, and those at the typical corner and 27 C
        and the fast corner and 85 C are listed misses. A single npn13G2 is
        held to ngspice by ``degenerated_npn_second_harmonic``
@@ -505,10 +512,11 @@ ideal bias sources, so their figures hold for that stand-in only.
        predictor and the netlist writer. For PZ and its reference MPZR this
        is the ``pz_bulk`` choice of the design file, and the committed
        design ties both bulks to VDD.
-     - tests/pz_bulk.rs. ``committed_design_ties_pz_bulk_to_vdd`` reads the
-       choice. ``dc_model_body_bias_is_the_bulk_to_source_voltage`` holds
-       the DC model's VSB of PZ and MPZR to their bulk and source voltages
-       at all nine points for either choice, and
+     - Covered by tests/pz_bulk.rs. ``committed_design_ties_pz_bulk_to_vdd``
+       reads the choice.
+       ``dc_model_body_bias_is_the_bulk_to_source_voltage`` holds the DC
+       model's VSB of PZ and MPZR to their bulk and source voltages at all
+       nine points for either choice, and
        ``writer_puts_pz_bulk_on_the_chosen_net`` finds the bulk on the
        chosen net in the written netlist.
        ``pz_current_agrees_with_ngspice_with_its_bulk_on_vdd`` and
