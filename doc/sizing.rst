@@ -140,18 +140,55 @@ write`` writes the netlist, and it stamps every written device but the
 start-up branch, which is off once the core runs
 (``predictor_stamps_every_device_that_the_writer_emits``,
 tests/size_findings.rs). The network holds a hybrid-pi for every npn13G2 with its resistances,
-capacitances and shot noise, gm, gmb, gds, the capacitances and the drain
-noise for every MOS, the thermal noise of every resistor at the point's
-temperature, the bench's source (50 ohm at 290 K behind 10 nF) and load
-(10 kOhm and 1 pF), and the supply tied by 1 kS. It gives the gain from the
-EMF and S11 over 30 to 100 MHz at 15 points, the upper -3 dB frequency
-against the gain at the band centre, the noise figure at 80 MHz with each
-device's share of the noise factor, and PSRR at 1 MHz. HD2 at 80 MHz for
-200 mVpp at OUT comes from the method of nonlinear currents: the
-fundamental sets each device's controlling voltage, each second-order
-current is injected at 160 MHz, and the terms are summed as phasors, so that
-M4's sign against Q2's is kept. sizing.json lists the terms of Q2, M4, D1
-and D2, Q1 and the input node.
+capacitances and shot noise, a drawn stamp for every MOS (below), the
+thermal noise of every resistor at the point's temperature, the bench's
+source (50 ohm at 290 K behind 10 nF) and load (10 kOhm and 1 pF), and the
+supply tied by 1 kS. It gives the gain from the EMF and S11 over 30 to
+100 MHz at 15 points, the upper -3 dB frequency against the gain at the band
+centre, the noise figure at 80 MHz with each device's share of the noise
+factor, and PSRR at 1 MHz. HD2 at 80 MHz for 200 mVpp at OUT comes from the
+method of nonlinear currents: the fundamental sets each device's
+controlling voltages, each second-order current is injected at 160 MHz, and
+the terms are summed as phasors, so that M4's sign against Q2's is kept.
+sizing.json lists the terms of Q1 and Q2 with the input node, D1 and D2,
+and every MOS that carries signal.
+
+The MOS tables are characterised on one finger of 10 um, and the drawn
+devices of the block are not. Each MOS is therefore stamped as drawn:
+
+* The intrinsic device holds gm, gmb, gds, the drain noise and PSP's
+  capacitance matrix by rows (gate, drain and source, each against the
+  source and returning through the bulk), because csg and cdg differ from
+  cgs and cgd in saturation. The follower M4 shows this at its source.
+* The drain and source junctions are taken from the parasitics tables (per
+  drawn area, perimeter and gate width against reverse bias) at the
+  diffusions that the kit's subcircuit draws for ng fingers, and the
+  one-finger junction is taken out of the table's drain row. With many
+  fingers a drain junction is about half of the one-finger value per width.
+* The gate resistance and the bulk, well and junction resistances of the
+  kit's model cards sit between the terminals and the intrinsic nodes, each
+  with its thermal noise. The well resistance lifts the bulk under the drain
+  junction, so gmb turns P1's drain junction into a drain-to-source
+  capacitance of about 0.7 pF. The gate resistance of M1C's two fingers of
+  104 um is about 220 ohm.
+* The hv nmos cards hold the outer fringe capacitance per device rather than
+  per width, so the tables' fringe is replaced by the drawn one (0.16 pF less
+  on each side of M4's gate).
+
+The second-order drain current of every MOS takes all six second
+derivatives in VGS, VDS and VBS: along the table's curve for the gate terms,
+and across the grid at the device's VGS for the drain and bulk terms. The hv
+tables carry 13 VDS points (0.1 to 3.3 V) so that gds and its slope near
+saturation are read between close points. The self-heating of the npn13G2,
+whose thermal pole lies near 30 MHz in the kit's models, is not in the
+predictor. It moves a diode-connected npn13G2's admittance at 80 MHz and
+Zin's reactance by about 0.4 ohm in ngspice.
+
+The sizer's predictions count the emitter-path budgets of Q1 and each Q2
+unit, which the layout must meet and the schematic does not hold. The
+whole-block tests (tests/predictor_block.rs) hold the predictor to ngspice on
+the written netlist without these budgets, at typical 27 C, slow -20 C and
+fast 85 C.
 
 Headroom rules
 --------------
@@ -201,7 +238,7 @@ Figures of the committed design
 -------------------------------
 
 ``make size`` on 2026-12-22 (the commit that carries this guide) kept the
-18 dB design, with 13 misses at the nine points.
+18 dB design, with 15 misses at the nine points.
 
 .. list-table:: Predicted rows
    :header-rows: 1
@@ -211,57 +248,198 @@ Figures of the committed design
      - Worst point
      - Limit
    * - Gain from the EMF
-     - 18.4 dB
-     - 18.06 dB, fast 85 C
+     - 18.80 dB
+     - 18.45 dB, fast 85 C
      - at least 14 dB
    * - Upper -3 dB frequency
-     - 281 MHz
-     - 245 MHz, slow -20 C
+     - 304 MHz
+     - 269 MHz, slow -20 C
      - at least 200 MHz
    * - S11
-     - -12.9 dB
-     - -12.09 dB, slow -20 C
+     - -13.03 dB
+     - -11.87 dB, slow 85 C (miss at the three slow points)
      - at most -12 dB
    * - Noise figure at 80 MHz
-     - 2.30 dB
-     - 2.75 dB, slow 85 C
+     - 2.47 dB
+     - 2.94 dB, slow 85 C
      - at most 3.5 dB
    * - HD2 at 80 MHz
-     - -46.7 dBc
-     - -44.4 dBc, slow -20 C (miss)
+     - -51.8 dBc
+     - -47.1 dBc, slow -20 C
      - at most -45 dBc
    * - Supply current
-     - 8.60 mA
-     - 11.32 mA, fast 85 C (miss, and 10.33 mA at typical 85 C)
+     - 8.42 mA
+     - 11.09 mA, fast 85 C (miss, and 10.10 mA at typical 85 C)
      - at most 10 mA
    * - Largest VCE
      - 0.89 V
      - 0.98 V, fast -20 C
      - at most 1.5 V
    * - PSRR at 1 MHz
-     - 39.5 dB
-     - 38.0 dB, slow 85 C
+     - 39.6 dB
+     - 39.0 dB, slow 85 C
      - above 30 dB
 
-S11 sets the main current. The input impedance is 41.5 + 15.4j ohm at
-80 MHz at the typical point, and its reactance, from the capacitance at Y,
-holds S11 near -13 dB, so P1's search raises IC1 to 1.96 mA (3.08 mA in P1)
-to keep the slow corner at -20 C inside the row. That current also raises
-IC2 through the emitter ratio, which helps HD2 and costs the supply-current
-row at 85 C. The headroom misses are M2C's margin at the bottom of the swing
-at eight points (down to 0.056 V against 0.1 V at slow 27 C), P1's VDSAT
-of 0.2013 V at fast 85 C, and the four Q2C units at 0.576 V of VCE at slow
-85 C, below the tables. These rows stay on signoff/pending.
+S11 sets the main current. P1's search raises IC1 to 1.87 mA at the typical
+point (2.99 mA in P1) to bring the slow corner close to the row, and the
+predicted S11 there still misses by 0.12 to 0.13 dB, because the sizer
+counts the emitter budgets that the layout must meet. IC1 also raises IC2
+through the emitter ratio, which costs the supply-current row at 85 C. The
+headroom misses are M2C's margin at the bottom of the swing at eight points
+(down to 0.052 V against 0.1 V at slow 27 C), P1's VDSAT of 0.2013 V at fast
+85 C, and the four Q2C units below the tables' 0.6 V of VCE at slow 85 C.
+These rows stay on signoff/pending.
 
 The whole schematic that ``limen-sizer write`` makes from these sizes, with
 the real bias, was measured by ``signoff run`` on 2026-12-22 at the nine
-points. ``limen-sizer check predict`` found the predicted gain within
-0.21 dB, S11 within 0.72 dB and the noise figure within 0.22 dB of it at
-every point, the supply current within 0.10 mA and the largest VCE within
-25 mV. The predicted bandwidth lies 42 to 56 MHz below the schematic's, and
-the predicted HD2 2.7 to 7.0 dB above it, so the HD2 miss at slow -20 C is
-the predictor's: the schematic gives -48.34 dBc at worst, at fast -20 C.
-The supply-current miss at 85 C is real (11.37 mA at fast 85 C).
+points. It meets every row but the supply current (10.15 mA at typical
+85 C and 11.14 mA at fast 85 C): S11 is -12.25 dB at worst (slow 85 C) and
+HD2 -47.42 dBc at worst (fast -20 C). ``limen-sizer check predict`` compared
+the predictions with those figures, and the table gives each error as the
+schematic's figure less the predicted one.
+
+.. list-table:: Prediction errors against the schematic (check predict after signoff run, 2026-12-22)
+   :header-rows: 1
+
+   * - Row
+     - typical -20 C
+     - typical 27 C
+     - typical 85 C
+     - slow -20 C
+     - slow 27 C
+     - slow 85 C
+     - fast -20 C
+     - fast 27 C
+     - fast 85 C
+   * - Gain (dB)
+     - +0.101
+     - +0.125
+     - +0.109
+     - +0.090
+     - +0.124
+     - +0.124
+     - +0.125
+     - +0.112
+     - +0.092
+   * - Bandwidth (MHz)
+     - +6.6
+     - +5.2
+     - +7.2
+     - +6.9
+     - +4.5
+     - +5.9
+     - +4.0
+     - +6.9
+     - +8.4
+   * - S11 (dB)
+     - -0.453
+     - -0.437
+     - -0.319
+     - -0.440
+     - -0.434
+     - -0.376
+     - -0.382
+     - -0.228
+     - -0.135
+   * - Noise figure (dB)
+     - +0.008
+     - +0.005
+     - -0.025
+     - +0.033
+     - +0.033
+     - +0.002
+     - +0.006
+     - -0.019
+     - -0.048
+   * - HD2 (dB)
+     - -1.64
+     - -0.23
+     - -1.68
+     - -2.07
+     - -0.35
+     - -1.32
+     - +0.32
+     - -0.95
+     - -1.98
+   * - Supply current (mA)
+     - +0.036
+     - +0.045
+     - +0.050
+     - +0.015
+     - +0.078
+     - +0.066
+     - +0.093
+     - +0.070
+     - +0.048
+   * - Largest VCE (V)
+     - +0.015
+     - +0.020
+     - +0.009
+     - -0.002
+     - -0.000
+     - -0.001
+     - +0.025
+     - +0.024
+     - +0.023
+   * - PSRR (dB)
+     - -0.001
+     - +0.159
+     - +0.197
+     - +0.016
+     - +0.119
+     - +0.392
+     - +0.267
+     - +0.251
+     - +0.213
+
+The predictions count the emitter budgets, so S11 reads 0.1 to 0.5 dB
+pessimistic and HD2 up to 2.1 dB pessimistic against the schematic, which
+does not hold them. Without the budgets, tests/predictor_block.rs holds the
+predictor to ngspice on the written netlist at three points. Its run of
+2026-12-22 on the committed design gave the figures below (predicted, then
+ngspice).
+
+.. list-table:: Whole-block tests (cargo test --release --test predictor_block, 2026-12-22)
+   :header-rows: 1
+
+   * - Figure
+     - typical 27 C
+     - slow -20 C
+     - fast 85 C
+   * - Least gain (dB)
+     - 18.920, 18.929
+     - 19.201, 19.185
+     - 18.568, 18.544
+   * - Worst S11 (dB)
+     - -12.990, -13.463
+     - -11.970, -12.319
+     - -13.140, -13.475
+   * - Noise figure (dB)
+     - 2.444, 2.479
+     - 2.151, 2.215
+     - 2.890, 2.866
+   * - Zin at 80 MHz (ohm)
+     - 42.9 + 16.9j, 43.4 + 15.8j
+     - 53.0 + 21.9j, 52.0 + 20.6j
+     - 37.6 + 13.2j, 37.7 + 12.0j
+   * - Upper -3 dB frequency (MHz)
+     - 307.9, 309.0
+     - 272.5, 275.9
+     - 344.4, 348.0
+   * - HD2 (dBc)
+     - -52.62, -52.01
+     - -47.56, -49.18
+     - -53.45, -54.68
+   * - HD2 change with D1 and D2 linear (dB)
+     - -1.34, -0.33
+     - -0.51, -0.98
+     - -0.22, +0.37 (listed miss, opposite sign)
+
+Every comparison holds its tolerance but the last one at fast 85 C, where
+both changes are below 0.4 dB and of opposite sign. S11 moves the same way
+in both for IC1 at 0.8 and 1.2 times its sized value at the three points.
+The remaining error in Zin's reactance (1.2 to 1.4 ohm) is partly the
+npn13G2 self-heating that the predictor leaves out.
 
 Tests and benchmark
 -------------------
@@ -281,6 +459,16 @@ Tests and benchmark
      - one npn13G2 stage with shunt feedback against ngspice with kit
        models: VCE within 20 mV, gain, input impedance and noise figure
        within 0.5 dB
+   * - tests/predictor_block.rs
+     - the predictor without the emitter budgets against ngspice on the
+       written block at typical 27 C, slow -20 C and fast 85 C: gain, noise
+       figure and S11 within 0.5 dB, Zin's parts at 80 MHz within 3 ohm,
+       the bandwidth within 10 %, HD2 within 2 dB, S11 against IC1 at 0.8,
+       1.0 and 1.2 times the sized value, and HD2 with D1 and D2 linear
+   * - tests/headroom.rs, tests/dc_mirrors.rs
+     - headroom rules 8 and the swing's top VCE with values just past their
+       limits and the worst of two devices in both orders, and every mirror
+       read at its own VDS
    * - tests/size_findings.rs
      - review findings 4, 10, 11, 12 and 20 on the committed design
    * - tests/pz_bulk.rs

@@ -524,7 +524,6 @@ fn noise_figure_at_fast_85_c() {
 }
 
 #[test]
-#[ignore = "listed miss: worst S11 over the band at typical 27 C, predicted -12.90 dB, ngspice -13.45 dB (+0.55 dB, tolerance 0.5 dB)"]
 fn s11_at_typical_27_c() {
     check_s11(At::TypicalAt27);
 }
@@ -555,37 +554,31 @@ fn zin_at_fast_85_c() {
 }
 
 #[test]
-#[ignore = "listed miss: upper -3 dB frequency at typical 27 C, predicted 280.6 MHz, ngspice 326.4 MHz (-14.0 %, tolerance 10 %)"]
 fn bandwidth_at_typical_27_c() {
     check_bw(At::TypicalAt27);
 }
 
 #[test]
-#[ignore = "listed miss: upper -3 dB frequency at slow -20 C, predicted 245.1 MHz, ngspice 290.5 MHz (-15.6 %, tolerance 10 %)"]
 fn bandwidth_at_slow_minus_20_c() {
     check_bw(At::SlowAtMinus20);
 }
 
 #[test]
-#[ignore = "listed miss: upper -3 dB frequency at fast 85 C, predicted 312.7 MHz, ngspice 368.8 MHz (-15.2 %, tolerance 10 %)"]
 fn bandwidth_at_fast_85_c() {
     check_bw(At::FastAt85);
 }
 
 #[test]
-#[ignore = "listed miss: HD2 at typical 27 C, predicted -46.70 dBc, ngspice -52.59 dBc (+5.9 dB, tolerance 2 dB)"]
 fn hd2_at_typical_27_c() {
     check_hd2(At::TypicalAt27);
 }
 
 #[test]
-#[ignore = "listed miss: HD2 at slow -20 C, predicted -44.44 dBc, ngspice -49.55 dBc (+5.1 dB, tolerance 2 dB)"]
 fn hd2_at_slow_minus_20_c() {
     check_hd2(At::SlowAtMinus20);
 }
 
 #[test]
-#[ignore = "listed miss: HD2 at fast 85 C, predicted -48.47 dBc, ngspice -55.36 dBc (+6.9 dB, tolerance 2 dB)"]
 fn hd2_at_fast_85_c() {
     check_hd2(At::FastAt85);
 }
@@ -642,7 +635,6 @@ fn s11_moves_with_ic1_as_in_ngspice_at_typical_27_c() {
 }
 
 #[test]
-#[ignore = "listed miss: worst S11 for IC1 times 1.2 at slow -20 C, predicted -12.09 to -12.16 dB (-0.07 dB), ngspice -12.57 to -12.54 dB (+0.02 dB)"]
 fn s11_moves_with_ic1_as_in_ngspice_at_slow_minus_20_c() {
     check_s11_against_ic1(At::SlowAtMinus20);
 }
@@ -941,7 +933,6 @@ fn check_hd2_with_linear_diodes(at: At) {
 }
 
 #[test]
-#[ignore = "listed miss: HD2 change with D1 and D2 linear at typical 27 C, predicted -46.70 to -49.60 dBc (-2.91 dB), ngspice -52.59 to -53.32 dBc (-0.74 dB)"]
 fn hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_typical_27_c() {
     check_hd2_with_linear_diodes(At::TypicalAt27);
 }
@@ -952,7 +943,7 @@ fn hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_slow_minus_20_c() {
 }
 
 #[test]
-#[ignore = "listed miss: HD2 change with D1 and D2 linear at fast 85 C, predicted -48.47 to -52.14 dBc (-3.66 dB), ngspice -55.36 to -55.26 dBc (+0.10 dB, opposite sign)"]
+#[ignore = "listed miss: HD2 change with D1 and D2 linear at fast 85 C, predicted -53.45 to -53.67 dBc (-0.22 dB), ngspice -54.68 to -54.31 dBc (+0.37 dB, opposite sign)"]
 fn hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_fast_85_c() {
     check_hd2_with_linear_diodes(At::FastAt85);
 }

@@ -84,7 +84,7 @@ CELL is main_stage or aux_stage. After a layout change, run `make lef` to regene
 
 The tests of the review's findings are `supply_current_is_held_at_fast_85_c` (finding 4), the listed misses `s11_follows_ic1_on_its_side_of_the_match` and `s11_moves_about_1_5_db_for_2_percent_of_ic1` (finding 10), `lookups_past_the_tables_fail` and `size_with_a_table_missing_fails_and_names_it` (finding 11), `p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin` (finding 12) and `m2c_stack_margin_is_predicted_at_all_nine_points` (finding 20), all in tests/size_findings.rs, and `shunt_feedback_stage_against_ngspice` in tests/predictor_ngspice.rs (finding 14, the predicted operating point against ngspice on one stage). `cargo bench --bench size` reports the time of one size run (34.2 s at best on this machine on 2026-12-22, four gain targets) and of one evaluation at the nine points (0.52 s at best).
 
-The committed design misses the HD2 row at one point (-44.4 dBc at slow and -20 C, against -45 dBc), the supply-current row at 85 C (11.32 mA at the fast corner), and three headroom rules (M2C's margin at the bottom of the swing, P1's VDSAT at fast 85 C by 1.3 mV, and Q2C at 0.576 V of VCE at slow 85 C, below the tables), all listed in signoff/pending (run of `make size` on 2026-12-22). The other rows hold at all nine points. doc/sizing.rst explains why S11 sets the main current. On the schematic, the HD2 row holds at every point (-48.34 dBc at worst) and the supply-current row misses at 85 C as predicted (see Figures on the schematic).
+The committed design misses the supply-current row at 85 C (10.10 mA at typical and 11.09 mA at fast 85 C), S11 at the three slow points by 0.12 to 0.13 dB, because the sizer counts the layout's emitter budgets, and three headroom rules (M2C's margin at the bottom of the swing, P1's VDSAT at fast 85 C by 1.3 mV, and Q2C below the tables' 0.6 V of VCE at slow 85 C), all listed in signoff/pending (run of `make size` on 2026-12-22). The other rows hold at all nine points. doc/sizing.rst explains why S11 sets the main current. On the schematic, S11 and HD2 hold at every point and the supply-current row misses at 85 C as predicted (see Figures on the schematic).
 
 ## The design file
 
@@ -133,36 +133,36 @@ tests/benches.rs runs each bench on a stand-in whose answer is known in closed f
 
 ## Figures on the schematic
 
-`signoff run signoff/hfus_lna.toml` on 2026-12-22 measured the committed design's schematic at the nine points and over 40 mismatch samples at the typical corner. The spec check took 32 s of wall time on 8 cores (45 runs at the nine points and 40 noise runs).
+`signoff run signoff/hfus_lna.toml` on 2026-12-22 measured the committed design's schematic at the nine points and over 40 mismatch samples at the typical corner. The spec check took 36 s of wall time on 8 cores (45 runs at the nine points and 40 noise runs).
 
 | Row | Typical, 27 C | Worst point | Limit | On the schematic |
 |---|---|---|---|---|
-| Gain from the EMF | 18.53 dB | 18.13 dB, fast 85 C | at least 14 dB | met |
-| Upper -3 dB frequency | 326 MHz | 290.5 MHz, slow -20 C | at least 200 MHz | met |
-| S11 | -13.45 dB | -12.46 dB, slow 85 C | at most -12 dB | met |
-| Noise figure at 80 MHz | 2.48 dB | 2.96 dB, slow 85 C | at most 3.5 dB | met |
-| HD2 at 80 MHz, 200 mVpp | -52.59 dBc | -48.34 dBc, fast -20 C | at most -45 dBc | met |
-| Supply current | 8.65 mA | 11.37 mA, fast 85 C (10.38 mA at typical 85 C) | at most 10 mA | missed at 85 C |
+| Gain from the EMF | 18.93 dB | 18.54 dB, fast 85 C | at least 14 dB | met |
+| Upper -3 dB frequency | 309 MHz | 275.9 MHz, slow -20 C | at least 200 MHz | met |
+| S11 | -13.46 dB | -12.25 dB, slow 85 C | at most -12 dB | met |
+| Noise figure at 80 MHz | 2.48 dB | 2.94 dB, slow 85 C | at most 3.5 dB | met |
+| HD2 at 80 MHz, 200 mVpp | -52.01 dBc | -47.42 dBc, fast -20 C | at most -45 dBc | met |
+| Supply current | 8.47 mA | 11.14 mA, fast 85 C (10.15 mA at typical 85 C) | at most 10 mA | missed at 85 C |
 | Largest VCE | 0.908 V | 1.005 V, fast -20 C | at most 1.5 V | met |
-| Noise figure, 40 mismatch samples | 2.40 to 2.56 dB | 2.56 dB, sample 14 | at most 3.5 dB | met |
-| PSRR at 1 MHz (stretch) | 39.35 dB | 38.79 dB, slow 85 C | above 30 dB | met |
+| Noise figure, 40 mismatch samples | 2.39 to 2.57 dB | 2.57 dB, sample 14 | at most 3.5 dB | met |
+| PSRR at 1 MHz (stretch) | 39.79 dB | 39.28 dB, fast 85 C | above 30 dB | met |
 
-The supply-current miss is the one that the sizer predicted (10.33 and 11.32 mA), and it stays on signoff/pending as hfus_lna:spec:supply_current/schematic. The area row waits for the whole-block layout.
+The supply-current miss is the one that the sizer predicted (10.10 and 11.09 mA), and it stays on signoff/pending as hfus_lna:spec:supply_current/schematic. The area row waits for the whole-block layout.
 
 `make check-predict` on the same run gave these errors of the prediction, measured less predicted, at the worst point of each row:
 
 | Row | Largest error | Where |
 |---|---|---|
-| Gain | +0.21 dB | slow 85 C |
-| S11 | -0.72 dB | fast -20 C |
-| Noise figure | +0.22 dB | slow 27 C |
-| Bandwidth | +56 MHz (42 to 56 MHz at every point) | fast 85 C |
-| HD2 | -7.0 dB (-2.7 to -7.0 dB at every point) | typical 85 C |
-| Supply current | +0.10 mA | slow 85 C |
+| Gain | +0.125 dB | typical 27 C |
+| S11 | -0.45 dB | typical -20 C |
+| Noise figure | -0.048 dB | fast 85 C |
+| Bandwidth | +8.4 MHz (+4.0 to +8.4 MHz at every point) | fast 85 C |
+| HD2 | -2.07 dB (-2.07 to +0.32 dB at every point) | slow -20 C |
+| Supply current | +0.093 mA | fast -20 C |
 | Largest VCE | +0.025 V | fast -20 C |
-| PSRR | +0.79 dB | slow 85 C |
+| PSRR | +0.39 dB | slow 85 C |
 
-Gain, noise figure and S11 hold within the check's 1.5 dB at all nine points. The predictor puts the bandwidth too low and HD2 too high at every point, and the check prints these rows without judging them.
+Gain, noise figure and S11 hold within the check's 1.5 dB at all nine points. The predictions count the layout's emitter budgets, which the schematic does not hold, so S11 and HD2 read slightly pessimistic. doc/sizing.rst gives every row at every point, the drawn MOS stamps that the predictor uses, and the whole-block tests that hold the predictor to ngspice without the budgets.
 
 | Exit status of `check predict` | Meaning |
 |---|---|
