@@ -181,8 +181,13 @@ and across the grid at the device's VGS for the drain and bulk terms. The hv
 tables carry 13 VDS points (0.1 to 3.3 V) so that gds and its slope near
 saturation are read between close points. The self-heating of the npn13G2,
 whose thermal pole lies near 30 MHz in the kit's models, is not in the
-predictor. It moves a diode-connected npn13G2's admittance at 80 MHz and
-Zin's reactance by about 0.4 ohm in ngspice.
+predictor. It moves Zin's reactance at 80 MHz by about 0.4 ohm in ngspice,
+and ngspice's ac analysis gives it the opposite sign to ngspice's own DC
+solution. A diode-connected npn13G2 (Nx = 1, 1.2 mA, typical 27 C) has a
+DC slope of 20.08 mS with self-heating and 17.37 mS without, but 14.99 mS
+in the ac analysis at 1 MHz, far below the thermal pole
+(tests/npn_self_heating.rs, a listed miss). The ac and noise benches carry
+that error, so the predictor is not fitted to it.
 
 The sizer's predictions count the emitter-path budgets of Q1 and each Q2
 unit, which the layout must meet and the schematic does not hold. The
@@ -465,6 +470,10 @@ Tests and benchmark
        figure and S11 within 0.5 dB, Zin's parts at 80 MHz within 3 ohm,
        the bandwidth within 10 %, HD2 within 2 dB, S11 against IC1 at 0.8,
        1.0 and 1.2 times the sized value, and HD2 with D1 and D2 linear
+   * - tests/mos_second_order.rs
+     - the six second derivatives of the drain current and the 2f drain
+       current of M4, P1 and PZ against ngspice's DC points and transient,
+       with the follower drive of M4 a listed miss
    * - tests/headroom.rs, tests/dc_mirrors.rs
      - headroom rules 8 and the swing's top VCE with values just past their
        limits and the worst of two devices in both orders, and every mirror
