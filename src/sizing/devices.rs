@@ -389,18 +389,6 @@ pub fn npn_base_a2(device: &Npn) -> f64 {
     device.gpi * device.gpi / (2.0 * device.ib)
 }
 
-// dgm / dVGS / 2; a pmos's table holds magnitudes, so its drain-to-source term in
-// v(g, s) has the opposite sign
-pub fn mos_a2(device: &Mos) -> f64 {
-    let a2 = device.dgm_dvgs / 2.0;
-    if matches!(device.kind, MosKind::HvPmos | MosKind::LvPmos) {
-        -a2
-    } else {
-        a2
-    }
-}
-
-// 2f phasor of a2 v(t)^2 for a fundamental phasor v, where v(t) = Re(v e^jwt)
 // 2f drain current of a MOS from drain to source for the phasors of v(g, s), v(d, s) and
 // v(b, s) at f, with every square and cross term of its second derivatives
 pub fn mos_second_harmonic(
@@ -428,6 +416,7 @@ pub fn mos_second_harmonic(
     current.scale(sign)
 }
 
+// 2f phasor of a2 v(t)^2 for a fundamental phasor v, where v(t) = Re(v e^jwt)
 pub fn second_harmonic(a2: f64, v: Complex) -> Complex {
     (v * v).scale(a2 / 2.0)
 }
@@ -869,16 +858,6 @@ mod tests {
             ratio < 0.95 && ratio > 0.5,
             "a2 at 0.5 mA is {ratio:.3} of gm^2 / (2 IC)"
         );
-    }
-
-    #[test]
-    fn mos_a2_takes_the_sign_of_the_device_type() {
-        let nmos = round_mos(MosKind::HvNmos);
-        let pmos = round_mos(MosKind::HvPmos);
-        assert_eq!(mos_a2(&nmos), 4e-3);
-        assert_eq!(mos_a2(&pmos), -4e-3);
-        let lv = round_mos(MosKind::LvPmos);
-        assert_eq!(mos_a2(&lv), -4e-3);
     }
 
     #[test]

@@ -589,12 +589,10 @@ impl Library {
     pub fn mos_second_order(&self, point: &Point, device: &Mos) -> Result<SecondOrder> {
         let (kind, w, l) = (device.kind, device.w, device.l);
         let curve = self.mos_curve(point, kind, l, device.vds, device.vsb)?;
-        let (a, b) = neighbours(&curve, device.id / w);
         let vgs_c = curve.column("vgs_v")?;
         let along = |name: &str| -> Result<f64> {
             let c = curve.column(name)?;
-            let step = b[vgs_c] - a[vgs_c];
-            Ok(if step > 0.0 { w * (b[c] - a[c]) / step } else { 0.0 })
+            Ok(w * slope_along(&curve, vgs_c, c, device.vgs))
         };
 
         // Step inside the grid on each side, one-sided at its edges
@@ -742,6 +740,38 @@ fn npn_from(curve: &Curve, row: &[f64], nx: f64, vce: f64, unit: f64) -> Result<
 }
 
 // Curve rows on both sides of a curve value
+// Slope of one column against VGS along a curve at a VGS. Each segment's slope belongs
+// to its midpoint, and the slope at the VGS is interpolated between the two nearest
+// midpoints, because one segment's slope is off by half its step times the curvature.
+fn slope_along(curve: &Curve, vgs_c: usize, c: usize, vgs: f64) -> f64 {
+    let points: Vec<(f64, f64)> = curve
+        .rows
+        .windows(2)
+        .filter(|pair| pair[1][vgs_c] > pair[0][vgs_c])
+        .map(|pair| {
+            let step = pair[1][vgs_c] - pair[0][vgs_c];
+            (
+                0.5 * (pair[0][vgs_c] + pair[1][vgs_c]),
+                (pair[1][c] - pair[0][c]) / step,
+            )
+        })
+        .collect();
+    match points.len() {
+        0 => 0.0,
+        1 => points[0].1,
+        n => {
+            let upper = points
+                .iter()
+                .position(|(mid, _)| *mid >= vgs)
+                .unwrap_or(n - 1)
+                .max(1);
+            let ((x0, y0), (x1, y1)) = (points[upper - 1], points[upper]);
+            let t = ((vgs - x0) / (x1 - x0)).clamp(0.0, 1.0);
+            y0 + t * (y1 - y0)
+        }
+    }
+}
+
 fn neighbours(curve: &Curve, x: f64) -> (&[f64], &[f64]) {
     let k = curve
         .x
