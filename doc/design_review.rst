@@ -438,22 +438,19 @@ ideal bias sources, so their figures hold for that stand-in only.
        corner and 85 C. The predictor leaves out the layout's emitter
        budgets there, because the written netlist does not hold them.
        ``zin_at_typical_27_c``, ``zin_at_slow_minus_20_c`` and
-       ``zin_at_fast_85_c`` hold both parts of Zin at 80 MHz.
+       ``zin_at_fast_85_c`` hold both parts of Zin at 80 MHz,
        ``s11_at_typical_27_c``, ``s11_at_slow_minus_20_c`` and
-       ``s11_at_fast_85_c`` compare the worst S11 over the band. The first
-       is a listed miss, and the other two miss their tolerance on the
-       committed design as well (``cargo test`` of 2026-12-22) but are not
-       listed yet. ``bandwidth_at_typical_27_c``,
-       ``bandwidth_at_slow_minus_20_c`` and ``bandwidth_at_fast_85_c`` are
-       listed misses. The sign test moves IC1 by 0.8 and 1.2 times and
-       holds the direction of S11's move to ngspice's.
-       ``s11_moves_with_ic1_as_in_ngspice_at_typical_27_c`` and
-       ``s11_moves_with_ic1_as_in_ngspice_at_fast_85_c`` pass, and
-       ``s11_moves_with_ic1_as_in_ngspice_at_slow_minus_20_c`` is a listed
-       miss. ``limen-sizer check predict`` compares S11 with the schematic
-       at all nine points in CI (row 10). The committed design still runs
-       IC1 at 1.96 mA, and bringing it back comes with the re-sizing of
-       row 29.
+       ``s11_at_fast_85_c`` the worst S11 over the band, and
+       ``bandwidth_at_typical_27_c``, ``bandwidth_at_slow_minus_20_c`` and
+       ``bandwidth_at_fast_85_c`` the upper -3 dB frequency. The sign test
+       moves IC1 by 0.8 and 1.2 times and holds the direction of S11's move
+       to ngspice's (``s11_moves_with_ic1_as_in_ngspice_at_typical_27_c``,
+       ``s11_moves_with_ic1_as_in_ngspice_at_slow_minus_20_c`` and
+       ``s11_moves_with_ic1_as_in_ngspice_at_fast_85_c``). All of them pass
+       on the committed design. ``limen-sizer check predict`` compares S11
+       with the schematic at all nine points in CI (row 10). The committed
+       design still runs IC1 at 1.87 mA, and bringing it back comes with the
+       re-sizing of row 29.
    * - 29
      - Review of the sized block. The capacitance at Y bounds S11
      - At the typical corner and 27 C, C_Y is 2.17 pF (P1 1.32 pF, M4
@@ -468,8 +465,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        capacitances are not built yet. Today the predictor's Zin at 80 MHz,
        which C_Y sets, is held to ngspice at three points by the Zin tests
        of row 28, and ``s11_at_slow_minus_20_c`` (tests/predictor_block.rs)
-       compares the worst S11 over the band at the slow corner and -20 C,
-       where it misses today (row 28).
+       compares the worst S11 over the band at the slow corner and -20 C.
    * - 30
      - Review of the sized block. Predicted HD2 is 6.5 to 10.4 dB
        pessimistic, and the terms that oppose the rest are not seen
@@ -487,16 +483,19 @@ ideal bias sources, so their figures hold for that stand-in only.
        intrinsic nodes. In tests/predictor_block.rs,
        ``hd2_at_typical_27_c``, ``hd2_at_slow_minus_20_c`` and
        ``hd2_at_fast_85_c`` compare the predicted HD2 with the hd2 bench on
-       the written block, and all three are listed misses. The tests
+       the written block, and all three pass. The tests
        ``hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_typical_27_c``,
        ``hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_slow_minus_20_c``
        and ``hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_fast_85_c``
        leave D1 and D2 linear in both, with a stand-in fitted at their DC
-       point in ngspice, and compare the change of HD2 and its sign. The one at the slow
-       corner and -20 C passes, and those at the typical corner and 27 C
-       and the fast corner and 85 C are listed misses. A single npn13G2 is
-       held to ngspice by ``degenerated_npn_second_harmonic``
-       (tests/predictor_hand.rs), and
+       point in ngspice, and compare the change of HD2 and its sign. The
+       first two pass, and the one at the fast corner and 85 C is a listed
+       miss, both changes lying below 0.4 dB. tests/mos_second_order.rs
+       holds the six second derivatives and the 2f drain current of M4, P1
+       and PZ to ngspice's DC points and transient, and M4 driven as a
+       follower, where the terms nearly cancel, is a listed miss at two
+       points. A single npn13G2 is held to ngspice by
+       ``degenerated_npn_second_harmonic`` (tests/predictor_hand.rs), and
        ``degenerated_npn_second_harmonic_at_high_density`` is a listed miss.
        ``limen-sizer check predict`` prints HD2 beside the schematic's at
        all nine points without judging it.

@@ -269,8 +269,8 @@ Figures of the committed design
      - 2.94 dB, slow 85 C
      - at most 3.5 dB
    * - HD2 at 80 MHz
-     - -51.8 dBc
-     - -47.1 dBc, slow -20 C
+     - -51.4 dBc
+     - -47.5 dBc, slow -20 C
      - at most -45 dBc
    * - Supply current
      - 8.42 mA
@@ -357,15 +357,15 @@ schematic's figure less the predicted one.
      - -0.019
      - -0.048
    * - HD2 (dB)
-     - -1.64
-     - -0.23
-     - -1.68
-     - -2.07
-     - -0.35
-     - -1.32
-     - +0.32
-     - -0.95
-     - -1.98
+     - -1.21
+     - -0.58
+     - -1.94
+     - -1.70
+     - -0.72
+     - -1.66
+     - +0.42
+     - -1.03
+     - -2.13
    * - Supply current (mA)
      - +0.036
      - +0.045
@@ -398,7 +398,7 @@ schematic's figure less the predicted one.
      - +0.213
 
 The predictions count the emitter budgets, so S11 reads 0.1 to 0.5 dB
-pessimistic and HD2 up to 2.1 dB pessimistic against the schematic, which
+pessimistic and HD2 up to 2.2 dB pessimistic against the schematic, which
 does not hold them. Without the budgets, tests/predictor_block.rs holds the
 predictor to ngspice on the written netlist at three points. Its run of
 2026-12-22 on the committed design gave the figures below (predicted, then
@@ -432,13 +432,13 @@ ngspice).
      - 272.5, 275.9
      - 344.4, 348.0
    * - HD2 (dBc)
-     - -52.62, -52.01
-     - -47.56, -49.18
-     - -53.45, -54.68
+     - -52.21, -52.01
+     - -47.91, -49.18
+     - -53.28, -54.68
    * - HD2 change with D1 and D2 linear (dB)
-     - -1.34, -0.33
-     - -0.51, -0.98
-     - -0.22, +0.37 (listed miss, opposite sign)
+     - -1.28, -0.33
+     - -0.56, -0.98
+     - -0.25, +0.37 (listed miss, opposite sign)
 
 Every comparison holds its tolerance but the last one at fast 85 C, where
 both changes are below 0.4 dB and of opposite sign. S11 moves the same way

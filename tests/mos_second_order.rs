@@ -729,7 +729,7 @@ fn m4_typical_second_harmonic_matches_ngspice() {
 }
 
 #[test]
-#[ignore = "listed miss: M4 as a follower at typical 27 C, 2f drain current 1.320e-7 A predicted against 4.659e-8 A in the transient, +9.05 dB"]
+#[ignore = "listed miss: M4 as a follower at typical 27 C, 2f drain current 5.970e-8 A predicted against 4.659e-8 A in the transient, +2.15 dB"]
 fn m4_typical_follower_second_harmonic_matches_ngspice() {
     print_gate_shares(&M4_TYPICAL);
     second_harmonic_matches(&M4_TYPICAL, &[2]);
@@ -746,7 +746,7 @@ fn m4_slow_second_harmonic_matches_ngspice() {
 }
 
 #[test]
-#[ignore = "listed miss: M4 as a follower at slow -20 C, 2f drain current 1.380e-7 A predicted against 4.548e-8 A in the transient, +9.64 dB"]
+#[ignore = "listed miss: M4 as a follower at slow -20 C, 2f drain current 6.384e-8 A predicted against 4.548e-8 A in the transient, +2.95 dB"]
 fn m4_slow_follower_second_harmonic_matches_ngspice() {
     print_gate_shares(&M4_SLOW);
     second_harmonic_matches(&M4_SLOW, &[2]);

@@ -943,7 +943,7 @@ fn hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_slow_minus_20_c() {
 }
 
 #[test]
-#[ignore = "listed miss: HD2 change with D1 and D2 linear at fast 85 C, predicted -53.45 to -53.67 dBc (-0.22 dB), ngspice -54.68 to -54.31 dBc (+0.37 dB, opposite sign)"]
+#[ignore = "listed miss: HD2 change with D1 and D2 linear at fast 85 C, predicted -53.28 to -53.53 dBc (-0.25 dB), ngspice -54.68 to -54.31 dBc (+0.37 dB, opposite sign)"]
 fn hd2_with_d1_and_d2_linear_changes_as_in_ngspice_at_fast_85_c() {
     check_hd2_with_linear_diodes(At::FastAt85);
 }

@@ -157,7 +157,7 @@ The supply-current miss is the one that the sizer predicted (10.10 and 11.09 mA)
 | S11 | -0.45 dB | typical -20 C |
 | Noise figure | -0.048 dB | fast 85 C |
 | Bandwidth | +8.4 MHz (+4.0 to +8.4 MHz at every point) | fast 85 C |
-| HD2 | -2.07 dB (-2.07 to +0.32 dB at every point) | slow -20 C |
+| HD2 | -2.13 dB (-2.13 to +0.42 dB at every point) | fast 85 C |
 | Supply current | +0.093 mA | fast -20 C |
 | Largest VCE | +0.025 V | fast -20 C |
 | PSRR | +0.39 dB | slow 85 C |
