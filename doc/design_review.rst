@@ -279,7 +279,7 @@ ideal bias sources, so their figures hold for that stand-in only.
      - ``studies/second_review`` (case3 decks) on the stand-in. The sizer
        mirrors P1, NT and PZ from the core's PTAT line (PZ through its own
        degenerated reference fed from the nmos line) and reads each mirror
-       at its own VDS (doc/sizing.rst). On the whole schematic, S11 holds at
+       at its own VDS (Sizing and prediction, section DC model). On the whole schematic, S11 holds at
        all nine points, -12.46 dB at worst at the slow corner and 85 C
        (``signoff run`` of 2026-12-22). Pending row hfus_lna:spec:s11 until the layout is extracted.
    * - 19
@@ -371,7 +371,7 @@ ideal bias sources, so their figures hold for that stand-in only.
      - Second revision. Q1's emitter path moves the match
      - About 5 ohm from Q1's emitter to VSS in the first main_stage (four
        Via2, a 0.7 um spur and the trunk) raises Zin by about 5 ohm and
-       takes S11 at typical from -26.4 to -20.8 dB by hand calculation.
+       takes S11 at typical from -26.4 to -20.8 dB in a closed-form calculation.
      - Erodes the s11 margin
      - A wide strap and a via farm from Q1's emitter, with a budget of
        0.5 ohm that the sizer counts.

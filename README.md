@@ -84,7 +84,7 @@ CELL is main_stage or aux_stage. After a layout change, run `make lef` to regene
 
 The tests of the review's findings are `supply_current_is_held_at_fast_85_c` (finding 4), the listed misses `s11_follows_ic1_on_its_side_of_the_match` and `s11_moves_about_1_5_db_for_2_percent_of_ic1` (finding 10), `lookups_past_the_tables_fail` and `size_with_a_table_missing_fails_and_names_it` (finding 11), `p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin` (finding 12) and `m2c_stack_margin_is_predicted_at_all_nine_points` (finding 20), all in tests/size_findings.rs, and `shunt_feedback_stage_against_ngspice` in tests/predictor_ngspice.rs (finding 14, the predicted operating point against ngspice on one stage). `cargo bench --bench size` reports the time of one size run (34.2 s at best on this machine on 2026-12-22, four gain targets) and of one evaluation at the nine points (0.52 s at best).
 
-The committed design misses the supply-current row at 85 C (10.10 mA at typical and 11.09 mA at fast 85 C), S11 at the three slow points by 0.12 to 0.13 dB, because the sizer counts the layout's emitter budgets, and three headroom rules (M2C's margin at the bottom of the swing, P1's VDSAT at fast 85 C by 1.3 mV, and Q2C below the tables' 0.6 V of VCE at slow 85 C), all listed in signoff/pending (run of `make size` on 2026-12-22). The other rows hold at all nine points. doc/sizing.rst explains why S11 sets the main current. On the schematic, S11 and HD2 hold at every point and the supply-current row misses at 85 C as predicted (see Figures on the schematic).
+The committed design misses the supply-current row at 85 C (10.10 mA at typical and 11.09 mA at fast 85 C), S11 at the three slow points by 0.12 to 0.13 dB, because the sizer counts the layout's emitter budgets, and three headroom rules (M2C's margin at the bottom of the swing, P1's VDSAT at fast 85 C by 1.3 mV, and Q2C below the tables' 0.6 V of VCE at slow 85 C), all listed in signoff/pending (run of `make size` on 2026-12-22). The other rows hold at all nine points. Sizing and prediction (section Figures of the committed design) explains why S11 sets the main current. On the schematic, S11 and HD2 hold at every point and the supply-current row misses at 85 C as predicted (see Figures on the schematic).
 
 ## The design file
 
@@ -162,7 +162,7 @@ The supply-current miss is the one that the sizer predicted (10.10 and 11.09 mA)
 | Largest VCE | +0.025 V | fast -20 C |
 | PSRR | +0.39 dB | slow 85 C |
 
-Gain, noise figure and S11 hold within the check's 1.5 dB at all nine points. The predictions count the layout's emitter budgets, which the schematic does not hold, so S11 and HD2 read slightly pessimistic. doc/sizing.rst gives every row at every point, the drawn MOS stamps that the predictor uses, and the whole-block tests that hold the predictor to ngspice without the budgets.
+Gain, noise figure and S11 hold within the check's 1.5 dB at all nine points. The predictions count the layout's emitter budgets, which the schematic does not hold, so S11 and HD2 read slightly pessimistic. Sizing and prediction gives every row at every point (section Figures of the committed design), the drawn MOS stamps that the predictor uses (section Predictor), and the whole-block tests that hold the predictor to ngspice without the budgets.
 
 | Exit status of `check predict` | Meaning |
 |---|---|
