@@ -291,7 +291,7 @@ second simulation, tightly enough to catch a factor of 2 or a swapped sense.
    * - hv nmos VGS at 0.5 mA (W = 20 um, L = 0.45 um) of 0.96, 1.14 and
        1.25 V at VSB 0, 0.9 and 1.5 V
      - ``hv_nmos_gate_voltage_rises_with_source_bulk_voltage``
-     - 0.987, 1.143 and 1.225 V at VDS 3.3 V (1.042, 1.208 and 1.298 V at
+     - 0.987, 1.143 and 1.225 V at VDS 3.3 V (1.041, 1.207 and 1.297 V at
        VDS 1.0 V)
    * - MOS gm/ID in weak inversion, gm against the slope of the current
      - ``gm_id_in_weak_inversion_is_near_one_over_thermal_voltage``,

@@ -90,8 +90,8 @@ fn hv_nmos_gate_voltage_rises_with_source_bulk_voltage() {
     }
 
     // The figures hold at VDS = 3.3 V, where the table gives 0.987, 1.143 and 1.225 V.
-    // At VDS = 1.0 V it gives 1.042, 1.208 and 1.298 V, and the first two lie 82 and
-    // 68 mV above the figures, so they do not hold there.
+    // At VDS = 1.0 V it gives 1.041, 1.207 and 1.297 V, and the first two lie 81 and
+    // 67 mV above the figures, so they do not hold there.
     let expected = [0.96, 1.14, 1.25];
     let mut previous = 0.0;
     for (b, want) in vsb.iter().zip(expected) {
