@@ -325,7 +325,7 @@ fn commands_need_sizes() {
     assert!(netlist.contains(&format!("with sizes from {}", text(&default))));
     let netlist =
         std::fs::read_to_string(folder.path().join("main_stage/main_stage.spice")).unwrap();
-    assert!(netlist.contains("XM1C Y VG1 N1 VSS sg13_hv_nmos l=0.45u ng=2 w=208.8u"));
+    assert!(netlist.contains("XM1C Y VG1 N1 VSS sg13_hv_nmos l=0.45u ng=2 w=208.12u"));
     let netlist = std::fs::read_to_string(folder.path().join("hfus_lna/hfus_lna.spice")).unwrap();
     assert!(netlist.contains("XRE_3 E2_3 VSS VSS rppd b=0 l=2u w=12.66u"));
 
