@@ -495,8 +495,11 @@ Tests and benchmark
 
 ``cargo bench --bench size`` times one whole ``size`` search and one
 evaluation of a sized design at the nine points. On this machine
-(2026-12-22, the machine shared with other runs) the search took 34.2 s at
-best and 37.4 s on average over 3 runs (four gain targets, each sized and
+(2026-12-22, the machine shared with a CI run) the search took 115.9 s at
+best and 119.3 s on average over 3 runs (four gain targets, each sized and
 evaluated, with P1's search over six points), and one evaluation at the
-nine points took 0.52 s at best and 0.66 s on average over 10 runs. The goal of one second
-holds for an evaluation at the nine points, not for the whole search.
+nine points took 3.27 s at best and 3.46 s on average over 10 runs. The
+drawn MOS stamps add five internal nodes to every MOS and the HD2 terms a
+solve for each device, so an evaluation takes about six times as long as
+with the one-finger stamps (0.52 s). The goal of one second for an
+evaluation at the nine points does not hold now.
