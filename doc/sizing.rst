@@ -175,6 +175,14 @@ devices of the block are not. Each MOS is therefore stamped as drawn:
   per width, so the tables' fringe is replaced by the drawn one (0.16 pF less
   on each side of M4's gate).
 
+The tables hold fingers of 10 um, the widest that the kit's hv model cards
+cover. M1C is drawn in two fingers of 104 um, as the device cells draw a
+cascode, and at the tables' VGS it carries 22 % less current in ngspice than
+the tables give (tests/drawn_mos.rs, a listed miss), so its VGS and
+capacitances are read off. The other MOS of the block use fingers of 10 um
+or less, and their drawn stamps match ngspice's admittance at 80 MHz within
+the test's tolerances.
+
 The second-order drain current of every MOS takes all six second
 derivatives in VGS, VDS and VBS: along the table's curve for the gate terms,
 and across the grid at the device's VGS for the drain and bulk terms. The hv
@@ -470,6 +478,12 @@ Tests and benchmark
        figure and S11 within 0.5 dB, Zin's parts at 80 MHz within 3 ohm,
        the bandwidth within 10 %, HD2 within 2 dB, S11 against IC1 at 0.8,
        1.0 and 1.2 times the sized value, and HD2 with D1 and D2 linear
+   * - tests/drawn_mos.rs
+     - the drawn MOS stamp's admittance at 80 MHz (all four terminals driven
+       in turn) against ngspice's ac analysis of the kit device for P1, M4,
+       M1C, N4 and PZ, P1's drawn drain junction and gate resistance against
+       the kit's operating point, and a stamp that lacks a junction or a
+       resistance refused
    * - tests/mos_second_order.rs
      - the six second derivatives of the drain current and the 2f drain
        current of M4, P1 and PZ against ngspice's DC points and transient,
