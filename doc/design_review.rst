@@ -48,9 +48,9 @@ ideal bias sources, so their figures hold for that stand-in only.
        reference will be, so gm2 x RE stays flat. The HD2 study budgets each
        contributor and aims at -48 dBc on the schematic.
      - In part. The hd2 bench measures HD2 on the schematic at all nine
-       points, -48.34 dBc at worst at the fast corner and -20 C (``signoff run`` of 2026-12-22), and
+       points, -47.42 dBc at worst at the fast corner and -20 C (``signoff run`` of 2026-12-22), and
        ``limen-sizer check predict`` prints it beside the predictor's, which
-       is 2.7 to 7.0 dB pessimistic. spec:hd2 on the extracted block comes
+       lies -2.13 to +0.42 dB from it. spec:hd2 on the extracted block comes
        with the whole-block layout, and the budget by contributor with the
        HD2 study. Pending rows hfus_lna:spec:hd2 and limen:study:hd2.
    * - 2
@@ -71,7 +71,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        about 100 kOhm and 1 pF, with the PMOS capacitors returned to VDD. The
        bias lines enter the predictor's noise list.
      - In part. The gate-line filters are in the whole-block schematic, and
-       the noise bench with the real bias gives 2.96 dB at worst at the slow
+       the noise bench with the real bias gives 2.94 dB at worst at the slow
        corner and 85 C (``signoff run`` of 2026-12-22). A listing of each device's noise there is not
        built yet.
    * - 4
@@ -87,8 +87,8 @@ ideal bias sources, so their figures hold for that stand-in only.
        the current row at all nine points, so a design that passes at
        typical 27 C and fails at the fast corner and 85 C is refused
        (``supply_current_is_held_at_fast_85_c``, tests/size_findings.rs).
-       The committed design is predicted at 11.32 mA there, and the op bench
-       measures 11.37 mA on the schematic (10.38 mA at typical 85 C)
+       The committed design is predicted at 11.09 mA there, and the op bench
+       measures 11.14 mA on the schematic (10.15 mA at typical 85 C)
        (``signoff run`` of 2026-12-22). Pending row hfus_lna:spec:supply_current/schematic.
    * - 5
      - Q2C overstressed while Q2 is off
@@ -159,13 +159,13 @@ ideal bias sources, so their figures hold for that stand-in only.
        ``s11_follows_ic1_on_its_side_of_the_match`` and
        ``s11_moves_about_1_5_db_for_2_percent_of_ic1``
        (tests/size_findings.rs) move IC1 by 2 % either way. Both are
-       listed misses on the committed design, which runs IC1 at 1.96 mA
-       (1/gm1 of 15.9 ohm) with a Zin of 41.5 + 15.4j ohm set mostly by the
-       load at Y, so 2 % of IC1 moves Zin by 0.13 ohm and S11 by about
+       listed misses on the committed design, which runs IC1 at 1.87 mA
+       (1/gm1 of 16.6 ohm) with a Zin of 43.8 + 17.1j ohm set mostly by the
+       load at Y, so 2 % of IC1 moves Zin by 0.16 ohm and S11 by about
        0.03 dB. ``limen-sizer check predict`` (tests/check_predict.rs) runs in
        CI and holds gain, noise figure and S11 within 1.5 dB of the schematic
-       at all nine points. S11 lay 0.72 dB at most from the prediction, at the
-       fast corner and -20 C (``signoff run`` of 2026-12-22). The Monte Carlo spread of IC1 and S11
+       at all nine points. S11 lay 0.45 dB at most from the prediction, at the
+       typical corner and -20 C (``signoff run`` of 2026-12-22). The Monte Carlo spread of IC1 and S11
        is not reported yet.
    * - 11
      - The hv tables stop short of the body bias in use
@@ -195,8 +195,8 @@ ideal bias sources, so their figures hold for that stand-in only.
        ``p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin``
        (tests/size_findings.rs) shows a P1 pushed into triode there as a
        negative ``headroom:P1_saturation``. The committed design holds it,
-       with 0.007 V of room at slow -20 C. On the schematic, S11 holds there
-       at -12.57 dB (``signoff run`` of 2026-12-22). The op bench does not print P1's VDS and VDSAT
+       with 0.012 V of room at slow -20 C. On the schematic, S11 holds there
+       at -12.32 dB (``signoff run`` of 2026-12-22). The op bench does not print P1's VDS and VDSAT
        yet.
    * - 13
      - Little phase margin with the input open
@@ -280,7 +280,7 @@ ideal bias sources, so their figures hold for that stand-in only.
        mirrors P1, NT and PZ from the core's PTAT line (PZ through its own
        degenerated reference fed from the nmos line) and reads each mirror
        at its own VDS (Sizing and prediction, section DC model). On the whole schematic, S11 holds at
-       all nine points, -12.46 dB at worst at the slow corner and 85 C
+       all nine points, -12.25 dB at worst at the slow corner and 85 C
        (``signoff run`` of 2026-12-22). Pending row hfus_lna:spec:s11 until the layout is extracted.
    * - 19
      - Layout. Wire resistance in Q2's emitter path is missing after

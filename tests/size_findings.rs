@@ -86,7 +86,7 @@ fn above_the_match(zin: Complex) -> bool {
 }
 
 #[test]
-#[ignore = "listed miss: Re(Zin) was expected to move by about 2 % of 1/gm1 for 2 % of IC1; the committed design runs IC1 at 1.96 mA, where 1/gm1 is 15.9 ohm against a Zin of 41.5 + 15.4j ohm, and 2 % of IC1 moves Zin by 0.13 ohm, 0.4 of 2 % of 1/gm1"]
+#[ignore = "listed miss: Re(Zin) was expected to move by about 2 % of 1/gm1 for 2 % of IC1; the committed design runs IC1 at 1.87 mA, where 1/gm1 is 16.6 ohm against a Zin of 43.8 + 17.1j ohm, and 2 % of IC1 moves Zin by 0.16 ohm, 0.48 of 2 % of 1/gm1"]
 fn s11_follows_ic1_on_its_side_of_the_match() {
     let (sized, up, down) = ic1_moves();
 
@@ -142,7 +142,7 @@ fn s11_follows_ic1_on_its_side_of_the_match() {
 
 // The move away from the match is the one judged, because a move towards it can cross the match
 #[test]
-#[ignore = "listed miss: S11 was expected to move 0.5 to 4 dB for 2 % of IC1 near the match; the sized design sits at Zin 41.5 + 15.4j ohm (S11 -14.5 dB at 80 MHz), where the reactance holds S11 and 2 % of IC1 moves it about 0.03 dB"]
+#[ignore = "listed miss: S11 was expected to move 0.5 to 4 dB for 2 % of IC1 near the match; the sized design sits at Zin 43.8 + 17.1j ohm (S11 -14.4 dB at 80 MHz), where the reactance holds S11 and 2 % of IC1 moves it about 0.03 dB"]
 fn s11_moves_about_1_5_db_for_2_percent_of_ic1() {
     let (sized, up, down) = ic1_moves();
     let (name, away) = if above_the_match(sized.zin) {
