@@ -301,6 +301,17 @@ second simulation, tightly enough to catch a factor of 2 or a swapped sense.
      - ``noise_column_matches_a_noise_analysis``,
        ``capacitance_columns_match_an_ac_analysis``
      - noise to 4 digits, capacitances within 5 %
+   * - Parasitics columns from a synthetic run whose junction and
+       resistance parts are known, and the kit's diffusions for one, two and
+       three fingers
+     - ``table_recovers_known_junction_and_resistance_parts``,
+       ``diffusions_follow_the_kit_formulas`` (tests/parasitics_tables.rs)
+     - to 6 digits
+   * - P1's drawn drain junction and gate resistance against the kit's
+       operating point, and the drawn stamps' admittance at 80 MHz against
+       an ac analysis
+     - tests/drawn_mos.rs
+     - 5 %, and 10 % on the capacitances (M1C's wide fingers a listed miss)
    * - rppd sheet resistance of 234, 260 and 286 ohm per square
      - ``rppd_sheet_resistance_follows_the_corners``
      - within 1 %
