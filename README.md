@@ -82,7 +82,7 @@ CELL is main_stage or aux_stage. After a layout change, run `make lef` to regene
 | 3 | no design holds every row; the best one is written, and every miss is listed in signoff/pending |
 | 1 | an error: a missing or garbled limits file, design file or table, no gain target that gives a design (a gain target whose sizing looks outside a table is printed with the lookup and skipped), or a miss whose row signoff/pending does not list |
 
-The tests of the review's findings are `supply_current_is_held_at_fast_85_c` (finding 4), the listed misses `s11_follows_ic1_on_its_side_of_the_match` and `s11_moves_about_1_5_db_for_2_percent_of_ic1` (finding 10), `lookups_past_the_tables_fail` and `size_with_a_table_missing_fails_and_names_it` (finding 11), `p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin` (finding 12) and `m2c_stack_margin_is_predicted_at_all_nine_points` (finding 20), all in tests/size_findings.rs, and `shunt_feedback_stage_against_ngspice` in tests/predictor_ngspice.rs (finding 14, the predicted operating point against ngspice on one stage). `cargo bench --bench size` reports the time of one size run (115.9 s at best on this machine on 2026-12-22, four gain targets, the machine shared with a CI run) and of one evaluation at the nine points (3.27 s at best).
+The tests of the review's findings are `supply_current_is_held_at_fast_85_c` (finding 4), the listed misses `s11_follows_ic1_on_its_side_of_the_match` and `s11_moves_about_1_5_db_for_2_percent_of_ic1` (finding 10), `lookups_past_the_tables_fail` and `size_with_a_table_missing_fails_and_names_it` (finding 11), `p1_in_triode_at_slow_minus_20_c_shows_a_negative_margin` (finding 12) and `m2c_stack_margin_is_predicted_at_all_nine_points` (finding 20), all in tests/size_findings.rs, and `shunt_feedback_stage_against_ngspice` in tests/predictor_ngspice.rs (finding 14, the predicted operating point against ngspice on one stage). The findings of the review of the sized block are held by tests/predictor_block.rs (findings 28 and 30, the predictor against ngspice on the written block at three points), tests/drawn_mos.rs and tests/mos_second_order.rs (the predictor's MOS stamps and second-order terms against ngspice) and tests/pz_bulk.rs (finding 31). `cargo bench --bench size` reports the time of one size run (115.9 s at best on this machine on 2026-12-22, four gain targets, the machine shared with a CI run) and of one evaluation at the nine points (3.27 s at best).
 
 The committed design misses the supply-current row at 85 C (10.10 mA at typical and 11.09 mA at fast 85 C), S11 at the three slow points by 0.12 to 0.13 dB, because the sizer counts the layout's emitter budgets, and three headroom rules (M2C's margin at the bottom of the swing, P1's VDSAT at fast 85 C by 1.3 mV, and Q2C below the tables' 0.6 V of VCE at slow 85 C), all listed in signoff/pending (run of `make size` on 2026-12-22). The other rows hold at all nine points. Sizing and prediction (section Figures of the committed design) explains why S11 sets the main current. On the schematic, S11 and HD2 hold at every point and the supply-current row misses at 85 C as predicted (see Figures on the schematic).
 
