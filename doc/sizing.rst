@@ -162,9 +162,10 @@ devices of the block are not. Each MOS is therefore stamped as drawn:
   cgs and cgd in saturation. The follower M4 shows this at its source.
 * The drain and source junctions are taken from the parasitics tables (per
   drawn area, perimeter and gate width against reverse bias) at the
-  diffusions that the kit's subcircuit draws for ng fingers, and the
-  one-finger junction is taken out of the table's drain row. With many
-  fingers a drain junction is about half of the one-finger value per width.
+  diffusions that the kit's subcircuit draws for ng fingers. The tables'
+  matrix rows hold no junction, so the one-finger junction of the tables'
+  cdb column does not enter the stamp. With many fingers a drain junction
+  is about half of the one-finger value per width.
 * The gate resistance and the bulk, well and junction resistances of the
   kit's model cards sit between the terminals and the intrinsic nodes, each
   with its thermal noise. The well resistance lifts the bulk under the drain

@@ -327,7 +327,16 @@ impl Curve {
 
     // Every column at a curve value, on a log scale; outside the curve fails
     pub fn at(&self, x: f64) -> Result<Vec<f64>> {
-        let weights = bracket(&self.x, x, true).map_err(|range| {
+        self.interpolate(x, true)
+    }
+
+    // Every column at a curve value, on a linear scale, for a curve that starts at zero
+    pub fn at_linear(&self, x: f64) -> Result<Vec<f64>> {
+        self.interpolate(x, false)
+    }
+
+    fn interpolate(&self, x: f64, log: bool) -> Result<Vec<f64>> {
+        let weights = bracket(&self.x, x, log).map_err(|range| {
             Error::Lookup(format!(
                 "{} = {x:.6e} is outside the range {range} of table '{}'",
                 self.name, self.title

@@ -8,7 +8,7 @@ use limen_sizer::limits::Point;
 use limen_sizer::sizing::nodal::Complex;
 
 mod spice_runs;
-use spice_runs::{ngspice_folder, root, start_ngspice, typical, with_header, Run};
+use spice_runs::{ngspice_folder, printed, root, start_ngspice, typical, with_header, Run};
 
 const COUPLING: f64 = 10e-9;
 const SOURCE: &str = "tests/benches.rs";
@@ -72,24 +72,7 @@ fn figures(run: &Run, label: &str) -> BTreeMap<String, f64> {
             "{label}: ngspice reported '{line}'\n{all}"
         );
     }
-    let mut found = BTreeMap::new();
-    for line in run.stdout.lines() {
-        let Some((name, value)) = line.split_once('=') else {
-            continue;
-        };
-        let name = name.trim();
-        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            continue;
-        }
-        let value: f64 = value
-            .trim()
-            .parse()
-            .unwrap_or_else(|_| panic!("{label}: cannot read '{line}'"));
-        assert!(
-            found.insert(name.to_string(), value).is_none(),
-            "{label}: {name} is printed twice"
-        );
-    }
+    let found = printed(&run.stdout, label);
     eprintln!("{label}: {found:?}");
     found
 }

@@ -6,7 +6,7 @@ use std::sync::{Mutex, OnceLock};
 
 use limen_sizer::characterise::output::{field, records};
 use limen_sizer::characterise::DECK_END;
-use limen_sizer::limits::{Limits, Point};
+use limen_sizer::limits::Point;
 use limen_sizer::sizing::devices::drawn_mos;
 use limen_sizer::sizing::lookup::{Drawn, Library, MosKind};
 use limen_sizer::sizing::nodal::{Complex, Network};
@@ -123,12 +123,7 @@ fn library() -> &'static Library {
 }
 
 fn point() -> Point {
-    let limits = Limits::load(&root().join("signoff/hfus_lna.limits.toml")).unwrap();
-    limits
-        .points()
-        .into_iter()
-        .find(|p| p.corner.name == CORNER && p.temp == TEMP)
-        .unwrap_or_else(|| panic!("the limits file has no point {CORNER} {TEMP} C"))
+    spice_runs::point(CORNER, TEMP)
 }
 
 // The table's device at the case's bias, drawn with its fingers

@@ -41,7 +41,6 @@ fn mos() -> Mos {
         cgg: 1e-14,
         cgs: 1e-14,
         cgd: 1e-15,
-        cdb: 1e-15,
         cdd: 2e-15,
         cdg: 1e-15,
         cdbi: 1e-15,
@@ -51,7 +50,6 @@ fn mos() -> Mos {
         vth: 0.6,
         vdsat: 0.2,
         sid: 1e-22,
-        dgm_dvgs: 0.0,
     }
 }
 

@@ -6,7 +6,7 @@ use std::sync::{Mutex, OnceLock};
 
 use limen_sizer::characterise::output::wrdata;
 use limen_sizer::characterise::DECK_END;
-use limen_sizer::limits::{Limits, Point};
+use limen_sizer::limits::Point;
 use limen_sizer::sizing::devices::mos_second_harmonic;
 use limen_sizer::sizing::lookup::{Library, Mos, MosKind, SecondOrder};
 use limen_sizer::sizing::nodal::Complex;
@@ -182,17 +182,7 @@ fn library() -> &'static Library {
 }
 
 fn point(case: &Case) -> Point {
-    let limits = Limits::load(&root().join("signoff/hfus_lna.limits.toml")).unwrap();
-    limits
-        .points()
-        .into_iter()
-        .find(|p| p.corner.name == case.corner && p.temp == case.temp)
-        .unwrap_or_else(|| {
-            panic!(
-                "the limits file has no point {} {} C",
-                case.corner, case.temp
-            )
-        })
+    spice_runs::point(case.corner, case.temp)
 }
 
 // The table's device at the case's bias and its second derivatives

@@ -16,7 +16,7 @@ use limen_sizer::sizing::run;
 use limen_sizer::sizing::sizes::Sizes as Listed;
 
 mod spice_runs;
-use spice_runs::{fixture, ngspice_folder, root, run_ngspice, with_header};
+use spice_runs::{fixture, ngspice_folder, printed, root, run_ngspice, with_header};
 
 const SOURCE: &str = "tests/predictor_block.rs";
 const LABEL: &str = "block";
@@ -159,29 +159,6 @@ fn extended(bench: &str, dut: &Dut, params: &[&str], extra: &str) -> String {
         &text[control..end],
         &text[end..]
     )
-}
-
-// Read every "name = number" line, each name printed once
-fn printed(stdout: &str, label: &str) -> BTreeMap<String, f64> {
-    let mut found = BTreeMap::new();
-    for line in stdout.lines() {
-        let Some((name, value)) = line.split_once('=') else {
-            continue;
-        };
-        let name = name.trim();
-        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            continue;
-        }
-        let value: f64 = value
-            .trim()
-            .parse()
-            .unwrap_or_else(|_| panic!("{label}: cannot read '{line}'"));
-        assert!(
-            found.insert(name.to_string(), value).is_none(),
-            "{label}: {name} is printed twice"
-        );
-    }
-    found
 }
 
 static SLOTS: (Mutex<usize>, Condvar) = (Mutex::new(0), Condvar::new());

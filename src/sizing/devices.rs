@@ -238,23 +238,30 @@ pub fn mos(
         false,
     )?;
 
-    // cdb can be slightly negative at low VDS, and cgb is what cgg leaves
+    // Transcapacitances may take either sign, and cgb is what cgg leaves
     let cgb = device.cgg - device.cgs - device.cgd;
-    for (what, value) in [("cdb", device.cdb), ("cgg", device.cgg)] {
+    for (what, value) in [
+        ("cgg", device.cgg),
+        ("cdg", device.cdg),
+        ("cdbi", device.cdbi),
+        ("csg", device.csg),
+        ("csd", device.csd),
+        ("csb", device.csb),
+    ] {
         if !value.is_finite() {
             return Err(refuse(kind, name, format!("{what} is {}", shown(value))));
         }
     }
-    if device.cgd + device.cdb < 0.0 {
-        return Err(refuse(
+    check(kind, name, &[("cdd", device.cdd)], false).map_err(|_| {
+        refuse(
             kind,
             name,
             format!(
-                "cgd + cdb is {} F, so the drain has a negative capacitance",
-                shown(device.cgd + device.cdb)
+                "cdd is {} F, so the drain has a negative capacitance",
+                shown(device.cdd)
             ),
-        ));
-    }
+        )
+    })?;
 
     net.transconductance(d, s, g, s, Complex::real(device.gm));
     net.transconductance(d, s, b, s, Complex::real(device.gmb));
@@ -332,20 +339,21 @@ pub fn drawn_mos(
     temp_k: f64,
 ) -> Result<()> {
     let kind = drawn.intrinsic.kind.model();
+    check(kind, name, &[("cjd", drawn.cjd), ("cjs", drawn.cjs)], true)?;
     check(
         kind,
         name,
         &[
-            ("cjd", drawn.cjd),
-            ("cjs", drawn.cjs),
             ("rg", drawn.rg),
             ("rbulk", drawn.rbulk),
             ("rwell", drawn.rwell),
             ("rjun", drawn.rjun),
         ],
-        true,
+        false,
     )?;
-    // Take a resistance of zero as the two nodes being one
+
+    // Take a resistance of zero, as the lv cards give outside their rf mode, as the two
+    // nodes being one
     let inner = MosNodes::of(name);
     let pick = |node: String, outer: &str, ohms: f64| if ohms > 0.0 { node } else { outer.to_string() };
     let well = pick(inner.well, b, drawn.rwell);
@@ -685,7 +693,6 @@ mod tests {
             cgg: 20e-15,
             cgs: 12e-15,
             cgd: 3e-15,
-            cdb: 4e-15,
             cdd: 7e-15,
             cdg: 3e-15,
             cdbi: 4e-15,
@@ -695,28 +702,87 @@ mod tests {
             vth: 0.6,
             vdsat: 0.2,
             sid: 4e-23,
-            dgm_dvgs: 8e-3,
         }
     }
 
     // Currents into d and g, with d, g, s and b at ground through 1 mohm and 1 V
     // driven at one of them
     fn mos_currents(device: &Mos, driven: &str, f: f64) -> (Complex, Complex) {
+        let [drain, gate, _, _] = terminal_currents(device, driven, f);
+        (drain, gate)
+    }
+
+    // Currents into d, g, s and b
+    fn terminal_currents(device: &Mos, driven: &str, f: f64) -> [Complex; 4] {
         let mut net = Network::new();
         mos(&mut net, "m", "d", "g", "s", "b", device).unwrap();
         for node in ["d", "g", "s", "b"] {
             net.conductance(node, "0", 1e3);
         }
         let solution = net.solve(f, &[("0", driven, Complex::real(1e3))]).unwrap();
-        let into = |node: &str| -> Complex {
+        ["d", "g", "s", "b"].map(|node| {
             let v = solution.v(node).unwrap();
             if node == driven {
                 Complex::real(1e3) - v.scale(1e3)
             } else {
                 -v.scale(1e3)
             }
+        })
+    }
+
+    #[test]
+    fn mos_stamp_gives_the_source_row_and_conserves_charge() {
+        for kind in [MosKind::HvNmos, MosKind::HvPmos] {
+            let device = Mos {
+                cdg: 2e-15,
+                csg: 9e-15,
+                csd: 0.5e-15,
+                csb: 1e-15,
+                ..round_mos(kind)
+            };
+            let f = 1e6;
+            let w = 2.0 * std::f64::consts::PI * f;
+            for (driven, expected) in [("g", device.csg), ("d", device.csd), ("b", device.csb)] {
+                let currents = terminal_currents(&device, driven, f);
+                assert_near("source row", -currents[2].im / w, expected, 1e-4);
+                // Sum the charging currents, whose conservation the bulk return keeps
+                let charging: f64 = currents.iter().map(|c| c.im).sum();
+                let largest = currents.iter().map(|c| c.im.abs()).fold(0.0, f64::max);
+                eprintln!("devices: {driven} drive, charging current into the four terminals {charging:e} A");
+                assert!(charging.abs() < 1e-6 * largest);
+            }
+            let currents = terminal_currents(&device, "g", f);
+            assert_near("cdg", -currents[0].im / w, device.cdg, 1e-4);
+        }
+    }
+
+    #[test]
+    fn drawn_stamp_joins_the_nodes_of_a_zero_resistance() {
+        let drawn = Drawn {
+            intrinsic: round_mos(MosKind::LvNmos),
+            cjd: 1e-15,
+            cjs: 2e-15,
+            rg: 0.0,
+            rbulk: 0.0,
+            rwell: 0.0,
+            rjun: 0.0,
         };
-        (into("d"), into("g"))
+        let mut net = Network::new();
+        drawn_mos(&mut net, "m", "d", "g", "s", "b", &drawn, ROOM_K).unwrap();
+        let inner = MosNodes::of("m");
+        for node in [inner.gate, inner.bulk, inner.well, inner.drain_junction] {
+            assert!(!net.has_node(&node), "{node} was made");
+        }
+        let negative = Drawn { rg: -1.0, ..drawn };
+        expect_refusal(
+            drawn_mos(&mut net, "m", "d", "g", "s", "b", &negative, ROOM_K),
+            &["rg"],
+        );
+        let no_junction = Drawn { cjd: 0.0, ..drawn };
+        expect_refusal(
+            drawn_mos(&mut net, "m", "d", "g", "s", "b", &no_junction, ROOM_K),
+            &["cjd"],
+        );
     }
 
     #[test]
@@ -731,17 +797,17 @@ mod tests {
             assert_near("gm", drain.re, device.gm, 1e-4);
             assert_near("cgg", gate.im / w, device.cgg, 1e-4);
 
-            // Bulk drive: gmb, and -cdb and -cgb at the drain and the gate
+            // Bulk drive: gmb, and -cdbi and -cgb at the drain and the gate
             let (drain, gate) = mos_currents(&device, "b", f);
             assert_near("gmb", drain.re, device.gmb, 1e-4);
-            assert_near("cdb", -drain.im / w, device.cdb, 1e-4);
+            assert_near("cdbi", -drain.im / w, device.cdbi, 1e-4);
             let cgb = device.cgg - device.cgs - device.cgd;
             assert_near("cgb", -gate.im / w, cgb, 1e-4);
 
-            // Drain drive: gds and cgd + cdb at the drain, -cgd at the gate
+            // Drain drive: gds and cdd at the drain, -cgd at the gate
             let (drain, gate) = mos_currents(&device, "d", f);
             assert_near("gds", drain.re, device.gds, 1e-4);
-            assert_near("cgd + cdb", drain.im / w, device.cgd + device.cdb, 1e-4);
+            assert_near("cdd", drain.im / w, device.cdd, 1e-4);
             assert_near("cgd", -gate.im / w, device.cgd, 1e-4);
 
             // Drain noise between d and s
@@ -782,15 +848,20 @@ mod tests {
             ..good
         };
         expect_refusal(mos(&mut net, "m4", "d", "g", "s", "b", &garbled), &["cgg"]);
-
-        // cdb may be negative while the drain's whole capacitance is not
-        let at_zero = Mos {
-            cdb: -good.cgd,
+        let garbled_row = Mos {
+            csg: f64::NAN,
             ..good
         };
+        expect_refusal(
+            mos(&mut net, "m4", "d", "g", "s", "b", &garbled_row),
+            &["csg"],
+        );
+
+        // The drain's own capacitance may reach zero but not pass it
+        let at_zero = Mos { cdd: 0.0, ..good };
         assert!(mos(&mut net, "m4", "d", "g", "s", "b", &at_zero).is_ok());
         let past_zero = Mos {
-            cdb: -good.cgd * (1.0 + 1e-6),
+            cdd: -1e-21,
             ..good
         };
         expect_refusal(

@@ -71,7 +71,6 @@ pub struct Mos {
     pub cgg: f64,
     pub cgs: f64,
     pub cgd: f64,
-    pub cdb: f64,
     // Drain and source rows of the capacitance matrix, with cgg, cgs and cgd its gate row
     pub cdd: f64,
     pub cdg: f64,
@@ -82,8 +81,6 @@ pub struct Mos {
     pub vth: f64,
     pub vdsat: f64,
     pub sid: f64,
-    // Slope of gm against VGS, for the second-order term
-    pub dgm_dvgs: f64,
 }
 
 impl Mos {
@@ -284,8 +281,7 @@ pub struct Parasitics {
     pub cfr_two: f64,
 }
 
-// One drawn MOS: the intrinsic device, whose cdb holds no junction, its junctions and
-// its gate and bulk resistances
+// One drawn MOS: the intrinsic device, its junctions and its gate and bulk resistances
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Drawn {
     pub intrinsic: Mos,
@@ -511,19 +507,8 @@ impl Library {
                 point.label()
             )));
         }
-        let v = reverse_v.clamp(first, last);
-        let upper = curve
-            .x
-            .iter()
-            .position(|x| *x >= v)
-            .unwrap_or(curve.x.len() - 1)
-            .max(1);
-        let (a, b) = (curve.x[upper - 1], curve.x[upper]);
-        let t = (v - a) / (b - a);
-        let value = |name: &str| -> Result<f64> {
-            let c = curve.column(name)?;
-            Ok((1.0 - t) * curve.rows[upper - 1][c] + t * curve.rows[upper][c])
-        };
+        let row = curve.at_linear(reverse_v.clamp(first, last))?;
+        let value = |name: &str| -> Result<f64> { Ok(row[curve.column(name)?]) };
         Ok(Parasitics {
             area: value("c_area_f_m2")?,
             perimeter: value("c_perimeter_f_m")?,
@@ -540,15 +525,12 @@ impl Library {
     }
 
     // Junctions and parasitic resistances of a MOS drawn with ng fingers. The tables'
-    // cdb column holds the drain junction of one finger of 10 um, which is taken out.
+    // capacitance rows hold no junction, so both junctions come from the drawn diffusions.
     pub fn drawn(&self, point: &Point, device: &Mos, ng: u32) -> Result<Drawn> {
         let drain = self.parasitics(point, device.kind, device.vds + device.vsb)?;
         let source = self.parasitics(point, device.kind, device.vsb)?;
         let diffusion = Diffusion::of(device.w, ng);
-        let table = Diffusion::of(TABLE_FINGER_M, 1);
         let scale = device.w / TABLE_FINGER_M;
-        let table_junction = scale
-            * (drain.area * table.ad + drain.perimeter * table.pd + drain.width * TABLE_FINGER_M);
         let cjd = drain.area * diffusion.ad + drain.perimeter * diffusion.pd + drain.width * device.w;
         let cjs = source.area * diffusion.r#as + source.perimeter * diffusion.ps + source.width * device.w;
         let n = f64::from(ng.max(1));
@@ -564,7 +546,6 @@ impl Library {
         let fringe_change = fringe - scale * drain.cfr_one;
         Ok(Drawn {
             intrinsic: Mos {
-                cdb: device.cdb - table_junction,
                 cgs: device.cgs + fringe_change,
                 cgd: device.cgd + fringe_change,
                 cgg: device.cgg + 2.0 * fringe_change,
@@ -739,7 +720,6 @@ fn npn_from(curve: &Curve, row: &[f64], nx: f64, vce: f64, unit: f64) -> Result<
     })
 }
 
-// Curve rows on both sides of a curve value
 // Slope of one column against VGS along a curve at a VGS. Each segment's slope belongs
 // to its midpoint, and the slope at the VGS is interpolated between the two nearest
 // midpoints, because one segment's slope is off by half its step times the curvature.
@@ -772,6 +752,7 @@ fn slope_along(curve: &Curve, vgs_c: usize, c: usize, vgs: f64) -> f64 {
     }
 }
 
+// Curve rows on both sides of a curve value
 fn neighbours(curve: &Curve, x: f64) -> (&[f64], &[f64]) {
     let k = curve
         .x
@@ -795,15 +776,6 @@ fn mos_from(
 ) -> Result<Mos> {
     let get = |name: &str| -> Result<f64> { Ok(row[curve.column(name)?]) };
 
-    // Take the slope of gm against VGS from the neighbouring curve points
-    let vgs_c = curve.column("vgs_v")?;
-    let gm_c = curve.column("gm_w_s_m")?;
-    let (a, b) = neighbours(curve, density);
-    let dgm_dvgs = if b[vgs_c] > a[vgs_c] {
-        w * (b[gm_c] - a[gm_c]) / (b[vgs_c] - a[vgs_c])
-    } else {
-        0.0
-    };
     Ok(Mos {
         kind,
         w,
@@ -818,7 +790,6 @@ fn mos_from(
         cgg: w * get("cgg_w_f_m")?,
         cgs: w * get("cgs_w_f_m")?,
         cgd: w * get("cgd_w_f_m")?,
-        cdb: w * get("cdb_w_f_m")?,
         cdd: w * get("cdd_w_f_m")?,
         cdg: w * get("cdg_w_f_m")?,
         cdbi: w * get("cdbi_w_f_m")?,
@@ -828,6 +799,5 @@ fn mos_from(
         vth: get("vth_v")?,
         vdsat: get("vdsat_v")?,
         sid: w * get("sid_w_a2_hz_m")?,
-        dgm_dvgs,
     })
 }

@@ -1,4 +1,5 @@
 // ngspice runs, points and the sized committed design, shared by the tests that use them
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
@@ -17,15 +18,21 @@ pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-// The typical corner at 27 C from the committed limits file
+// One corner and temperature from the committed limits file
 #[allow(dead_code)]
-pub fn typical() -> Point {
+pub fn point(corner: &str, temp: i32) -> Point {
     let limits = Limits::load(&root().join("signoff/hfus_lna.limits.toml")).unwrap();
     limits
         .points()
         .into_iter()
-        .find(|p| p.corner.name == "typical" && p.temp == 27)
-        .expect("the limits file has no typical point at 27 C")
+        .find(|p| p.corner.name == corner && p.temp == temp)
+        .unwrap_or_else(|| panic!("the limits file has no point {corner} {temp} C"))
+}
+
+// The typical corner at 27 C
+#[allow(dead_code)]
+pub fn typical() -> Point {
+    point("typical", 27)
 }
 
 // A temporary folder holding the kit's start-up file, and PDK_ROOT
@@ -188,4 +195,28 @@ pub fn move_ic1(f: &Fixture, point: &Point, factor: f64, label: &str) -> Sizes {
     let mut sizes = base.clone();
     sizes.p1.w = base.p1.w * k1;
     sizes
+}
+
+// Read every "name = number" line, each name printed once
+#[allow(dead_code)]
+pub fn printed(stdout: &str, label: &str) -> BTreeMap<String, f64> {
+    let mut found = BTreeMap::new();
+    for line in stdout.lines() {
+        let Some((name, value)) = line.split_once('=') else {
+            continue;
+        };
+        let name = name.trim();
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            continue;
+        }
+        let value: f64 = value
+            .trim()
+            .parse()
+            .unwrap_or_else(|_| panic!("{label}: cannot read '{line}'"));
+        assert!(
+            found.insert(name.to_string(), value).is_none(),
+            "{label}: {name} is printed twice"
+        );
+    }
+    found
 }
