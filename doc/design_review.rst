@@ -98,7 +98,7 @@ ideal bias sources, so their figures hold for that stand-in only.
      - The first fix had N4 sink more than PZ sources at every corner. The
        revised plan holds Q2C with M2C instead (row 16), so Z may move
        towards VDD while Q2 is off and PZ may supply all of IC2. The headroom
-       check covers power-up and overload.
+       check must cover power-up and overload.
      - Not built yet. Comes with the headroom check, with a 1 us VDD ramp
        run until IN settles and a +1 V and a -1 V, 50 ns EMF pulse at the
        typical corner and 27 C, the fast corner and -20 C and the slow corner
@@ -241,8 +241,10 @@ ideal bias sources, so their figures hold for that stand-in only.
      - Breaks the VCE limit without any row failing
      - The revised plan adopts M2C, an hv nmos cascode between Q2C and Z,
        as M1C is for Q1C. On the stand-in it holds Q2C at or below 1.01 V and
-       Q2 at or below 1.07 V, with gain and S11 within 0.1 dB. A clamp across
-       Q2C moves the stress onto Q2 (2.4 V). M2C's gate must follow Z
+       Q2 at or below 1.07 V, with gain and S11 within 0.1 dB. M2C holds
+       Q2C alone: Q1 passes 1.5 V in power-up with the drawn main_stage, and
+       Q1C after the +1 V pulse at the fast corner and -20 C (row 34). A
+       clamp across Q2C moves the stress onto Q2 (2.4 V). M2C's gate must follow Z
        (row 20). The headroom check must ramp until IN settles with the
        coupling capacitor and add the positive pulse.
      - ``studies/second_review`` (case1 decks) on the stand-in. The covering check is
@@ -562,3 +564,10 @@ ideal bias sources, so their figures hold for that stand-in only.
        ``lookups_past_the_tables_fail`` (tests/size_findings.rs) holds that
        a lookup below that is refused. The headroom check is not built yet.
        Pending row limen:check:headroom.
+   * - 34
+     - Drawn aux_stage, power-up, overload and output load
+     - Stated in the README and signoff/pending.
+     - Blocks hd2, bandwidth, noise_figure and hbt_vce
+     - Not built yet.
+     - Pending rows of those rows, limen:check:headroom and
+       limen:check:startup.

@@ -1,8 +1,8 @@
 # limen-sizer
 
-limen-sizer sizes wideband receive front ends on the IHP SG13G2 process and carries them through layout and sign-off. Its first block, hfus_lna, is a 50 ohm matched noise-cancelling LNA for 30 to 100 MHz ultrasound and photoacoustic transducers on a 3.3 V supply, with every npn13G2 held below 1.5 V VCE. The tool reads a design file, writes the block's and each cell's schematic netlist and the benches from typed Rust structures, draws every device from the kit's SG13_dev PCells in KLayout, places and routes the cells, and writes GDS through gds21 and LEF through lef21.
+limen-sizer sizes wideband receive front ends on the IHP SG13G2 process and carries them through layout and sign-off. Its first block, hfus_lna, is a 50 ohm matched noise-cancelling LNA for 30 to 100 MHz ultrasound and photoacoustic transducers on a 3.3 V supply, specified with every npn13G2 below 1.5 V VCE. The tool reads a design file, writes the block's and each cell's schematic netlist and the benches from typed Rust structures, draws every device from the kit's SG13_dev PCells in KLayout, places and routes the cells, and writes GDS through gds21 and LEF through lef21.
 
-This release characterises npn13G2, the sg13_lv and sg13_hv MOS devices, rppd and rsil at every corner section of the kit and at -20, 27 and 85 C, sizes the whole hfus_lna (signal path and bias) from the specification and the tables at every corner and temperature, predicts every row before simulation, and builds the first two cells of hfus_lna, the main and the auxiliary gain stage, from those sizes through layout and sign-off. It checks their drawn resistors against the schematic and works out the resistance of their wiring from the drawn shapes. It writes the whole hfus_lna schematic with its bias from the same sizes, and five benches (op, ac, noise, hd2 and psrr), with which `signoff run` measures every row of the specification on the schematic at the nine points and over 40 mismatch samples, and `limen-sizer check predict` holds the predictions to those figures. The whole-block layout comes in a later release. signoff/pending lists everything that is still open.
+This release characterises npn13G2, the sg13_lv and sg13_hv MOS devices, rppd and rsil at every corner section of the kit and at -20, 27 and 85 C, sizes the whole hfus_lna (signal path and bias) from the specification and the tables at every corner and temperature, predicts every row before simulation, and builds the first two cells of hfus_lna, the main and the auxiliary gain stage, from those sizes through layout and the sign-off's drc, lvs, pex and lef checks. It checks their drawn resistors against the schematic and works out the resistance of their wiring from the drawn shapes. It writes the whole hfus_lna schematic with its bias from the same sizes, and five benches (op, ac, noise, hd2 and psrr), with which `signoff run` measures every row of the specification on the schematic at the nine points and over 40 mismatch samples, and `limen-sizer check predict` holds the predictions to those figures. The whole-block layout comes in a later release. signoff/pending lists everything that is still open.
 
 ## What you need
 
@@ -97,11 +97,13 @@ designs/hfus_lna.toml holds the sizer's choices, the cells, their ports, the dev
 | main_stage | X, Y, VB1, VG1, VSS | Q1 (npn13G2, Nx = 4), Q1C (npn13G2, Nx = 1), M1C (sg13_hv_nmos, L = 0.45 um, 2 fingers, W from the sizer, 208.8 um today) | 28.91 um x 116.44 um |
 | aux_stage | X, Z, VB2, VSS | Q2_1 to Q2_4 (npn13G2, Nx = 9), Q2C_1 to Q2C_4 (npn13G2, Nx = 9, cascode), RE_1 to RE_4 (rppd at each Q2 unit's emitter, W and L from the sizer, 12.66 um by 2 um today, about 47 ohm) | 151.60 um x 35.50 um |
 
-Every device cell carries its own substrate tie, and every npn13G2 substrate terminal and hv MOS body is VSS. In aux_stage, each RE_n sits beside its Q2_n in the bottom row and the four Q2C units sit in the row above, all facing the same way so that the emitter paths match. The cell sizes are the ones `limen-sizer layout` printed on 2026-12-21 from the sizer's sizing.json, and the same run of `signoff run signoff/hfus_lna.toml` gave areas of 3343 um2 and 5374.7 um2 (and again on 2026-12-22 with the sizes of the committed design), with drc, lvs, pex, lef and rebuilt passing for both cells. The whole-block layout of the plan (Q1 between the Q2 units) comes later.
+Every device cell carries its own substrate tie, and every npn13G2 substrate terminal and hv MOS body is VSS. In aux_stage, each RE_n sits beside its Q2_n in the bottom row and the four Q2C units sit in the row above, all facing the same way so that the emitter paths match. The cell sizes are the ones `limen-sizer layout` printed on 2026-12-21 from the sizer's sizing.json, and the same run of `signoff run signoff/hfus_lna.toml` gave areas of 3343 um2 and 5374.7 um2 (and again on 2026-12-22 with the sizes of the committed design), with drc, lvs, pex, lef and rebuilt passing for both cells. With the drawn aux_stage in the block (Q2 emitter paths of 12.9 to 13.6 ohm), HD2 fails at every point, bandwidth and noise figure fail at the fast corner, and the noise figure fails over the mismatch samples. These rows stay on signoff/pending until the whole-block layout meets them. The whole-block layout of the plan (Q1 between the Q2 units) comes later.
 
 ## The whole block
 
-`limen-sizer write` writes build/hfus_lna/hfus_lna.spice from every device of sizing.json. The sizer lists each device with its group and the block net of each of its pins, the same nodes that its predictor builds on, and the writer makes one subcircuit of each group and the top subcircuit hfus_lna with the ports IN, OUT, VDD and VSS. main_stage and aux_stage keep the netlists of their drawn cells, and the writer maps each of their ports to the block net that its devices reach. It stops with an error, and writes nothing, when a device has no block nets, a pin is open or not the model's, a cell's net lands on two block nets, or a net that other groups use stays inside a drawn cell.
+`limen-sizer write` writes build/hfus_lna/hfus_lna.spice from every device of sizing.json. The sizer lists each device with its group and the block net of each of its pins, the same nodes that its predictor builds on, and the writer makes one subcircuit of each group and the top subcircuit hfus_lna with the ports IN, OUT, VDD and VSS. OUT must be loaded with 10 kohm to VSS, which carries DC current, and 1 pF. The follower's bias counts on that current, and a lighter load fails HD2 at the fast corner and -20 C. VDD must rise in 1 us or more. After a 20 ns edge, the bias core fails to start at the slow corner and -20 C.
+
+main_stage and aux_stage keep the netlists of their drawn cells, and the writer maps each of their ports to the block net that its devices reach. It stops with an error, and writes nothing, when a device has no block nets, a pin is open or not the model's, a cell's net lands on two block nets, or a net that other groups use stays inside a drawn cell.
 
 | Group | Ports in the block | Devices |
 |---|---|---|
@@ -143,11 +145,11 @@ tests/benches.rs runs each bench on a stand-in whose answer is known in closed f
 | Noise figure at 80 MHz | 2.48 dB | 2.94 dB, slow 85 C | at most 3.5 dB | met |
 | HD2 at 80 MHz, 200 mVpp | -52.01 dBc | -47.42 dBc, fast -20 C | at most -45 dBc | met |
 | Supply current | 8.47 mA | 11.14 mA, fast 85 C (10.15 mA at typical 85 C) | at most 10 mA | missed at 85 C |
-| Largest VCE | 0.908 V | 1.005 V, fast -20 C | at most 1.5 V | met |
+| Largest VCE | 0.908 V | 1.005 V, fast -20 C | at most 1.5 V | met in the operating point |
 | Noise figure, 40 mismatch samples | 2.39 to 2.57 dB | 2.57 dB, sample 14 | at most 3.5 dB | met |
 | PSRR at 1 MHz (stretch) | 39.79 dB | 39.28 dB, fast 85 C | above 30 dB | met |
 
-The supply-current miss is the one that the sizer predicted (10.10 and 11.09 mA), and it stays on signoff/pending as hfus_lna:spec:supply_current/schematic. The area row waits for the whole-block layout.
+The supply-current miss is the one that the sizer predicted (10.10 and 11.09 mA), and it stays on signoff/pending as hfus_lna:spec:supply_current/schematic. The VCE row holds only in the operating point: with the drawn main_stage, Q1 exceeds 1.5 V during a 1 us VDD ramp at every point, and after a +1 V, 50 ns EMF pulse at the fast corner and -20 C, Q1C exceeds 1.5 V on the schematic. Both cases fail. The area row waits for the whole-block layout.
 
 `make check-predict` on the same run gave these errors of the prediction, measured less predicted, at the worst point of each row:
 
