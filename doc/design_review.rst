@@ -242,9 +242,8 @@ ideal bias sources, so their figures hold for that stand-in only.
      - The revised plan adopts M2C, an hv nmos cascode between Q2C and Z,
        as M1C is for Q1C. On the stand-in it holds Q2C at or below 1.01 V and
        Q2 at or below 1.07 V, with gain and S11 within 0.1 dB. M2C holds
-       Q2C alone: Q1 passes 1.5 V in power-up with the drawn main_stage, and
-       Q1C after the +1 V pulse at the fast corner and -20 C (row 34). A
-       clamp across Q2C moves the stress onto Q2 (2.4 V). M2C's gate must follow Z
+       Q2C alone, not Q1 or Q1C (row 34). A clamp across
+       Q2C moves the stress onto Q2 (2.4 V). M2C's gate must follow Z
        (row 20). The headroom check must ramp until IN settles with the
        coupling capacitor and add the positive pulse.
      - ``studies/second_review`` (case1 decks) on the stand-in. The covering check is
@@ -565,9 +564,10 @@ ideal bias sources, so their figures hold for that stand-in only.
        a lookup below that is refused. The headroom check is not built yet.
        Pending row limen:check:headroom.
    * - 34
-     - Drawn aux_stage, power-up, overload and output load
-     - Stated in the README and signoff/pending.
-     - Blocks hd2, bandwidth, noise_figure and hbt_vce
-     - Not built yet.
-     - Pending rows of those rows, limen:check:headroom and
+     - The drawn aux_stage, power-up, overload and a light output load fail
+       rows
+     - Given in the README and signoff/pending.
+     - Blocks hd2, bandwidth, noise_figure, hbt_vce and startup
+     - None yet.
+     - Not built yet. Their pending rows, limen:check:headroom and
        limen:check:startup.
